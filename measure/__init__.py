@@ -1,0 +1,1 @@
+"""Figures the benches print, computed from ngspice output."""

@@ -1,0 +1,65 @@
+"""Signal-to-noise-and-distortion of the modulator output."""
+
+import numpy as np
+
+
+def periodic_hann(count):
+    """Hann window of period count, which leaves an on-bin tone in three bins."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
+
+def _checked(samples, least):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < least:
+        raise ValueError(f"need a record of at least {least} samples, got {samples.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("record holds a value that is not a number")
+    return samples
+
+
+def sine_fit_sndr(samples, tone_hz, clock_hz, band_hz):
+    """SNDR of a short record from a sine fit at the known tone frequency.
+
+    The fit takes offset, cosine and sine.  The residual is Hann-windowed and
+    its power summed from the first bin to the band edge.
+    """
+    samples = _checked(samples, 16)
+    count = samples.size
+    n = np.arange(count)
+    phase = 2 * np.pi * tone_hz / clock_hz * n
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    signal_power = (coefficients[1] ** 2 + coefficients[2] ** 2) / 2
+    residual = samples - basis @ coefficients
+
+    window = periodic_hann(count)
+    spectrum = np.fft.rfft(residual * window)
+    edge = int(np.floor(band_hz / clock_hz * count))
+    if edge < 1:
+        raise ValueError("band holds no bin of this record")
+    # one-sided power, scaled so that white noise keeps its mean square
+    noise_power = 2 * np.sum(np.abs(spectrum[1:edge + 1]) ** 2) / count ** 2 / np.mean(window ** 2)
+    if signal_power <= 0 or noise_power <= 0:
+        raise ValueError("record gives no signal or no residual")
+    return 10 * np.log10(signal_power / noise_power)
+
+
+def hann_sndr(samples, tone_bin, band_bin, guard=2):
+    """SNDR from a Hann-windowed FFT of a coherent record.
+
+    The tone sits on tone_bin.  Its bin and guard bins on each side are
+    signal.  DC and its Hann lobe (bins 0 and 1) are left out.  Noise is
+    every other bin up to band_bin.
+    """
+    samples = _checked(samples, 64)
+    count = samples.size
+    if not (tone_bin - guard >= 2 and tone_bin + guard <= band_bin < count // 2):
+        raise ValueError("tone and band do not fit this record")
+    window = periodic_hann(count)
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    signal = np.sum(power[tone_bin - guard:tone_bin + guard + 1])
+    noise_bins = [k for k in range(2, band_bin + 1) if abs(k - tone_bin) > guard]
+    noise = np.sum(power[noise_bins])
+    if signal <= 0 or noise <= 0:
+        raise ValueError("record gives no signal or no noise")
+    return 10 * np.log10(signal / noise), power
