@@ -1,0 +1,27 @@
+mod_tt: modulator on transistors, 64 + 512 clocks, -6 dBFS at 1 MHz (bin 4)
+.include $ROOT/benches/modulator.inc
+
+* -6 dBFS is 0.4 V peak differential, from zero phase
+vinp vinp_s 0 sin(0.6 0.2 1e6 0 0 0)
+vinn vinn_s 0 sin(0.6 -0.2 1e6 0 0 0)
+
+.save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+
+.control
+set num_threads=1
+option klu reltol=1e-3
+* 578 clocks: the last decision read needs the edge after it
+tran 0.5n 4515.625n 0 0.5n
+let clk = v(clk)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+set wr_singlescale
+set wr_vecnames
+wrdata mod_tt.dat clk d0 d1 d2 d3 d4 d5 d6
+.endc
+.end
