@@ -44,9 +44,9 @@ tt: setup netlist
 mod-tt-1024: setup netlist
 	$(SIGNOFF) sim $(CONFIG) mod_tt_1024 --corner tt
 
-# spectrum plot of the last 1024-clock run, for the datasheet
+# spectrum plot of the last mod_tt run at tt
 spectrum:
-	cp build/signoff/ctdsm.sim.mod_tt_1024/spec/mod_tt_1024/tt/mod_tt_spectrum.png doc/mod_tt_spectrum.png
+	cp build/signoff/ctdsm.sim.mod_tt/spec/mod_tt/tt/mod_tt_spectrum.png doc/mod_tt_spectrum.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

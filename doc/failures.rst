@@ -1,0 +1,126 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and its fix.
+
+OTA operating point latched at a rail
+  The first OTA1 split its first-stage load into a fixed part and a part set
+  by the CMFB. Because the kit's NMOS mirrors pass less current at low drain
+  voltage, the starved tail drew less than the fixed loads supplied, and the
+  operating point settled with OTA1's outputs at 0 V. That pulled int2's
+  virtual ground down and turned off OTA2's pair as well. All load current now
+  flows through the CMFB-controlled mirror, and the NMOS mirror units are 2 um
+  long.
+
+CMFB1 phase margin of 47 to 49 degrees
+  The output common mode couples through C1 into the virtual grounds, and with
+  the finite output conductance of the tail this closes a positive
+  common-mode loop (a right-half-plane pole near 1 MHz with the CM loop
+  broken). A longer tail, 150 fF across the sense resistors, a narrower CMFB
+  pair and a larger Miller resistor restored the margin.
+
+OTA2 phase margin of 47 degrees at 334 MHz
+  Rz with the capacitance of int2's virtual ground puts a pole near 200 MHz
+  inside OTA2's loop. A smaller input pair (30 um), a 1.6 kOhm Miller resistor
+  whose left-half-plane zero adds phase, and 0.34 pF of Miller capacitance
+  fixed it.
+
+Margins lost with the real DAC and capacitor-bank cells
+  The switches and segments of the real cells add capacitance at both virtual
+  grounds. OTA1's unity-gain frequency fell from 604 to 550 MHz and OTA2's
+  phase margin to 55.8 degrees. The OTA2 fix above and a 0.9 kOhm Miller
+  resistor in OTA1 recovered them.
+
+Bias currents 12 % high
+  NMOS output conductance at 0.6 V against the diode's 0.33 V. The mirrors
+  use 2 um devices and the output mirror is one unit short (8 against 9). The
+  remaining error is +6 % at tt and +15 % at ff_cold.
+
+Trim switch nearly off at ss_cold
+  A 0.13 um NMOS in 4 um fingers at 0.6 V with a 1.08 V gate barely conducts
+  in the kit's model, which put the switch zero of the largest unit at 0.8
+  GHz. The switches are 0.35 um long with one or two wide fingers, which gives
+  2.06 GHz at ss_cold.
+
+Floating plates of unused trim units
+  An unselected unit's plate had no DC path. A small pass gate ties it to TOP
+  while the unit is off.
+
+Flip-flop in the DAC path missed its delay budget
+  The kit flip-flop takes 0.19 to 0.21 ns from clock to Q_N at ss_cold
+  unloaded and 0.28 to 0.32 ns with 15 fF, so the DAC switch nodes moved 0.54
+  to 0.69 ns after the falling edge, and with the resistor's own 0.19 ns the
+  units missed the 0.6 ns budget by 0.15 to 0.25 ns. The DAC drivers are now
+  fed by a pass-gate latch for each rail that opens on the falling edge, with
+  the comparator's SR latch as its master stage. The kit flip-flops still
+  sample the decisions on the same edge and drive D0 to D6. At ss_cold the
+  switch nodes now move 0.30 to 0.35 ns after the edge and the unit currents
+  reach half their step 0.51 to 0.54 ns after it (retime_delay, with
+  estimated clock wiring).
+
+Flip-flop output load
+  15 fF on Q_N adds about 0.1 ns. Each flip-flop now drives a single buffer,
+  and its clock is separate from the latch clock.
+
+Skew between the two sides of a DAC unit
+  The complement pre-driver hung on the true pre-driver's output, so one rail
+  moved 15 ps earlier. It has its own input stage now, and the skew is within
+  15 ps on both edges.
+
+Slow comparator clock
+  The CLKC edge took 131 ps with a 4/8 um final stage, which was enlarged to
+  10/20 um.
+
+Switch-node kick (not fixed)
+  While both switches of a unit are off between states, gate coupling drives
+  the switch node outside the references, to 1.12 V and 0.06 V at ss_cold.
+  This slows the transition, and the measured DAC delays include it.
+
+Comparator hysteresis above 1 mV
+  A NAND SR latch driven straight from the StrongARM outputs loaded each
+  output differently in each held state, so the comparator tended to repeat
+  its last decision. Fixed inverters now buffer the StrongARM outputs into a
+  NOR latch.
+
+Kickback moved the outer thresholds by up to 50 mV
+  In reset the tail floats up to nearly the highest gate voltage, and at
+  evaluation the forming input channels draw a signal-dependent charge from
+  int2's outputs (seven comparators on about 0.6 pF), far more than the
+  MIM-held taps give up. A bleeder or a weaker tail did not help. An NMOS dummy
+  on each input, with source and drain on a local clock that rises as the tail
+  falls, now returns the same charge. The systematic threshold error is within
+  +2.6 and -2.2 mV at tt (cmp_offset).
+
+Dummy clock tied to the shared clock
+  On the shared CLK, or on the tail's own fast edge, the dummies made the
+  thresholds depend on int2's output resistance (-15 to +5 mV between 200 and
+  500 ohm) and overloaded the clock buffer. Each comparator now has a local
+  two-inverter clock buffer and a separate inverter for the dummy clock,
+  timed to the tail.
+
+Comparator offset above its budget (open)
+  Offset sigma was 8, then 7, then 6.8 mV against the 6 mV budget, because the
+  latch contributes almost as much as the input pairs (about 5.4 and 4.8 mV at
+  an earlier sizing). Larger input and latch devices (8u/0.7u, 3u/0.5u) pushed
+  the 1 mV resolution at ss_cold to 1.07 to 1.12 ns, past its 1 ns budget, so
+  the offset is left at 6.8 mV (cmp_offset, tt, 5 samples of the bank).
+
+Ladder taps slow to settle
+  At 108 uA (segments of about 347 ohm) the centre tap's time constant was 1.9
+  ns and the taps did not settle before the next decision. Halving the segment
+  resistance gives 0.94 ns and 2.5 ns to come back within 0.5 mV after reset.
+
+Start-up swallowed the short record
+  Both integrators sit at a rail in the operating point, because the loop has
+  no static state with an odd DAC code. Recovery takes about ten clocks, so
+  with 200 clocks from the operating point the last 192 still held it: loop200
+  read 34 dB with peaks of 0.59 V and 0.55 V at tt, while the same run read 54
+  dB over its last 160 clocks. The ideal loop started from its rails behaves
+  the same (27 dB). loop200 now runs 32 clocks of recovery before the 200
+  that are measured, and prints the start-up peak apart.
+
+Transient cost of 10 s a clock
+  A print step of 20 ps also set ngspice's largest time step, which forced
+  450 points a clock. The transient benches now give a largest step of 0.5
+  ns, reltol of 1e-3 and the KLU solver, about 87 points and 1.8 s a clock.
+  A 24-clock run gave the same decisions at reltol 1e-3 and 1e-4.

@@ -1,0 +1,112 @@
+# ctdsm
+
+ctdsm is the baseband converter of a wideband receiver on IHP SG13G2: a
+second-order continuous-time delta-sigma modulator on 1.2 V sg13_lv devices. It
+samples at 128 MHz and converts a 4 MHz band (OSR 16) through a 3-bit flash
+quantizer. Both resistor DACs are driven by the same seven thermometer bits in
+a fixed order, with no element matching, and the bits leave the block as
+D[6:0]. Their unit errors are to be estimated offline from a band-edge two-tone
+capture and corrected in logic, so the loop carries no extra delay for
+linearity.
+
+```
+             Rin          int1                 R21        int2                    quant             retime
+ VINP/VINN --/\/\--+--[ OTA1, C1 bank ]--+-----/\/\--+--[ OTA2, Rz + C2 bank ]--+--> 7 StrongARM --> 7 DFF on --> D[6:0]
+                   |                     |           |                          |    on a ladder      CLK fall      |
+                   +<-- DAC1, 7 units <--|-----------|--------------------------|-----------------------------------+
+                   +<-- Rg, resonator <--|-----------|--------------------------+                                   |
+                                                     +<-- DAC2, 7 units <-------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only the sign-off can sign this design off. Its command, `signoff`, is a tool
+this project needs (it is installed on the build machine, not in this
+repository), and only a run whose last line reads SIGNOFF PASS is signed off.
+Rows still open are listed in `signoff/pending`, which CI prints.
+
+## Use
+
+On a fresh machine with the tools below, these two commands do all the set-up
+(Python packages, netlists) and run:
+
+| Command | What it does |
+|---|---|
+| `make tt` | runs the modulator on transistors at the typical corner (mod_tt) and prints its SNDR |
+| `make test` | runs the tests of the measurement code and the loop model |
+
+`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+
+Tools: ngspice 45, xschem 3.4, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`,
+GNU make and Python 3.11 with the packages of `requirements.txt`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VINP, VINN | analog in | differential input, common mode 0.6 V; 0 dBFS is 0.8 V peak differential |
+| VREFP, VREFN | analog in | 0.9 V and 0.3 V |
+| VCM | analog in | 0.6 V |
+| IBIAS | analog in | 20 uA into the pin |
+| CLK | in | 128 MHz, 50 % +- 5 % duty |
+| TRIM0 to TRIM3 | in | RC trim code, static; C = Cnom (0.82 + 0.03 TRIM), 6 is nominal |
+| D0 to D6 | out | thermometer decisions, D0 the lowest threshold, valid from 1 ns after the falling clock edge to the next falling edge |
+
+## Design
+
+Leaf cells are xschem schematics in `cells/`, netlisted by `make netlist`
+into `build/netlist/`. The levels above them are SPICE subcircuits in
+`spice/`: `int1`, `int2`, `quant` and the top level `ctdsm`.
+
+| Cell | Contents |
+|---|---|
+| ota1, ota2 | two-stage Miller fully differential OTA, NMOS input pair, resistive-sense CMFB; the CMFB output (CMO) and the CM control (CMC) are separate ports |
+| capbank1, capbank2 | fixed MIM and four binary MIM units switched on the virtual-ground side |
+| dac1, dac2 | seven differential rppd units, each side four series segments with its own switch pair to VREFP and VREFN |
+| cmp | StrongARM comparator with signal and reference pairs, kickback-cancelling dummies on a local clock, and a NOR SR latch |
+| ladder | 16-segment rppd ladder with MIM decoupling on the seven used taps |
+| retime | clock buffer, seven kit flip-flops on the falling clock edge for D0 to D6, and the DAC switch drivers behind a latch that opens on the same edge |
+| bias | mirrors from IBIAS to both OTAs and their CMFB amplifiers |
+
+The comparators decide on the rising clock edge and hold their decision in
+their SR latches. On the falling edge the kit flip-flops take the decisions for
+D0 to D6, and a pass-gate latch for each DAC rail, with the comparator's SR
+latch as its master, releases them to the switch drivers. Both DACs therefore
+switch half a clock after sampling, 0.51 to 0.54 ns after the falling edge at
+ss_cold (retime_delay), where a flip-flop in the DAC path took about 0.8 ns.
+
+Every MOS device takes its junction areas from the kit's own model, which
+computes them from w and ng when they are not given. Long nets carry estimated
+wire loads (the kit's cparasitic): the virtual grounds, the integrator
+outputs, the comparator clock and taps, the references, the bias lines and the
+DAC drive lines. Each DAC unit is netlisted as four series rppd segments, as
+the layout will draw it, so that its body capacitance is spread along it. The
+schematics of the OTAs, bias, DACs, trim banks and retiming are drawn by the
+scripts in `tools/schematics`, and a test checks that the committed schematics
+match them.
+
+Each integrator brings out both ends of two loop breaks: the OTA outputs (OAP,
+OAN) apart from the network (OUTP, OUTN), and CMO apart from CMC. The top level
+joins them. The loop benches break one pair and inject there.
+
+## Benches
+
+Benches are plain ngspice decks in `benches/`. Each feeds its signals and clock
+through a source resistance with real edges, loads its block with the next
+stage, and prints the figures of `signoff/ctdsm.limits.toml`. The measurement
+code is in `measure/` and is tested in `tests/`.
+
+| Bench | Figures | Method |
+|---|---|---|
+| ota1_loop | ugf_mhz, pm_deg, dc_gain_db | AC, OTA1 loop broken at its outputs, integrator network and int2 as load, voltage and current injection |
+| ota2_loop | pm_deg | as ota1_loop, for OTA2 with the comparator bank as load |
+| cmfb1, cmfb2 | pm_deg | AC, CM loop broken between CMO and CMC |
+| loop200 | int1_peak_v, int2_peak_v, sndr_db, power_mw | whole modulator, 200 clocks from the operating point, -6 dBFS at 2 MHz from zero phase; SNDR from a sine fit over the last 192 clocks, residual Hann-windowed and summed to 4 MHz |
+| mod_tt | sndr_db | whole modulator at tt, 64 + 1024 clocks, -6 dBFS at 1 MHz (bin 8) from zero phase; periodic Hann window, DC and the tone's bin with two on each side left out |
+
+Every bench holds TRIM at 6.
+
+COST_SECTION
