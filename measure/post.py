@@ -108,18 +108,20 @@ def mod_tt_figures(vectors, settle=64, record=512, tone_bin=4, plot=None):
     if codes.size < settle + record:
         raise ValueError(f"{codes.size} clocks in the record, {settle + record} needed")
     codes = codes[settle:settle + record]
-    band_bin = int(round(BAND_HZ / CLOCK_HZ * record))
-    sndr, power = spectrum.hann_sndr(codes, tone_bin, band_bin)
+    sndr, _ = spectrum.filtered_sndr(codes, tone_bin * CLOCK_HZ / record, CLOCK_HZ, BAND_HZ)
     if plot:
-        _plot_spectrum(power, record, band_bin, sndr, plot)
+        _plot_spectrum(codes, sndr, plot)
     return {"sndr_db": sndr}
 
 
-def _plot_spectrum(power, record, band_bin, sndr, path):
+def _plot_spectrum(codes, sndr, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    record = codes.size
+    band_bin = int(round(BAND_HZ / CLOCK_HZ * record))
+    power = np.abs(np.fft.rfft(codes * spectrum.periodic_hann(record))) ** 2
     frequency = np.arange(power.size) * CLOCK_HZ / record / 1e6
     relative = 10 * np.log10(power / power.max() + 1e-20)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -128,7 +130,7 @@ def _plot_spectrum(power, record, band_bin, sndr, path):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dB to the tone")
     axes.set_ylim(-120, 5)
-    axes.set_title(f"tt, {record} clocks, -6 dBFS at 1 MHz, Hann, SNDR {sndr:.1f} dB", fontsize=9)
+    axes.set_title(f"tt, {record} clocks, -6 dBFS at 1 MHz, Hann (SNDR {sndr:.1f} dB after the lowpass)", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -63,3 +63,43 @@ def hann_sndr(samples, tone_bin, band_bin, guard=2):
     if signal <= 0 or noise <= 0:
         raise ValueError("record gives no signal or no noise")
     return 10 * np.log10(signal / noise), power
+
+
+def lowpass(taps, cutoff):
+    """Blackman-windowed sinc of unity gain at DC, cutoff in cycles per sample."""
+    offset = np.arange(taps) - (taps - 1) / 2
+    kernel = np.sinc(2 * cutoff * offset) * np.blackman(taps)
+    return kernel / kernel.sum()
+
+
+def filtered_sndr(samples, tone_hz, clock_hz, band_hz, taps=129):
+    """SNDR of a coherent record through a lowpass, read with a rectangular window.
+
+    The lowpass cuts off at 1.5 times the band edge and keeps only the outputs
+    that have a full history, so the first taps - 1 samples only feed it.  The
+    tone must sit on a whole bin of what remains.  Every bin is divided by the
+    filter's gain.  DC and the tone's bin are counted as noise at the level of
+    their neighbours, and noise is every bin from DC to the band edge.
+    """
+    samples = _checked(samples, taps + 64)
+    kernel = lowpass(taps, 1.5 * band_hz / clock_hz)
+    filtered = np.convolve(samples, kernel, mode="valid")
+    count = filtered.size
+    exact_bin = tone_hz / clock_hz * count
+    tone_bin = int(round(exact_bin))
+    band_bin = int(np.floor(band_hz / clock_hz * count + 1e-9))
+    if abs(exact_bin - tone_bin) > 1e-6:
+        raise ValueError(f"tone falls at bin {exact_bin:.3f} of the {count} filtered samples, not on a bin")
+    if not 2 <= tone_bin < band_bin < count // 2:
+        raise ValueError("tone and band do not fit this record")
+
+    bins = np.arange(band_bin + 1)
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(bins, np.arange(taps)) / count) @ kernel)
+    power = np.abs(np.fft.rfft(filtered)[:band_bin + 1]) ** 2 / gain ** 2
+    signal = power[tone_bin]
+
+    # DC and the tone's bin take their neighbours' level, so a short record does not read high
+    noise = np.sum(power[1:]) - signal + power[1] + (power[tone_bin - 1] + power[tone_bin + 1]) / 2
+    if signal <= 0 or noise <= 0:
+        raise ValueError("record gives no signal or no noise")
+    return 10 * np.log10(signal / noise), power

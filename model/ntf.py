@@ -36,15 +36,22 @@ def expm(matrix):
     return result
 
 
-def loop_filter(z, rc=1.0, delay=0.5, resonator=RESONATOR):
-    """Discrete-time loop filter L(z), with y = -L v at the sampling instants."""
-    if not 0 < delay < 1:
-        raise ValueError("delay must lie between 0 and 1 clock")
+def state_space(rc=1.0, resonator=RESONATOR):
+    """Matrices of x' = a x + b u + source vin and of y = c x - DIRECT u."""
     if not rc > 0:
         raise ValueError("rc must be positive")
     a = np.array([[-resonator * PROPORTIONAL, -resonator], [1.0, 0.0]]) / rc
     b = np.array([-1.0 + resonator * DIRECT, -INNER]) / rc
+    source = np.array([1.0, 0.0]) / rc
     c = np.array([PROPORTIONAL, 1.0])
+    return a, b, source, c
+
+
+def loop_filter(z, rc=1.0, delay=0.5, resonator=RESONATOR):
+    """Discrete-time loop filter L(z), with y = -L v at the sampling instants."""
+    if not 0 < delay < 1:
+        raise ValueError("delay must lie between 0 and 1 clock")
+    a, b, _, c = state_space(rc, resonator)
 
     def hold(duration):
         augmented = np.zeros((3, 3))

@@ -88,6 +88,55 @@ def test_hann_refuses_a_tone_or_band_that_does_not_fit(tone_bin, band_bin):
         spectrum.hann_sndr(quantized_sine(1024, 1e6, 1.0, 0.01), tone_bin, band_bin)
 
 
+# lowpass and rectangular window over a coherent record
+
+def test_lowpass_known_snr():
+    # 4224 clocks leave 4096 after the filter; bins 0 to 128 are 129 of 128 in the band
+    readings = [spectrum.filtered_sndr(quantized_sine(4224, 1e6, 1.0, 0.01, seed), 1e6, CLOCK, 4e6)[0]
+                for seed in range(8)]
+    expected = 10 * np.log10(0.5 / (1e-4 * 4 / 64)) - 10 * np.log10(129 / 128)
+    assert np.mean(readings) == pytest.approx(expected, abs=0.3)
+
+
+def test_lowpass_halved_amplitude_loses_6db():
+    n = np.arange(640)
+    noise = quantized_sine(640, 1e6, 0.0, 0.01)
+    full = spectrum.filtered_sndr(np.sin(2 * np.pi * n / 128) + noise, 1e6, CLOCK, 4e6)[0]
+    half = spectrum.filtered_sndr(0.5 * np.sin(2 * np.pi * n / 128) + noise, 1e6, CLOCK, 4e6)[0]
+    assert full - half == pytest.approx(6.02, abs=0.01)
+
+
+def test_lowpass_ignores_dc_and_out_of_band():
+    n = np.arange(640)
+    clean = np.sin(2 * np.pi * n / 128) + 0.001 * np.sin(2 * np.pi * 3e6 / CLOCK * n)
+    polluted = clean + 0.5 + 0.3 * np.sin(2 * np.pi * 30e6 / CLOCK * n) + 0.3 * np.sin(2 * np.pi * 4.25e6 / CLOCK * n)
+    assert spectrum.filtered_sndr(clean, 1e6, CLOCK, 4e6)[0] == pytest.approx(60, abs=0.01)
+    assert spectrum.filtered_sndr(polluted, 1e6, CLOCK, 4e6)[0] == pytest.approx(60, abs=0.01)
+
+
+@pytest.mark.parametrize("spur_hz,expected", [
+    (4e6, 40.0),                          # the band edge bin
+    (0.75e6, 40 - 10 * np.log10(1.5)),    # beside the tone, so it also fills half the tone's bin
+    (0.25e6, 40 - 10 * np.log10(2)),      # bin 1, which also stands in for DC
+])
+def test_lowpass_counts_spurs_by_their_bins(spur_hz, expected):
+    n = np.arange(640)
+    record = np.sin(2 * np.pi * n / 128) + 0.01 * np.sin(2 * np.pi * spur_hz / CLOCK * n)
+    assert spectrum.filtered_sndr(record, 1e6, CLOCK, 4e6)[0] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("record", [[], [0.5] * 100, [np.inf] + [0.0] * 639, [[1.0, 2.0]] * 320])
+def test_lowpass_refuses_bad_records(record):
+    with pytest.raises(ValueError):
+        spectrum.filtered_sndr(record, 1e6, CLOCK, 4e6)
+
+
+@pytest.mark.parametrize("count,tone_hz", [(600, 1e6), (640, 0.25e6), (640, 4e6), (640, 6e6)])
+def test_lowpass_refuses_a_tone_off_the_bins_or_out_of_band(count, tone_hz):
+    with pytest.raises(ValueError):
+        spectrum.filtered_sndr(quantized_sine(count, 1e6, 1.0, 0.01), tone_hz, CLOCK, 4e6)
+
+
 # loop gain and margins
 
 def one_pole_loop(frequency, dc_gain, poles):
@@ -282,7 +331,7 @@ def test_mod_tt_figures_on_a_known_run():
     rng = np.random.default_rng(3)
     codes = [int(2 * np.clip(np.round((x - 1 + rng.uniform(-1, 1)) / 2), -4, 3) + 1) for x in tone]
     figures = post.mod_tt_figures(synthetic_run(codes), record=1024, tone_bin=8)
-    expected, _ = spectrum.hann_sndr(np.array(codes[64:], dtype=float), 8, 32)
+    expected, _ = spectrum.filtered_sndr(np.array(codes[64:], dtype=float), 1e6, CLOCK, 4e6)
     assert figures["sndr_db"] == pytest.approx(expected, abs=1e-9)
 
 
@@ -291,7 +340,7 @@ def test_mod_tt_figures_default_record_is_512_clocks_at_bin_4():
     tone = 3.5 * np.sin(2 * np.pi * 4 * n / 512)
     dither = np.random.default_rng(4).uniform(-1, 1, n.size)
     codes = [int(2 * np.clip(np.round((x - 1 + d) / 2), -4, 3) + 1) for x, d in zip(tone, dither)]
-    expected, _ = spectrum.hann_sndr(np.array(codes[64:], dtype=float), 4, 16)
+    expected, _ = spectrum.filtered_sndr(np.array(codes[64:], dtype=float), 1e6, CLOCK, 4e6)
     assert post.mod_tt_figures(synthetic_run(codes))["sndr_db"] == pytest.approx(expected, abs=1e-9)
 
 

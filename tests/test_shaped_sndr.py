@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from measure import spectrum
+from model import loop
+
+CLOCK = 128e6
+LONG = 65536
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """Four long runs at -6 dBFS and 1 MHz, each with its SQNR over all 65536 clocks.
+
+    A dither of 0.1 units at the quantizer is added because without it the
+    ideal loop locks onto the 128-clock period of the tone for long stretches,
+    and the records then repeat one another.
+    """
+    amplitude = 7 * 10 ** (-6 / 20)
+    result = []
+    for seed in range(1, 5):
+        codes = loop.run(256 + LONG, amplitude, 1 / 128, dither=0.1, seed=seed)[256:].astype(float)
+        truth, _ = spectrum.hann_sndr(codes, LONG // 128, LONG // 32)
+        result.append((codes, truth))
+    return result
+
+
+def errors(runs, length, reading):
+    found = []
+    for codes, truth in runs:
+        records = codes[:LONG // length * length].reshape(-1, length)
+        found.extend(reading(record) - truth for record in records)
+    return np.array(found)
+
+
+def lowpass(record):
+    return spectrum.filtered_sndr(record, 1e6, CLOCK, 4e6)[0]
+
+
+def hann_guard_2(record):
+    return spectrum.hann_sndr(record, record.size // 128, record.size // 32, guard=2)[0]
+
+
+def within_bounds(error):
+    return -1.1 < error.mean() < -0.3 and error.max() < 6.5 and error.std() < 1.9
+
+
+def test_truth_is_the_ideal_loop(runs):
+    assert all(62.8 < truth < 63.8 for _, truth in runs)
+
+
+def test_640_clocks_through_the_lowpass_read_low(runs):
+    # 408 records: mean -0.68, max +5.49 and deviation 1.59 dB measured
+    error = errors(runs, 640, lowpass)
+    assert error.size == 408
+    assert -1.1 < error.mean() < -0.3
+    assert error.max() < 6.5
+    assert error.std() < 1.9
+
+
+def test_hann_guard_2_on_512_clocks_reads_high(runs):
+    # mean +1.85, max +10.8 and deviation 3.0 dB on the same runs
+    error = errors(runs, 512, hann_guard_2)
+    assert error.mean() > 1.0
+    assert not within_bounds(error)
