@@ -17,6 +17,16 @@ xi2 vdd 0 x1p x1n vrefp vrefn vcm oap oan x2p x2n cm2 cm2
 * comparators in reset, clock held low
 xq vdd 0 vrefp vrefn x2p x2n lo q0 q1 q2 q3 q4 q5 q6 quant
 
+* held decisions: the SR latches keep a state that no DC solution can
+* choose, so each is held at the decision of the DAC code through 2 kOhm
+rq0 q0 hi 2k
+rq1 q1 hi 2k
+rq2 q2 hi 2k
+rq3 q3 hi 2k
+rq4 q4 lo 2k
+rq5 q5 lo 2k
+rq6 q6 lo 2k
+
 vzp x2p oap dc 0 ac 0.5
 vzn x2n oan dc 0 ac 0.5 180
 izp 0 x2p dc 0 ac 0
