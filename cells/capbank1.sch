@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by tools/schematics/cells.py, so edit there and draw again} -300 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=TOP}
