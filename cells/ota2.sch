@@ -4,143 +4,181 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by tools/schematics/ota.py from ota.json, so edit there and draw again} -300 -460 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -340 0 0 {name=p3 lab=INP}
-C {ipin.sym} -300 -310 0 0 {name=p4 lab=INN}
-C {opin.sym} -300 -280 0 0 {name=p5 lab=OUTP}
-C {opin.sym} -300 -250 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -300 -220 0 0 {name=p7 lab=VCM}
-C {opin.sym} -300 -190 0 0 {name=p8 lab=CMO}
-C {ipin.sym} -300 -160 0 0 {name=p9 lab=CMC}
-C {ipin.sym} -300 -130 0 0 {name=p10 lab=IB}
-C {ipin.sym} -300 -100 0 0 {name=p11 lab=IBC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {ib diode, two 10 ua units at l 2u for ro} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M0 l=2u w=10u ng=2 m=25 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {tail 250 ua, 25 units of the ib diode} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1P l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=S1P}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INP}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=TAIL}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {small pair keeps the virtual-ground pole clear of the 220 mhz ugf} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M1N l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=S1N}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=TAIL}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {small pair keeps the virtual-ground pole clear of the 220 mhz ugf} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M3P l=0.2u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=S1P}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=CMC}
-C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VDD}
-T {load, 2.5 units per cm diode unit, l 0.2u for gain} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M3N l=0.2u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=S1N}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=CMC}
-C {lab_pin.sym} 1520 -30 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VDD}
-T {load, 2.5 units per cm diode unit, l 0.2u for gain} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M5P l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=OUTP}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=S1P}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VDD}
-T {gm 7 ms for the dac2 step through rz} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M5N l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 290 0 1 {name=l29 lab=OUTN}
-C {lab_pin.sym} 280 260 0 0 {name=l30 lab=S1N}
-C {lab_pin.sym} 320 230 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 320 260 0 1 {name=l32 lab=VDD}
-T {gm 7 ms for the dac2 step through rz} 240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M6P l=2u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l33 lab=OUTP}
-C {lab_pin.sym} 580 260 0 0 {name=l34 lab=IB}
-C {lab_pin.sym} 620 290 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 620 260 0 1 {name=l36 lab=VSS}
-T {sink 520 ua, 44 units of the ib diode, spare for 90 ua dac2 steps} 540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=M6N l=2u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 1 {name=l37 lab=OUTN}
-C {lab_pin.sym} 880 260 0 0 {name=l38 lab=IB}
-C {lab_pin.sym} 920 290 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 920 260 0 1 {name=l40 lab=VSS}
-T {sink 520 ua, 44 units of the ib diode, spare for 90 ua dac2 steps} 840 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RZP w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 230 0 1 {name=l41 lab=OUTP}
-C {lab_pin.sym} 1200 290 0 1 {name=l42 lab=ZP}
-T {1.6 kohm, its zero buys the phase lost to rz and the virtual-ground cap} 1140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RZN w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 230 0 1 {name=l43 lab=OUTN}
-C {lab_pin.sym} 1500 290 0 1 {name=l44 lab=ZN}
-T {1.6 kohm, its zero buys the phase lost to rz and the virtual-ground cap} 1440 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CCP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 490 0 1 {name=l45 lab=ZP}
-C {lab_pin.sym} 0 550 0 1 {name=l46 lab=S1P}
-T {0.34 pf for 220 mhz loop ugf behind the rz feedback} -60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=CCN model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 490 0 1 {name=l47 lab=ZN}
-C {lab_pin.sym} 300 550 0 1 {name=l48 lab=S1N}
-T {0.34 pf for 220 mhz loop ugf behind the rz feedback} 240 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 520 0 0 {name=RSP w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 490 0 1 {name=l49 lab=OUTP}
-C {lab_pin.sym} 600 550 0 1 {name=l50 lab=CMS}
-T {50 kohm sense, light load on the outputs} 540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 520 0 0 {name=RSN w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 490 0 1 {name=l51 lab=OUTN}
-C {lab_pin.sym} 900 550 0 1 {name=l52 lab=CMS}
-T {50 kohm sense, light load on the outputs} 840 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 520 0 0 {name=CSP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 490 0 1 {name=l53 lab=OUTP}
-C {lab_pin.sym} 1200 550 0 1 {name=l54 lab=CMS}
-T {150 ff across rs for cm loop phase} 1140 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 520 0 0 {name=CSN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 490 0 1 {name=l55 lab=OUTN}
-C {lab_pin.sym} 1500 550 0 1 {name=l56 lab=CMS}
-T {150 ff across rs for cm loop phase} 1440 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MBC l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l57 lab=IBC}
-C {lab_pin.sym} -20 780 0 0 {name=l58 lab=IBC}
-C {lab_pin.sym} 20 810 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 20 780 0 1 {name=l60 lab=VSS}
-T {ibc diode, 10 ua} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MCT l=2u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 750 0 1 {name=l61 lab=CTAIL}
-C {lab_pin.sym} 280 780 0 0 {name=l62 lab=IBC}
-C {lab_pin.sym} 320 810 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 320 780 0 1 {name=l64 lab=VSS}
-T {cm amplifier tail 100 ua} 240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=MC1 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 750 0 1 {name=l65 lab=CMO}
-C {lab_pin.sym} 580 780 0 0 {name=l66 lab=CMS}
-C {lab_pin.sym} 620 810 0 1 {name=l67 lab=CTAIL}
-C {lab_pin.sym} 620 780 0 1 {name=l68 lab=VSS}
-T {cm pair, narrow to hold the cm ugf near 310 mhz} 540 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=MC2 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 750 0 1 {name=l69 lab=CREF}
-C {lab_pin.sym} 880 780 0 0 {name=l70 lab=VCM}
-C {lab_pin.sym} 920 810 0 1 {name=l71 lab=CTAIL}
-C {lab_pin.sym} 920 780 0 1 {name=l72 lab=VSS}
-T {cm pair, narrow to hold the cm ugf near 310 mhz} 840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MC3 l=0.2u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 810 0 1 {name=l73 lab=CMO}
-C {lab_pin.sym} 1180 780 0 0 {name=l74 lab=CMO}
-C {lab_pin.sym} 1220 750 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 1220 780 0 1 {name=l76 lab=VDD}
-T {cm diode, 50 ua sets the load gates} 1140 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MC4 l=0.2u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 810 0 1 {name=l77 lab=CREF}
-C {lab_pin.sym} 1480 780 0 0 {name=l78 lab=CREF}
-C {lab_pin.sym} 1520 750 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1520 780 0 1 {name=l80 lab=VDD}
-T {cm diode, 50 ua sets the load gates} 1440 830 0 0 0.2 0.2 {}
+T {common-mode feedback} -300 170 0 0 0.3 0.3 {}
+T {load, 2.5 units per cm diode unit, l 0.2u for gain} 190 -500 0 0 0.2 0.2 {}
+T {gm 7 ms for the dac2 step through rz} -270 -380 0 0 0.2 0.2 {}
+T {1.6 kohm, its zero buys the phase lost to rz
+and the virtual-ground cap} -270 -300 0 0 0.2 0.2 {}
+T {0.34 pf for 220 mhz loop ugf
+behind the rz feedback} -270 -200 0 0 0.2 0.2 {}
+T {small pair keeps the virtual-ground pole
+clear of the 220 mhz ugf} 310 -35 0 0 0.2 0.2 {}
+T {sink 520 ua, 44 units of the ib
+diode, spare for 90 ua dac2 steps} -270 45 0 0 0.2 0.2 {}
+T {ib diode, two 10 ua
+units at l 2u for ro} 60 105 0 0 0.2 0.2 {}
+T {tail 250 ua, 25 units
+of the ib diode} 320 105 0 0 0.2 0.2 {}
+T {50 kohm sense, light load on the outputs} -270 300 0 0 0.2 0.2 {}
+T {150 ff across rs for cm loop phase} 40 300 0 0 0.2 0.2 {}
+T {cm diode, 50 ua sets the load gates} 520 380 0 0 0.2 0.2 {}
+T {cm pair, narrow to hold the cm ugf near 310 mhz} 320 580 0 0 0.2 0.2 {}
+T {ibc diode, 10 ua} 20 650 0 0 0.2 0.2 {}
+T {cm amplifier tail 100 ua} 370 650 0 0 0.2 0.2 {}
+N 0 -520 180 -520 {lab=VDD}
+N 180 -520 420 -520 {lab=VDD}
+N 420 -520 600 -520 {lab=VDD}
+N 0 -520 0 -390 {lab=VDD}
+N 0 -390 0 -360 {lab=VDD}
+N 180 -520 180 -470 {lab=VDD}
+N 180 -470 180 -440 {lab=VDD}
+N 420 -520 420 -470 {lab=VDD}
+N 420 -470 420 -440 {lab=VDD}
+N 600 -520 600 -390 {lab=VDD}
+N 600 -390 600 -360 {lab=VDD}
+N 220 -440 380 -440 {lab=CMC}
+N 180 -410 180 -360 {lab=S1P}
+N 180 -360 180 -160 {lab=S1P}
+N 180 -160 180 -130 {lab=S1P}
+N 40 -360 180 -360 {lab=S1P}
+N 100 -160 180 -160 {lab=S1P}
+N 420 -410 420 -360 {lab=S1N}
+N 420 -360 420 -160 {lab=S1N}
+N 420 -160 420 -130 {lab=S1N}
+N 420 -360 560 -360 {lab=S1N}
+N 420 -160 500 -160 {lab=S1N}
+N 100 -240 100 -220 {lab=ZP}
+N 500 -240 500 -220 {lab=ZN}
+N 0 -330 0 -300 {lab=OUTP}
+N 0 -300 0 -20 {lab=OUTP}
+N 0 -20 0 30 {lab=OUTP}
+N 0 -300 100 -300 {lab=OUTP}
+N -300 -20 -80 -20 {lab=OUTP}
+N -80 -20 0 -20 {lab=OUTP}
+N -80 -20 -80 220 {lab=OUTP}
+N 600 -330 600 -300 {lab=OUTN}
+N 600 -300 600 -20 {lab=OUTN}
+N 600 -20 600 30 {lab=OUTN}
+N 500 -300 600 -300 {lab=OUTN}
+N 600 -20 680 -20 {lab=OUTN}
+N 680 -20 800 -20 {lab=OUTN}
+N 680 -20 680 220 {lab=OUTN}
+N -300 -100 140 -100 {lab=INP}
+N 460 -100 800 -100 {lab=INN}
+N 180 -70 180 -50 {lab=TAIL}
+N 420 -70 420 -50 {lab=TAIL}
+N 180 -50 300 -50 {lab=TAIL}
+N 300 -50 420 -50 {lab=TAIL}
+N 300 -50 300 30 {lab=TAIL}
+N 180 30 180 0 {lab=IB}
+N 180 0 240 0 {lab=IB}
+N 240 0 240 60 {lab=IB}
+N 220 60 240 60 {lab=IB}
+N 240 60 260 60 {lab=IB}
+N 0 60 0 90 {lab=VSS}
+N 0 90 0 150 {lab=VSS}
+N 180 60 180 90 {lab=VSS}
+N 180 90 180 150 {lab=VSS}
+N 300 60 300 90 {lab=VSS}
+N 300 90 300 150 {lab=VSS}
+N 600 60 600 90 {lab=VSS}
+N 600 90 600 150 {lab=VSS}
+N 0 150 180 150 {lab=VSS}
+N 180 150 300 150 {lab=VSS}
+N 300 150 600 150 {lab=VSS}
+N -80 220 20 220 {lab=OUTP}
+N -80 280 20 280 {lab=CMS}
+N 20 280 320 280 {lab=CMS}
+N 320 280 580 280 {lab=CMS}
+N 580 280 680 280 {lab=CMS}
+N 580 220 680 220 {lab=OUTN}
+N 320 280 320 520 {lab=CMS}
+N 320 520 400 520 {lab=CMS}
+N 160 340 160 370 {lab=VDD}
+N 160 370 160 400 {lab=VDD}
+N 440 340 440 370 {lab=VDD}
+N 440 370 440 400 {lab=VDD}
+N 120 400 100 400 {lab=CREF}
+N 100 400 100 460 {lab=CREF}
+N 100 460 160 460 {lab=CREF}
+N 160 430 160 460 {lab=CREF}
+N 160 460 160 490 {lab=CREF}
+N 480 400 500 400 {lab=CMO}
+N 500 400 500 460 {lab=CMO}
+N 440 460 500 460 {lab=CMO}
+N 500 460 800 460 {lab=CMO}
+N 440 430 440 460 {lab=CMO}
+N 440 460 440 490 {lab=CMO}
+N -300 520 120 520 {lab=VCM}
+N 160 550 160 570 {lab=CTAIL}
+N 440 550 440 570 {lab=CTAIL}
+N 160 570 300 570 {lab=CTAIL}
+N 300 570 440 570 {lab=CTAIL}
+N 300 570 300 630 {lab=CTAIL}
+N 180 630 180 600 {lab=IBC}
+N 180 600 240 600 {lab=IBC}
+N 240 600 240 660 {lab=IBC}
+N 220 660 240 660 {lab=IBC}
+N 240 660 260 660 {lab=IBC}
+N 180 660 180 690 {lab=VSS}
+N 180 690 180 740 {lab=VSS}
+N 300 660 300 690 {lab=VSS}
+N 300 690 300 740 {lab=VSS}
+N 180 740 300 740 {lab=VSS}
+C {iopin.sym} -300 -600 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -300 -570 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -300 -100 0 0 {name=p3 lab=INP}
+C {ipin.sym} 800 -100 0 1 {name=p4 lab=INN}
+C {opin.sym} -300 -20 0 1 {name=p5 lab=OUTP}
+C {opin.sym} 800 -20 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -300 520 0 0 {name=p7 lab=VCM}
+C {opin.sym} 800 460 0 0 {name=p8 lab=CMO}
+C {ipin.sym} -300 -540 0 0 {name=p9 lab=CMC}
+C {ipin.sym} -300 -510 0 0 {name=p10 lab=IB}
+C {ipin.sym} -300 -480 0 0 {name=p11 lab=IBC}
+C {lab_wire.sym} 100 -520 0 0 {name=l1 lab=VDD}
+C {lab_wire.sym} 100 150 0 0 {name=l2 lab=VSS}
+C {lab_wire.sym} 310 -440 0 0 {name=l3 lab=CMC}
+C {lab_wire.sym} 300 -10 0 0 {name=l4 lab=TAIL}
+C {lab_wire.sym} 170 -360 0 0 {name=l5 lab=S1P}
+C {lab_wire.sym} 540 -360 0 0 {name=l6 lab=S1N}
+C {lab_wire.sym} 100 -230 0 0 {name=l7 lab=ZP}
+C {lab_wire.sym} 500 -230 0 0 {name=l8 lab=ZN}
+C {lab_wire.sym} 170 280 0 0 {name=l9 lab=CMS}
+C {lab_wire.sym} 300 610 0 0 {name=l10 lab=CTAIL}
+C {lab_wire.sym} 140 460 0 0 {name=l11 lab=CREF}
+C {lab_pin.sym} 180 0 0 0 {name=l12 lab=IB}
+C {lab_pin.sym} 40 60 0 1 {name=l13 lab=IB}
+C {lab_pin.sym} 560 60 0 0 {name=l14 lab=IB}
+C {lab_pin.sym} 180 -100 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 160 340 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 440 340 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 160 520 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 440 520 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 180 600 0 0 {name=l21 lab=IBC}
+C {lab_wire.sym} 240 740 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 1 {name=MB l=2u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 60 0 0 {name=M0 l=2u w=10u ng=2 m=25 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M1P l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 1 {name=M1N l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 1 {name=M3P l=0.2u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=M3N l=0.2u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -360 0 1 {name=M5P l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -360 0 0 {name=M5N l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 1 {name=M6P l=2u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M6N l=2u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -270 0 1 {name=RZP w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -270 0 0 {name=RZN w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 100 -190 0 0 {name=CCP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -190 0 1 {name=CCN model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -80 250 0 1 {name=RSP w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 250 0 0 {name=RSN w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 20 250 0 0 {name=CSP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 250 0 1 {name=CSN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 1 {name=MBC l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 660 0 0 {name=MCT l=2u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MC1 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 520 0 0 {name=MC2 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 1 {name=MC3 l=0.2u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 400 0 0 {name=MC4 l=0.2u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
