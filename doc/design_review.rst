@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only
-the specification and the plan and worked concrete cases through it. A second
-reading of the plan and the specification added findings 11 and 12. Each finding
-below gives the failing case, its severity, the fix taken into the plan, and the
-test or run that covers it. A finding whose part is not built yet says so, and
-its part stands in ``signoff/pending``.
+the specification and the plan and worked concrete cases through it (findings 1
+to 10). The first transistor landing was then read and simulated at the four
+corners (findings 11 to 19), and a second reading of the plan and the
+specification added findings 20 and 21. Each finding below gives the failing
+case, its severity, the fix, and the test or run that covers it. A finding whose
+part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,23 +68,20 @@ its part stands in ``signoff/pending``.
        integrators at a rail, so the bench runs 32 clocks of recovery before
        the 200 it measures (see the failures log).
    * - 7
-     - mod_tt read with a rectangular window leaks out-of-band noise into the
-       band (42 to 63 dB on an ideal loop).
+     - mod_tt read without a window leaks out-of-band noise into the band (42
+       to 63 dB on an ideal loop).
      - medium
-     - Periodic Hann window, DC with its lobe and the tone's bin with two on
-       each side excluded, zero start phase.
-     - mod_tt bench (``measure.post mod_tt``) and the Hann tests in
-       ``tests/test_measure.py``.
+     - Zero start phase and a coherent tone. The reading that replaced the
+       Hann window is under finding 12.
+     - mod_tt bench (``measure.post mod_tt``) and ``tests/test_measure.py``.
    * - 8
      - About 600 PSP devices at 150 to 300 time points a clock make mod_tt take
        16 to 33 minutes, twice the first estimate.
      - medium
-     - Record the CPU cost per clock of loop200 at the first landing, start
-       mod_tt first, and cut it to 512 clocks if it passes 25 minutes.
-     - mod_tt is the first bench of ``signoff/ctdsm.toml``. The 1024-clock
-       record took 32.7 CPU minutes, so mod_tt runs 512 clocks with the tone
-       at bin 4, and the 1024-clock record is a make target. The costs are
-       recorded in the README.
+     - Record the CPU cost per clock, start mod_tt first, and choose its record
+       length with its tolerance (finding 13) and its reading (finding 12).
+     - mod_tt is the first bench of ``signoff/ctdsm.toml``. The costs per clock
+       and the CPU time of mod_tt are recorded in the README.
    * - 9
      - The body capacitance of an rppd unit (about 23 fF for Ru1) gives a mean
        delay of Ru C/6, about 0.2 ns, but the kit's model lumps it at the ends,
@@ -102,10 +100,87 @@ its part stands in ``signoff/pending``.
      - Budget corrected. It does not move the SNDR row.
      - Not built yet (model run with jitter).
    * - 11
+     - The leaf cells were written by a program and joined every pin by a
+       label, with no wire and no symbol, so no topology could be read in
+       xschem and no cell could be edited without the program.
+     - medium
+     - The writer is gone and the ``.sch`` files are the sources. ota1, ota2,
+       cmp and bias are drawn with wires, the arrays (DACs, trim banks,
+       ladder, retiming) keep their labels, and every leaf cell has its
+       symbol.
+     - Reading the cells in xschem. At the redraw every cell's netlist was
+       compared with the old one device by device (same names, nodes and
+       sizes), and ota1_loop, ota2_loop, cmfb1, cmfb2, cmp_resolve and
+       ladder_kick gave the same figures at tt.
+   * - 12
+     - 512-clock records of the ideal loop read by a Hann window with the
+       tone's bin and two on each side left out come out 1.6 dB high on
+       average and up to 10.8 dB high, because about 40 % of the in-band
+       noise lies below 1.5 MHz.
+     - high
+     - mod_tt records 640 clocks after 64 of settling and reads them through
+       a 129-tap lowpass at 1.5 times the band edge, which leaves 512
+       samples with the tone on bin 4. DC and the tone's bin are counted at
+       their neighbours' level.
+     - ``tests/test_shaped_sndr.py``: 408 records of 640 clocks from
+       ``model/loop.py`` against the SQNR of their 65536-clock runs. The mean
+       error lies between -1.1 and -0.3 dB, the spread under 1.9 dB, and the
+       old reading fails the test. The study is ``tools/shaped_sndr.py``.
+   * - 13
+     - The same 512 clocks read 57.1 dB at reltol 1e-3 and 65.8 dB at 1e-4
+       under gear, with more noise near the band edge at 1e-3.
+     - high
+     - TOLERANCE_FIX
+     - TOLERANCE_RUN
+   * - 14
+     - mod_tt stopped at 2.47 us under trap with "Timestep too small ...
+       node vdd", after "singular matrix: check node xdut.xi2.zp".
+     - high
+     - ZP_FIX
+     - ZP_RUN
+   * - 15
+     - ota1_noise drives both inputs from one source, and ngspice refers the
+       noise to that source, so the bench prints half of OTA1's input noise.
+       Driven from one input it is 10.5 nV/rtHz at tt against a budget of 8.4.
+     - high
+     - Drive one input, test the bench on an amplifier of known gain, and
+       enlarge the input pair or rewrite the noise budget.
+     - Not built yet. It goes with the corner work and stands in
+       ``signoff/pending`` under ota1-noise.
+   * - 16
+     - The bias mirrors run at 0.3 to 0.5 V more Vds than their diodes, so
+       XMN1 gives +28 % at ff_cold and OTA1's loop UGF at ss_hot reads 19 %
+       high with int1 at full swing.
+     - medium
+     - Cascoded or replica-biased mirrors, or much longer devices.
+     - Not built yet (bias bench at every corner), listed under bias-mirrors.
+   * - 17
+     - At the slow corners with the outputs at 0.6 +- 0.25 V, the CMFB tail and
+       OTA2's tail keep only 17 to 31 mV of Vds - Vdsat.
+     - low
+     - An operating-point bench that prints the smallest margins, and any
+       device under 50 mV widened or re-biased.
+     - Not built yet, listed under headroom.
+   * - 18
+     - At ff_cold with TRIM 6, int2 peaks at 0.502 V and loop200 reads 43 dB.
+     - medium
+     - Every bench that depends on RC finds its own code at its corner.
+     - Not built yet. int2_swing at ff_cold stands in ``signoff/pending``.
+   * - 19
+     - The comparators' SR latches hold a state that no DC solution can
+       choose, so the operating point of cmfb1 landed on their metastable
+       point or, at ss_cold, on ngspice's transient fallback.
+     - low
+     - The loop-gain benches that carry the comparator bank (cmfb1, cmfb2,
+       ota2_loop) hold each latch output at the decision of the static DAC
+       code through 2 kOhm. The phase margins did not move.
+     - cmfb1, cmfb2 and ota2_loop at the four corners with ``signoff sim``
+       showed no transient operating point.
+   * - 20
      - Only a configuration of kind analog requires DRC, LVS and a simulation
        of the extracted netlist, and the plan named none for the drawn
        integrator core. The ota1 rows would then pass on the schematic while
-       layout parasitics lower the unit-gain frequency, and two swapped DAC1
+       layout parasitics lower the unity-gain frequency, and two swapped DAC1
        segments would go unseen. The model's systematic DAC errors had no
        source.
      - high
@@ -116,7 +191,7 @@ its part stands in ``signoff/pending``.
        and the model's DAC errors use the fresh extraction.
      - Not built yet (layout). The rule stands in ``signoff/pending`` under
        int1-layout.
-   * - 12
+   * - 21
      - The offline trim chooser reads RC from the out-of-band noise shape, but
        DAC delay moves that shape too. The plan's loop gives an NTF gain of 4.05
        at fs/2 and 1.97 at fs/4 nominally, 3.17 and 2.51 at RC = 0.80, and
