@@ -136,8 +136,17 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - mod_tt stopped at 2.47 us under trap with "Timestep too small ...
        node vdd", after "singular matrix: check node xdut.xi2.zp".
      - high
-     - ZP_FIX
-     - ZP_RUN
+     - No circuit fault. At 2.473 us comparator 4 resolves a 1.7 mV
+       overdrive, and trapezoidal integration rings while it regenerates, so
+       the step falls to about 1e-21 s. ZP is joined to the rest of the
+       circuit only by the C2 capacitors and Rz, so at such steps its row is
+       the first to become numerically singular, and Newton fails. With
+       1 GOhm from every node to ground (rshunt), or with the damped trap of
+       xmu = 0.4, the same run went through. The transient benches use gear.
+     - A probe of the trap run at tt saving ZP, ZN, the integrators and every
+       comparator's latch nodes, and the two variants to 2.6 us, run by hand.
+       mod_tt runs to its end under gear at tt in CI, and ran once by hand at
+       ss_cold (see the README).
    * - 15
      - ota1_noise drives both inputs from one source, and ngspice refers the
        noise to that source, so the bench prints half of OTA1's input noise.

@@ -124,3 +124,38 @@ Transient cost of 10 s a clock
   450 points a clock. The transient benches now give a largest step of 0.5
   ns, reltol of 1e-3 and the KLU solver, about 87 points and 1.8 s a clock.
   A 24-clock run gave the same decisions at reltol 1e-3 and 1e-4.
+
+Loop-gain benches on a metastable comparator latch
+  The comparators' SR latches hold a state that no DC solution can choose.
+  With the comparator bank as int2's load, the operating point of cmfb1
+  found the latches' metastable point (0.56 V on every output) or, at
+  ss_cold, fell back to ngspice's transient operating point. The
+  loop-gain benches now hold each latch output at the decision of their
+  static DAC code through 2 kOhm, and the operating point converges by
+  gmin stepping at every corner with the same phase margins.
+
+Short records read high
+  mod_tt read 512 clocks through a Hann window with the tone's bin and two
+  on each side left out as signal. On the loop model that leaves out about
+  40 % of the in-band noise, because the resonator keeps the noise near DC
+  only about 6 dB under the band edge, so records read 1.6 dB high on
+  average and up to 10.8 dB high. mod_tt now records 640 clocks and reads
+  them through a lowpass (finding 12 of the design review).
+
+SNDR that depends on the simulator's tolerance
+  At reltol 1e-3 the transistor loop follows another decision sequence than
+  at tighter tolerances, with more noise near the band edge. loop200 at tt
+  gave the same decisions at reltol 3e-4 and 1e-4 (58.2 dB, int1 0.327 V,
+  int2 0.316 V in both), but 61.2 dB and 0.317 V and 0.291 V at 1e-3. The
+  transient benches of the loop run gear at reltol 3e-4.
+
+Transient stop under trapezoidal integration
+  mod_tt at tt under trap (reltol 1e-3, KLU) stopped at 2.473 us with
+  "Timestep too small ... node vdd" after "singular matrix: check node
+  xdut.xi2.zp". At that instant comparator 4 was regenerating from a 1.7 mV
+  overdrive, and the undamped trap drove the step to about 1e-21 s, where
+  ZP, which reaches the rest of the circuit only through the C2 capacitors
+  and Rz, became numerically singular. The same run went through with a
+  1 GOhm shunt on every node or with trap damped by xmu = 0.4, so the fault
+  lies in the integration method, not the circuit. The transient benches
+  use gear.
