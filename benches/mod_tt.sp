@@ -1,4 +1,4 @@
-mod_tt: modulator on transistors, 64 + 640 clocks, -6 dBFS at 1 MHz
+mod_tt: modulator on transistors, 64 + 512 clocks, -6 dBFS at 1 MHz
 .include $ROOT/benches/modulator.inc
 
 * -6 dBFS is 0.4 V peak differential, from zero phase
@@ -10,8 +10,8 @@ vinn vinn_s 0 sin(0.6 -0.2 1e6 0 0 0)
 .control
 set num_threads=1
 option klu reltol=3e-4 method=gear
-* 706 clocks: the last decision read needs the edge after it
-tran 0.5n 5515.625n 0 0.5n
+* 578 clocks: the last decision read needs the edge after it
+tran 0.5n 4515.625n 0 0.5n
 let clk = v(clk)
 let d0 = v(d0)
 let d1 = v(d1)

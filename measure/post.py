@@ -103,7 +103,7 @@ def loop200_figures(vectors, tone_hz=2e6, clocks=200, record=192,
     return figures
 
 
-def mod_tt_figures(vectors, settle=64, record=640, tone_bin=5, plot=None):
+def mod_tt_figures(vectors, settle=64, record=512, tone_bin=4, plot=None):
     _, codes = output_codes(vectors)
     if codes.size < settle + record:
         raise ValueError(f"{codes.size} clocks in the record, {settle + record} needed")
@@ -141,8 +141,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=["loop", "loop200", "mod_tt"])
     parser.add_argument("name", nargs="?")
     parser.add_argument("--gain", action="store_true", help="also print dc_gain_db")
-    parser.add_argument("--clocks", type=int, default=640, help="mod_tt record after 64 clocks of settling")
-    parser.add_argument("--tone-bin", type=int, default=5, help="mod_tt tone bin in the record")
+    parser.add_argument("--clocks", type=int, default=512, help="mod_tt record after 64 clocks of settling")
+    parser.add_argument("--tone-bin", type=int, default=4, help="mod_tt tone bin in the record")
     parser.add_argument("--plot", help="write the mod_tt spectrum to this PNG")
     args = parser.parse_args(argv)
 

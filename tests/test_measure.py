@@ -335,9 +335,9 @@ def test_mod_tt_figures_on_a_known_run():
     assert figures["sndr_db"] == pytest.approx(expected, abs=1e-9)
 
 
-def test_mod_tt_figures_default_record_is_640_clocks_at_bin_5():
-    n = np.arange(704)
-    tone = 3.5 * np.sin(2 * np.pi * 5 * n / 640)
+def test_mod_tt_figures_default_record_is_512_clocks_at_bin_4():
+    n = np.arange(576)
+    tone = 3.5 * np.sin(2 * np.pi * 4 * n / 512)
     dither = np.random.default_rng(4).uniform(-1, 1, n.size)
     codes = [int(2 * np.clip(np.round((x - 1 + d) / 2), -4, 3) + 1) for x, d in zip(tone, dither)]
     expected, _ = spectrum.filtered_sndr(np.array(codes[64:], dtype=float), 1e6, CLOCK, 4e6)

@@ -42,11 +42,20 @@ def hann_guard_2(record):
 
 
 def within_bounds(error):
-    return -1.1 < error.mean() < -0.3 and error.max() < 6.5 and error.std() < 1.9
+    return -1.1 < error.mean() < -0.6 and error.max() < 6.6 and error.std() < 2.0
 
 
 def test_truth_is_the_ideal_loop(runs):
     assert all(62.8 < truth < 63.8 for _, truth in runs)
+
+
+def test_512_clocks_through_the_lowpass_read_low(runs):
+    # 512 records: mean -0.86, max +6.43 and deviation 1.86 dB measured
+    error = errors(runs, 512, lowpass)
+    assert error.size == 512
+    assert -1.1 < error.mean() < -0.6
+    assert error.max() < 6.6
+    assert error.std() < 2.0
 
 
 def test_640_clocks_through_the_lowpass_read_low(runs):

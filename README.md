@@ -84,9 +84,9 @@ wire loads (the kit's cparasitic): the virtual grounds, the integrator
 outputs, the comparator clock and taps, the references, the bias lines and the
 DAC drive lines. Each DAC unit is netlisted as four series rppd segments, as
 the layout will draw it, so that its body capacitance is spread along it. The
-schematics of the OTAs, bias, DACs, trim banks and retiming are drawn by the
-scripts in `tools/schematics`, and a test checks that the committed schematics
-match them.
+OTAs, the comparator and the bias cell are drawn with wires. The arrays (DACs,
+trim banks, ladder and retiming) join their units by labels. Every leaf cell
+has its symbol beside it, which also fixes the port order of its subcircuit.
 
 Each integrator brings out both ends of two loop breaks: the OTA outputs (OAP,
 OAN) apart from the network (OUTP, OUTN), and CMO apart from CMC. The top level
@@ -105,8 +105,16 @@ code is in `measure/` and is tested in `tests/`.
 | ota2_loop | pm_deg | as ota1_loop, for OTA2 with the comparator bank as load |
 | cmfb1, cmfb2 | pm_deg | AC, CM loop broken between CMO and CMC |
 | loop200 | int1_peak_v, int2_peak_v, sndr_db, power_mw | whole modulator, 200 clocks from the operating point, -6 dBFS at 2 MHz from zero phase; SNDR from a sine fit over the last 192 clocks, residual Hann-windowed and summed to 4 MHz |
-| mod_tt | sndr_db | whole modulator at tt, 64 + 1024 clocks, -6 dBFS at 1 MHz (bin 8) from zero phase; periodic Hann window, DC and the tone's bin with two on each side left out |
+| mod_tt | sndr_db | whole modulator at tt, 64 + 640 clocks, -6 dBFS at 1 MHz from zero phase; the 640 decisions pass a 129-tap lowpass at 6 MHz, and the 512 samples with a full history are read with the tone on bin 4, DC and the tone's bin counted at their neighbours' level |
 
-Every bench holds TRIM at 6.
+Every bench holds TRIM at 6. The loop-gain benches hold the static DAC code
+that the input balances, and hold each comparator's SR latch at the decision
+of that code through 2 kOhm, because a DC solution cannot choose a latch's
+state.
+
+The transient benches of the loop run gear integration at reltol 3e-4 with
+KLU and a largest step of 0.5 ns. At reltol 1e-3 the loop follows another
+decision sequence, and under trapezoidal integration a run stops when a
+comparator regenerates slowly (see `doc/failures.rst`).
 
 COST_SECTION
