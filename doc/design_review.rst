@@ -118,14 +118,17 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        average and up to 10.8 dB high, because about 40 % of the in-band
        noise lies below 1.5 MHz.
      - high
-     - mod_tt records 640 clocks after 64 of settling and reads them through
-       a 129-tap lowpass at 1.5 times the band edge, which leaves 512
-       samples with the tone on bin 4. DC and the tone's bin are counted at
-       their neighbours' level.
-     - ``tests/test_shaped_sndr.py``: 408 records of 640 clocks from
-       ``model/loop.py`` against the SQNR of their 65536-clock runs. The mean
-       error lies between -1.1 and -0.3 dB, the spread under 1.9 dB, and the
-       old reading fails the test. The study is ``tools/shaped_sndr.py``.
+     - mod_tt records 512 clocks after 64 of settling and reads them through
+       a 129-tap lowpass at 1.5 times the band edge, which leaves 384
+       samples with the tone on bin 3. DC and the tone's bin are counted at
+       their neighbours' level. 640 clocks would halve the worst overshoot
+       but cost about 11 more minutes of CPU.
+     - ``tests/test_shaped_sndr.py``: 512 records of 512 clocks from four
+       seeded runs of ``model/loop.py`` against the SQNR of their 65536-clock
+       runs read -0.86 dB on average, with a spread of 1.86 dB and at most
+       +6.4 dB. The test holds the mean between -1.1 and -0.6 dB, the spread
+       under 2 dB and the maximum under +6.6 dB, and the old reading fails
+       it. The study is ``tools/shaped_sndr.py``.
    * - 13
      - The same 512 clocks read 57.1 dB at reltol 1e-3 and 65.8 dB at 1e-4
        under gear, with more noise near the band edge at 1e-3.

@@ -139,8 +139,9 @@ Short records read high
   on each side left out as signal. On the loop model that leaves out about
   40 % of the in-band noise, because the resonator keeps the noise near DC
   only about 6 dB under the band edge, so records read 1.6 dB high on
-  average and up to 10.8 dB high. mod_tt now records 640 clocks and reads
-  them through a lowpass (finding 12 of the design review).
+  average and up to 10.8 dB high. mod_tt now reads its 512 clocks through a
+  lowpass, which reads 0.86 dB low on average (finding 12 of the design
+  review).
 
 SNDR that depends on the simulator's tolerance
   At reltol 1e-3 the transistor loop follows another decision sequence than

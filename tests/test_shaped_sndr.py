@@ -49,22 +49,18 @@ def test_truth_is_the_ideal_loop(runs):
     assert all(62.8 < truth < 63.8 for _, truth in runs)
 
 
-def test_512_clocks_through_the_lowpass_read_low(runs):
-    # 512 records: mean -0.86, max +6.43 and deviation 1.86 dB measured
-    error = errors(runs, 512, lowpass)
-    assert error.size == 512
-    assert -1.1 < error.mean() < -0.6
-    assert error.max() < 6.6
-    assert error.std() < 2.0
-
-
-def test_640_clocks_through_the_lowpass_read_low(runs):
-    # 408 records: mean -0.68, max +5.49 and deviation 1.59 dB measured
-    error = errors(runs, 640, lowpass)
-    assert error.size == 408
-    assert -1.1 < error.mean() < -0.3
-    assert error.max() < 6.5
-    assert error.std() < 1.9
+# measured: 512 clocks read -0.86 dB on average, at most +6.43 and with a
+# deviation of 1.86 dB; 640 clocks -0.68, +5.49 and 1.59 dB
+@pytest.mark.parametrize("length, records, mean, most, deviation", [
+    (512, 512, (-1.1, -0.6), 6.6, 2.0),
+    (640, 408, (-1.1, -0.3), 6.5, 1.9),
+])
+def test_lowpass_reading_reads_low(runs, length, records, mean, most, deviation):
+    error = errors(runs, length, lowpass)
+    assert error.size == records
+    assert mean[0] < error.mean() < mean[1]
+    assert error.max() < most
+    assert error.std() < deviation
 
 
 def test_hann_guard_2_on_512_clocks_reads_high(runs):

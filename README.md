@@ -105,7 +105,7 @@ code is in `measure/` and is tested in `tests/`.
 | ota2_loop | pm_deg | as ota1_loop, for OTA2 with the comparator bank as load |
 | cmfb1, cmfb2 | pm_deg | AC, CM loop broken between CMO and CMC |
 | loop200 | int1_peak_v, int2_peak_v, sndr_db, power_mw | whole modulator, 200 clocks from the operating point, -6 dBFS at 2 MHz from zero phase; SNDR from a sine fit over the last 192 clocks, residual Hann-windowed and summed to 4 MHz |
-| mod_tt | sndr_db | whole modulator at tt, 64 + 640 clocks, -6 dBFS at 1 MHz from zero phase; the 640 decisions pass a 129-tap lowpass at 6 MHz, and the 512 samples with a full history are read with the tone on bin 4, DC and the tone's bin counted at their neighbours' level |
+| mod_tt | sndr_db | whole modulator at tt, 64 + 512 clocks, -6 dBFS at 1 MHz from zero phase; the 512 decisions pass a 129-tap lowpass at 6 MHz, and the 384 samples with a full history are read with the tone on bin 3, DC and the tone's bin counted at their neighbours' level |
 
 Every bench holds TRIM at 6. The loop-gain benches hold the static DAC code
 that the input balances, and hold each comparator's SR latch at the decision
