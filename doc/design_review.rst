@@ -133,8 +133,11 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - The same 512 clocks read 57.1 dB at reltol 1e-3 and 65.8 dB at 1e-4
        under gear, with more noise near the band edge at 1e-3.
      - high
-     - TOLERANCE_FIX
-     - TOLERANCE_RUN
+     - The tolerance is chosen by convergence. Gear at reltol 3e-4 is the
+       cheapest setting whose SNDR lies within 1 dB and whose swings lie
+       within 2 % of a run at 1e-4. 1e-3 fails it by 8 % on int2's peak.
+     - The convergence runs of loop200 and mod_tt at tt recorded in
+       ``doc/convergence.rst``. loop200 and mod_tt run at reltol 3e-4 in CI.
    * - 14
      - mod_tt stopped at 2.47 us under trap with "Timestep too small ...
        node vdd", after "singular matrix: check node xdut.xi2.zp".
