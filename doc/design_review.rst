@@ -188,9 +188,11 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - low
      - The loop-gain benches that carry the comparator bank (cmfb1, cmfb2,
        ota2_loop) hold each latch output at the decision of the static DAC
-       code through 2 kOhm. The phase margins did not move.
+       code through 500 Ohm, and add 1 TOhm from every node to ground so that
+       the DAC segment nodes stay regular during the DC search. The phase
+       margins did not move.
      - cmfb1, cmfb2 and ota2_loop at the four corners with ``signoff sim``
-       showed no transient operating point.
+       showed no transient operating point, and neither does the CI run.
    * - 20
      - Only a configuration of kind analog requires DRC, LVS and a simulation
        of the extracted netlist, and the plan named none for the drawn

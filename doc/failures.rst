@@ -129,10 +129,15 @@ Loop-gain benches on a metastable comparator latch
   The comparators' SR latches hold a state that no DC solution can choose.
   With the comparator bank as int2's load, the operating point of cmfb1
   found the latches' metastable point (0.56 V on every output) or, at
-  ss_cold, fell back to ngspice's transient operating point. The
-  loop-gain benches now hold each latch output at the decision of their
-  static DAC code through 2 kOhm, and the operating point converges by
-  gmin stepping at every corner with the same phase margins.
+  ss_cold, fell back to ngspice's transient operating point. Holding each
+  latch output at the decision of the static DAC code through 2 kOhm mended
+  cmfb1, but then ota2_loop fell back at ss_cold, and 500 Ohm moved the
+  fallback to cmfb1. The gmin search also passed through "singular matrix"
+  on the DAC segment nodes, which reach the circuit only through the kit's
+  rppd model. The loop-gain benches with the comparator bank now hold the
+  latches through 500 Ohm and add 1 TOhm from every node to ground
+  (rshunt), and their operating points converge by gmin stepping at every
+  corner with the same phase margins.
 
 Short records read high
   mod_tt read 512 clocks through a Hann window with the tone's bin and two

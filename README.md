@@ -20,7 +20,33 @@ linearity.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, at
+TRIM = 6, from the CI run of `signoff run signoff/ctdsm.toml` on commit
+7c64475 (2026-12-20). No layout is drawn yet, and the model rows wait for the
+model.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
+|---|---|---|---|---|---|---|
+| ota1_ugf (MHz) | >= 400 | 659 | 710 | 506 | 830 | schematic |
+| ota1_pm (deg) | >= 55 | 69.8 | 66.1 | 74.9 | 65.3 | schematic |
+| ota1_gain (dB, stretch) | >= 50 | 48.7 | 48.3 | 46.3 | 50.8 | schematic |
+| ota2_pm (deg) | >= 55 | 62.3 | 64.7 | 66.1 | 57.8 | schematic |
+| cmfb1_pm (deg) | >= 50 | 63.8 | 67.9 | 67.6 | 59.3 | schematic |
+| cmfb2_pm (deg) | >= 50 | 67.4 | 69.2 | 72.7 | 61.6 | schematic |
+| int1_swing (V) | <= 0.5 | 0.327 | 0.315 | 0.307 | 0.453 | schematic |
+| int2_swing (V) | <= 0.5 | 0.316 | 0.292 | 0.281 | **0.579** | schematic |
+| loop_function (dB) | >= 40 | 58.2 | 55.0 | 54.5 | 43.4 | schematic |
+| power (mW) | <= 8 | 3.96 | | | | schematic |
+| loop_tt (dB) | >= 56 | 62.5 | | | | schematic |
+| sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
+| rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
+
+int2_swing misses at ff_cold, where RC is 0.80 of nominal and TRIM 6 is no
+longer the right code. Each bench is to find its own code at its corner,
+which is not built yet. loop_tt is read through a lowpass that reads
+0.86 dB low on average with a spread of 1.86 dB on records of the loop model
+(`tests/test_shaped_sndr.py`), so a single record can read up to about 6 dB
+high or 5 dB low.
 
 Only the sign-off can sign this design off. Its command, `signoff`, is a tool
 this project needs (it is installed on the build machine, not in this
@@ -37,7 +63,10 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | `make tt` | runs the modulator on transistors at the typical corner (mod_tt) and prints its SNDR |
 | `make test` | runs the tests of the measurement code and the loop model |
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make
+mod-tt-1024` runs a 1024-clock record of the modulator at tt, which takes
+about 90 minutes, and `make spectrum` copies the spectrum of the last mod_tt
+run to `doc/mod_tt_spectrum.png`.
 
 Tools: ngspice 45, xschem 3.4, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`,
 GNU make and Python 3.11 with the packages of `requirements.txt`.
@@ -108,13 +137,22 @@ code is in `measure/` and is tested in `tests/`.
 | mod_tt | sndr_db | whole modulator at tt, 64 + 512 clocks, -6 dBFS at 1 MHz from zero phase; the 512 decisions pass a 129-tap lowpass at 6 MHz, and the 384 samples with a full history are read with the tone on bin 3, DC and the tone's bin counted at their neighbours' level |
 
 Every bench holds TRIM at 6. The loop-gain benches hold the static DAC code
-that the input balances, and hold each comparator's SR latch at the decision
-of that code through 2 kOhm, because a DC solution cannot choose a latch's
-state.
+that the input balances. Those with the comparator bank also hold each SR
+latch at the decision of that code through 500 Ohm, because a DC solution
+cannot choose a latch's state, and add 1 TOhm from every node to ground so
+that the DC search does not stall on the DAC segment nodes.
 
 The transient benches of the loop run gear integration at reltol 3e-4 with
 KLU and a largest step of 0.5 ns. At reltol 1e-3 the loop follows another
 decision sequence, and under trapezoidal integration a run stops when a
 comparator regenerates slowly (see `doc/failures.rst`).
 
-COST_SECTION
+## Simulation cost
+
+The transient benches run gear at reltol 3e-4, the cheapest setting that
+agrees with reltol 1e-4 within 1 dB of SNDR and 2 % of swing
+(`doc/convergence.rst`). In that check loop200 cost 5.4 s of wall time a
+clock at tt (232 clocks in 1261 s) and a 706-clock run of mod_tt 5.2 s a
+clock, with the other runs of the check sharing the cores. In the CI run
+named above, mod_tt (578 clocks) took MOD_TT_TIME, and the whole CI run
+CI_TIME on 8 cores.
