@@ -15,20 +15,7 @@ xi2 vdd 0 x1p x1n vrefp vrefn vcm x2p x2n x2p x2n cmo cmc
 + hi hi hi hi lo lo lo lo lo lo lo hi hi hi int2
 xq vdd 0 vrefp vrefn x2p x2n lo q0 q1 q2 q3 q4 q5 q6 quant
 
-* held decisions: the SR latches keep a state that no DC solution can
-* choose, so each is held at the decision of the DAC code through 500 Ohm
-rq0 q0 hi 500
-rq1 q1 hi 500
-rq2 q2 hi 500
-rq3 q3 hi 500
-rq4 q4 lo 500
-rq5 q5 lo 500
-rq6 q6 lo 500
-
-* 1 TOhm from every node to ground keeps the DAC segment nodes, which reach
-* the circuit only through the kit's rppd model, from going singular while
-* the DC search runs through wild voltages
-.option rshunt=1e12
+.include $ROOT/benches/held_decisions.inc
 
 vz cmc cmo dc 0 ac 1
 iz 0 cmc dc 0 ac 0

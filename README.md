@@ -46,7 +46,8 @@ longer the right code. Each bench is to find its own code at its corner,
 which is not built yet. loop_tt is read through a lowpass that reads
 0.86 dB low on average with a spread of 1.86 dB on records of the loop model
 (`tests/test_shaped_sndr.py`), so a single record can read up to about 6 dB
-high or 5 dB low.
+high or 5 dB low. mod_tt run once by hand at ss_cold, also at TRIM 6, ran to
+its end and read 58.2 dB (`doc/convergence.rst`).
 
 Only the sign-off can sign this design off. Its command, `signoff`, is a tool
 this project needs (it is installed on the build machine, not in this
@@ -105,7 +106,8 @@ their SR latches. On the falling edge the kit flip-flops take the decisions for
 D0 to D6, and a pass-gate latch for each DAC rail, with the comparator's SR
 latch as its master, releases them to the switch drivers. Both DACs therefore
 switch half a clock after sampling, 0.51 to 0.54 ns after the falling edge at
-ss_cold (retime_delay), where a flip-flop in the DAC path took about 0.8 ns.
+ss_cold (retime_delay, run with `signoff sim` on 2026-12-20), where a
+flip-flop in the DAC path took about 0.8 ns.
 
 Every MOS device takes its junction areas from the kit's own model, which
 computes them from w and ng when they are not given. Long nets carry estimated
@@ -154,5 +156,12 @@ agrees with reltol 1e-4 within 1 dB of SNDR and 2 % of swing
 (`doc/convergence.rst`). In that check loop200 cost 5.4 s of wall time a
 clock at tt (232 clocks in 1261 s) and a 706-clock run of mod_tt 5.2 s a
 clock, with the other runs of the check sharing the cores. In the CI run
-named above, mod_tt (578 clocks) took MOD_TT_TIME, and the whole CI run
-CI_TIME on 8 cores.
+named above, mod_tt (578 clocks) took 55 minutes of wall time on one core,
+5.7 s a clock, with the four loop200 runs sharing the machine for its first
+25 minutes. The whole CI run took 55 minutes on 8 cores, because mod_tt
+starts first and the other benches finish beside it.
+
+![mod_tt spectrum](doc/mod_tt_spectrum.png)
+
+The spectrum above is that mod_tt record at tt, with a Hann window for the
+plot. Its SNDR is read through the lowpass as described under Benches.
