@@ -22,7 +22,7 @@ linearity.
 
 Every figure below comes from the schematic with estimated wire loads, at
 TRIM = 6, from the CI run of `signoff run signoff/ctdsm.toml` on commit
-7c64475 (2026-12-20). No layout is drawn yet, and the model rows wait for the
+435dbb8 (2026-12-20). No layout is drawn yet, and the model rows wait for the
 model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
@@ -135,7 +135,7 @@ code is in `measure/` and is tested in `tests/`.
 | ota1_loop | ugf_mhz, pm_deg, dc_gain_db | AC, OTA1 loop broken at its outputs, integrator network and int2 as load, voltage and current injection |
 | ota2_loop | pm_deg | as ota1_loop, for OTA2 with the comparator bank as load |
 | cmfb1, cmfb2 | pm_deg | AC, CM loop broken between CMO and CMC |
-| loop200 | int1_peak_v, int2_peak_v, sndr_db, power_mw | whole modulator, 200 clocks from the operating point, -6 dBFS at 2 MHz from zero phase; SNDR from a sine fit over the last 192 clocks, residual Hann-windowed and summed to 4 MHz |
+| loop200 | int1_peak_v, int2_peak_v, sndr_db, power_mw | whole modulator, 32 clocks of start-up from the operating point and 200 measured, -6 dBFS at 2 MHz from zero phase; SNDR from a sine fit over the last 192 clocks, residual Hann-windowed and summed to 4 MHz |
 | mod_tt | sndr_db | whole modulator at tt, 64 + 512 clocks, -6 dBFS at 1 MHz from zero phase; the 512 decisions pass a 129-tap lowpass at 6 MHz, and the 384 samples with a full history are read with the tone on bin 3, DC and the tone's bin counted at their neighbours' level |
 
 Every bench holds TRIM at 6. The loop-gain benches hold the static DAC code
@@ -156,9 +156,9 @@ agrees with reltol 1e-4 within 1 dB of SNDR and 2 % of swing
 (`doc/convergence.rst`). In that check loop200 cost 5.4 s of wall time a
 clock at tt (232 clocks in 1261 s) and a 706-clock run of mod_tt 5.2 s a
 clock, with the other runs of the check sharing the cores. In the CI run
-named above, mod_tt (578 clocks) took 55 minutes of wall time on one core,
-5.7 s a clock, with the four loop200 runs sharing the machine for its first
-25 minutes. The whole CI run took 55 minutes on 8 cores, because mod_tt
+named above, mod_tt (578 clocks) took 48 minutes of wall time on one core,
+5.0 s a clock, with the four loop200 runs sharing the machine for its first
+22 minutes. The whole CI run took 48 minutes on 8 cores, because mod_tt
 starts first and the other benches finish beside it.
 
 ![mod_tt spectrum](doc/mod_tt_spectrum.png)
