@@ -66,7 +66,7 @@ On a fresh machine with the tools below, these two commands do all the set-up
 
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make
 mod-tt-1024` runs a 1024-clock record of the modulator at tt, which takes
-about 90 minutes, and `make spectrum` copies the spectrum of the last mod_tt
+about 90 minutes at the 5 s a clock of mod_tt (not run this time), and `make spectrum` copies the spectrum of the last mod_tt
 run to `doc/mod_tt_spectrum.png`.
 
 Tools: ngspice 45, xschem 3.4, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`,
