@@ -83,6 +83,13 @@ proc capbank_terminal {top name label} {
     return [list [expr {$ox + $lx}] [expr {$oy + $ly}]]
 }
 
+# from a metal1 row of a stripe up to metal3
+proc capbank_row_via {x y} {
+    capbank_rect metal2 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+    capbank_via via1 $x $y 0.2
+    capbank_via via2 $x $y 0.2
+}
+
 # metal stack from a metal3 line end at x y up to a top plate strip
 proc capbank_plate_stack {x y top} {
     capbank_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -98,15 +105,16 @@ proc capbank1 {} {
     set top capbank1
     load $top -silent
 
-    # switch stripes, gate contacts at both ends
+    # switch stripes, gate contacts at both ends; the rows stay on metal1 to
+    # keep the coupling between the virtual ground and the unit plates low
     set stripe_y {0.75 3.42 6.09 8.76}
     set stripe_w {16 28 52 48}
     foreach bit {0 1 2} {
         capbank_device $top MS$bit sg13_lv_nmos 1 corner 0 [lindex $stripe_y $bit] \
-            w [lindex $stripe_w $bit] l 0.35 nf 1 guard 1
+            w [lindex $stripe_w $bit] l 0.35 nf 1 guard 1 viasrc 0 viadrn 0
     }
     set bounds [capbank_device $top MS3 sg13_lv_nmos 1 corner 0 [lindex $stripe_y 3] \
-        w 48 l 0.35 nf 2 guard 1 conn_gates 1]
+        w 48 l 0.35 nf 2 guard 1 conn_gates 1 viasrc 0 viadrn 0]
     set stripe_top [lindex $bounds 3]
 
     # virtual ground rows, unit plate rows and gates of the stripes
@@ -180,7 +188,7 @@ proc capbank1 {} {
     set spine 2.0
     capbank_rect metal3 [expr {$spine - 0.15}] [expr {$drain_y(0) - 0.15}] [expr {$spine + 0.15}] $plate_y
     foreach bit {0 1 2 3} {
-        capbank_via via2 $spine $drain_y($bit) 0.2
+        capbank_row_via $spine $drain_y($bit)
     }
     capbank_plate_stack $spine $plate_y [expr {$cap_y + 2.0}]
     capbank_label VG metal3 [expr {$spine - 0.15}] 13.0 [expr {$spine + 0.15}] 13.3
@@ -196,7 +204,7 @@ proc capbank1 {} {
         }
         capbank_rect metal3 [expr {$x - 0.15}] [expr {[lindex $rows 0] - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
         foreach row $rows {
-            capbank_via via2 $x $row 0.2
+            capbank_row_via $x $row
         }
         capbank_via via3 $x [lindex $unit_track_y $bit] 0.2
     }
