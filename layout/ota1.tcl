@@ -29,11 +29,11 @@ proc stack {x y lo hi} {
     }
 }
 
-proc topstack {x y} {
+proc topstack {x y lo} {
     square metal6 $x $y 1.8
     square metal5 $x $y 1.0
     square via5 $x $y 0.62
-    stack $x $y 2 5
+    stack $x $y $lo 5
 }
 
 proc vline {layer x y1 y2 {width 0.5}} {
@@ -54,13 +54,18 @@ proc mark {text layer x y} {
     select clear
 }
 
-# mos device from the kit generator, placed by its centre
+# kit mos generator, placed by device center
 proc mos {name type cx cy w l nf conn} {
     global dev
     set width [expr {$l + 0.68 + ($nf - 1) * ($l + 0.38)}]
+
+    # the pmos cell carries its own nwell, 0.31u past the diffusion
     if {$type eq "sg13_lv_pmos"} {
         set width [expr {$width + 0.62}]
     }
+
+    # full-length source and drain vias on 2u fingers come too close to
+    # the gate metal2, so they stop short there
     set cover [expr {$l > 1 ? 90 : 100}]
     set height [expr {$w + 0.74}]
     box values [snap [expr {$cx - $width / 2.0}]]um [snap [expr {$cy - $height / 2.0}]]um \
@@ -134,7 +139,8 @@ proc ntap {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
 }
 
-# gds records for the implant marks that magic leaves off its resistors
+# magic writes rppd and rhigh without extblock (111/0), and rhigh without
+# nsd (7/0), so both marks come from a small gds cell read as it is
 proc gdsrecord {type data} {
     return [binary format SS [expr {4 + [string length $data]}] $type]$data
 }
@@ -169,7 +175,7 @@ proc gdsmarks {file cell boxes} {
     close $out
 }
 
-# resistor from the kit generator, vertical, placed by its centre
+# kit resistor generator, vertical, placed by center
 proc resistor {name type cx cy w l} {
     global marks
     set height [expr {$l + 0.86}]
@@ -232,8 +238,8 @@ proc ota1 {} {
     strap m3n $m3nnets S1N 82.2 0.6 4.6
     set all {}
     for {set f 0} {$f < 20} {incr f} {lappend all $f}
-    gatestrap m5p -1 $all -40.4 -4.1
-    gatestrap m5n -1 $all 4.1 40.4
+    gatestrap m5p -1 $all -18.5 -4.1
+    gatestrap m5n -1 $all 4.1 18.5
     gatestrap m3p 1 {0 1 2 3 4} -3.8 3.8
     gatestrap m3n 1 {0 1 2 3 4} -3.8 3.8
     mark CMC metal3 0.0 86.72
@@ -267,7 +273,7 @@ proc ota1 {} {
     for {set r 0} {$r < 8} {incr r} {
         lappend rows [expr {14.0 + 6.94 * $r}]
     }
-    set centres {
+    set centers {
         {TAIL TAIL TAIL} {TAIL TAIL TAIL} {TAIL TAIL TAIL TAIL} {TAIL IB IB TAIL}
         {TAIL TAIL TAIL TAIL} {TAIL TAIL TAIL} {TAIL TAIL TAIL} {TAIL TAIL TAIL}
     }
@@ -275,7 +281,7 @@ proc ota1 {} {
     for {set r 0} {$r < 8} {incr r} {
         set y [lindex $rows $r]
         set name row$r
-        set pairs [llength [lindex $centres $r]]
+        set pairs [llength [lindex $centers $r]]
         set nf [expr {20 + 2 * $pairs}]
         mos $name sg13_lv_nmos 0.0 $y 5 2 $nf 1
         set nets {}
@@ -287,7 +293,7 @@ proc ota1 {} {
             } elseif {$k > $nf - 10} {
                 lappend nets OUTN
             } else {
-                lappend nets [lindex $centres $r [expr {($k - 11) / 2}]]
+                lappend nets [lindex $centers $r [expr {($k - 11) / 2}]]
             }
         }
         set edge [expr {[column $name 9] + 0.3}]
@@ -392,51 +398,51 @@ proc ota1 {} {
     }
     mark VSS metal4 -10.0 30.0
 
-    # passives, one column each side
+    # capacitors in the corners, resistors beside the output trunks
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "p" : "n"}]
         set out [expr {$side < 0 ? "OUTP" : "OUTN"}]
+        set xo [expr {$side * 37.5}]
+        set xr [expr {$side * 39.5}]
 
         # miller capacitor and zero resistor
-        set cx [expr {$side * 49.5}]
-        mim cc$s $cx 83.0 16
-        set xt [expr {$side * 40.1}]
-        rect metal5 [expr {$side < 0 ? -41.0 : 39.6}] 78.28 [expr {$side < 0 ? -39.6 : 41.0}] 79.28
-        stack $xt 78.78 3 5
-        rect metal6 [expr {$cx - 1.0}] 71.0 [expr {$cx + 1.0}] 76.0
-        topstack $cx 71.8
-        set ends [resistor rz$s rppd $cx 65.43 2 7]
-        rect metal2 [expr {$cx - 0.3}] [lindex $ends 0] [expr {$cx + 0.3}] 72.0
+        set cx [expr {$side * 27.6}]
+        mim cc$s $cx 75.1 16
+        rect metal5 [expr {$side * 19.1}] 78.28 [expr {$side * 17.7}] 79.28
+        stack [expr {$side * 18.2}] 78.78 3 5
+        rect metal6 [expr {$side * 40.4}] 78.6 [expr {$side * 35.0}] 80.4
+        topstack $xr 79.5 2
+        set ends [resistor rz$s rppd $xr 73.93 2 7]
+        rect metal2 [expr {$xr - 0.3}] [lindex $ends 0] [expr {$xr + 0.3}] 79.6
         set yr [lindex $ends 1]
-        square via2 $cx $yr 0.2
-        hline metal3 $yr [expr {$cx + 0.3 * $side}] [expr {$side * 37.2}]
-        square via3 [expr {$side * 37.5}] $yr 0.2
+        square via2 $xr $yr 0.2
+        hline metal3 $yr [expr {$xr + 0.3 * $side}] [expr {$xo - 0.3 * $side}]
+        square via3 $xo $yr 0.2
 
         # cm sense resistor and capacitor
-        set xr [expr {$side * 44.5}]
         set ends [resistor rs$s rhigh $xr 25.03 0.5 18.4]
         set yr [lindex $ends 0]
         stack $xr $yr 2 3
-        hline metal3 $yr $xr [expr {$side * 37.2}]
-        square via3 [expr {$side * 37.5}] $yr 0.2
+        hline metal3 $yr $xr [expr {$xo - 0.3 * $side}]
+        square via3 $xo $yr 0.2
         set yr [lindex $ends 1]
         stack $xr $yr 2 4
         vline metal4 $xr -1.7 [expr {$yr + 0.2}] 0.6
         square via3 $xr -1.5 0.2
 
-        set cx [expr {$side * 48.0}]
-        mim cs$s $cx 6.0 10
-        rect metal6 [expr {$side < 0 ? -43.5 : 36.6}] 5.1 [expr {$side < 0 ? -36.6 : 43.5}] 6.9
-        topstack [expr {$side * 37.5}] 6.0
-        rect metal5 [expr {$cx - 0.5}] -1.9 [expr {$cx + 0.5}] 0.6
-        stack $cx -1.5 3 5
+        mim cs$s [expr {$side * 30.6}] 17.6 10
+        rect metal6 [expr {$side * 38.4}] 19.1 [expr {$side * 35.0}] 20.9
+        topstack $xo 20.0 4
+        rect metal5 [expr {$side * 39.8}] 13.5 [expr {$side * 36.1}] 14.5
+        square metal4 $xr 14.0 0.4
+        square via4 $xr 14.0 0.2
 
-        vline metal4 [expr {$side * 37.5}] 5.8 82.3 0.6
-        square via3 [expr {$side * 37.5}] 80.4 0.2
-        square via3 [expr {$side * 37.5}] 82.0 0.2
-        mark $out metal4 [expr {$side * 37.5}] 40.0
+        vline metal4 $xo 13.5 82.3 0.6
+        square via3 $xo 80.4 0.2
+        square via3 $xo 82.0 0.2
+        mark $out metal4 $xo 40.0
     }
-    hline metal3 -1.5 -48.3 48.3
+    hline metal3 -1.5 -39.8 39.8
 
     # implant marks on the resistors
     gdsmarks [file normalize ota1_marks.gds] ota1_marks $marks
@@ -446,14 +452,10 @@ proc ota1 {} {
     box values 0 0 0 0
     getcell ota1_marks
 
-    select top cell
-    puts "ota1 bbox [box values]"
-    drc catchup
-    drc check
-    puts "ota1 magic drc [drc count total]"
     writeall force
     save ota1
 }
 
+random seed 1
 ota1
 quit -noprompt
