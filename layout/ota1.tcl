@@ -245,7 +245,7 @@ proc ota1 {} {
     mark CMC metal3 0.0 86.72
     mark VDD metal3 -10.0 87.6
 
-    # input pair, abba, with a grounded dummy at each end
+    # input pair, abba
     set yi 72.2
     mos m1 sg13_lv_nmos 0.0 $yi 10 0.3 12 0
     set pairnets {S1P TAIL S1N TAIL S1P TAIL S1N TAIL S1P TAIL S1N TAIL S1P}
@@ -257,6 +257,9 @@ proc ota1 {} {
     gatestrap m1 -1 {1 2 5 6 9 10} -3.4 3.4
     mark INP metal3 -4.0 [gaterow m1 1]
     mark INN metal3 -3.2 [gaterow m1 -1]
+
+    # each dummy has its own diffusion with every terminal on vss, because
+    # lvs drops only devices that are shorted on all terminals
     foreach side {-1 1} {
         mos dummy$side sg13_lv_nmos [expr {$side * 5.02}] $yi 10 0.3 1 0
         rect metal1 [expr {$side * 4.55}] 66.0 [expr {$side * 5.49}] 67.3
