@@ -20,6 +20,8 @@ xq vdd 0 vrefp vrefn x2p x2n lo q0 q1 q2 q3 q4 q5 q6 quant
 vz cmc cmo dc 0 ac 1
 iz 0 cmc dc 0 ac 0
 
+.include $ROOT/benches/trim.inc
+
 .control
 set num_threads=1
 ac dec 40 1e4 2e10

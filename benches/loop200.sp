@@ -13,6 +13,8 @@ vinn vinn_s 0 sin(0.6 -0.2 2e6 0 0 0)
 + v(vdd_s) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vbias)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvbias)
 
+.include $ROOT/benches/trim.inc
+
 .control
 set num_threads=1
 option klu reltol=3e-4 method=gear

@@ -7,6 +7,8 @@ vinn vinn_s 0 sin(0.6 -0.2 1e6 0 0 0)
 
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 
+.include $ROOT/benches/trim.inc
+
 .control
 set num_threads=1
 option klu reltol=3e-4 method=gear

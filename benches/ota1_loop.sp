@@ -19,6 +19,8 @@ vzn x1n oan dc 0 ac 0.5 180
 izp 0 x1p dc 0 ac 0
 izn 0 x1n dc 0 ac 0 180
 
+.include $ROOT/benches/trim.inc
+
 .control
 set num_threads=1
 ac dec 40 1e4 2e10

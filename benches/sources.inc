@@ -10,9 +10,13 @@ rvcm vcm_s vcm 10
 vvbias vbias 0 {vdd}
 ibias vbias ibias 20u
 
-* TRIM = 6
-vtrim trim_hi 0 {vdd}
-rtrim0 trim0 0 1k
-rtrim1 trim_hi trim1 1k
-rtrim2 trim_hi trim2 1k
-rtrim3 trim3 0 1k
+* trim bits, TRIM = 6 unless a trim search sets them
+.param trim_b0=0 trim_b1=1 trim_b2=1 trim_b3=0
+vtrim0 trim0_s 0 {vdd*trim_b0}
+vtrim1 trim1_s 0 {vdd*trim_b1}
+vtrim2 trim2_s 0 {vdd*trim_b2}
+vtrim3 trim3_s 0 {vdd*trim_b3}
+rtrim0 trim0_s trim0 1k
+rtrim1 trim1_s trim1 1k
+rtrim2 trim2_s trim2 1k
+rtrim3 trim3_s trim3 1k

@@ -6,7 +6,8 @@ S {}
 E {}
 T {common-mode feedback} -300 170 0 0 0.3 0.3 {}
 T {load, 2.5 units per cm diode unit, l 0.2u for gain} 190 -500 0 0 0.2 0.2 {}
-T {gm 7 ms for the dac2 step through rz} -270 -380 0 0 0.2 0.2 {}
+T {gm 7 ms for the dac2 step through rz, 320u
+keeps 50 mv vds margin at 0.85 v out, ss_hot} -270 -380 0 0 0.2 0.2 {}
 T {1.6 kohm, its zero buys the phase lost to rz
 and the virtual-ground cap} -270 -300 0 0 0.2 0.2 {}
 T {0.34 pf for 220 mhz loop ugf
@@ -15,8 +16,8 @@ T {small pair keeps the virtual-ground pole
 clear of the 220 mhz ugf} 310 -35 0 0 0.2 0.2 {}
 T {sink 520 ua, 44 units of the ib
 diode, spare for 90 ua dac2 steps} -270 45 0 0 0.2 0.2 {}
-T {ib diode, two 10 ua
-units at l 2u for ro} 60 105 0 0 0.2 0.2 {}
+T {ib diode, two 10 ua units, l 1u
+for tail headroom at the slow corners} 60 105 0 0 0.2 0.2 {}
 T {tail 250 ua, 25 units
 of the ib diode} 320 105 0 0 0.2 0.2 {}
 T {50 kohm sense, light load on the outputs} -270 300 0 0 0.2 0.2 {}
@@ -24,7 +25,8 @@ T {150 ff across rs for cm loop phase} 40 300 0 0 0.2 0.2 {}
 T {cm diode, 50 ua sets the load gates} 520 380 0 0 0.2 0.2 {}
 T {cm pair, narrow to hold the cm ugf near 310 mhz} 320 580 0 0 0.2 0.2 {}
 T {ibc diode, 10 ua} 20 650 0 0 0.2 0.2 {}
-T {cm amplifier tail 100 ua} 370 650 0 0 0.2 0.2 {}
+T {cm amplifier tail 100 ua, l 0.5u
+for 50 mv vds margin at ss_hot} 370 650 0 0 0.2 0.2 {}
 N 0 -520 180 -520 {lab=VDD}
 N 180 -520 420 -520 {lab=VDD}
 N 420 -520 600 -520 {lab=VDD}
@@ -158,16 +160,16 @@ C {lab_pin.sym} 160 520 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 440 520 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 180 600 0 0 {name=l21 lab=IBC}
 C {lab_wire.sym} 240 740 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 1 {name=MB l=2u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 60 0 0 {name=M0 l=2u w=10u ng=2 m=25 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 1 {name=MB l=1u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 60 0 0 {name=M0 l=1u w=10u ng=2 m=25 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M1P l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 1 {name=M1N l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 1 {name=M3P l=0.2u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=M3N l=0.2u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -360 0 1 {name=M5P l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -360 0 0 {name=M5N l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 1 {name=M6P l=2u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M6N l=2u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -360 0 1 {name=M5P l=0.2u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -360 0 0 {name=M5N l=0.2u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 1 {name=M6P l=1u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M6N l=1u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 100 -270 0 1 {name=RZP w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 500 -270 0 0 {name=RZN w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 100 -190 0 0 {name=CCP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
@@ -176,8 +178,8 @@ C {sg13g2_pr/rhigh.sym} -80 250 0 1 {name=RSP w=0.5e-6 l=18.4e-6 model=rhigh bod
 C {sg13g2_pr/rhigh.sym} 680 250 0 0 {name=RSN w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 20 250 0 0 {name=CSP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 580 250 0 1 {name=CSN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 1 {name=MBC l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 660 0 0 {name=MCT l=2u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 1 {name=MBC l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 660 0 0 {name=MCT l=0.5u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MC1 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 520 0 0 {name=MC2 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 1 {name=MC3 l=0.2u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
