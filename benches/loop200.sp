@@ -8,7 +8,7 @@ loop200: modulator on transistors, 200 clocks after 32 of start-up, -6 dBFS at 2
 vinp vinp_s 0 sin(0.6 0.2 2e6 0 0 0)
 vinn vinn_s 0 sin(0.6 -0.2 2e6 0 0 0)
 
-.save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.save i(vtrr) i(vtrc) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(vdd_s) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vbias)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvbias)

@@ -5,7 +5,7 @@ mod_tt_1024: modulator on transistors, 64 + 1024 clocks, -6 dBFS at 1 MHz (bin 8
 vinp vinp_s 0 sin(0.6 0.2 1e6 0 0 0)
 vinn vinn_s 0 sin(0.6 -0.2 1e6 0 0 0)
 
-.save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.save i(vtrr) i(vtrc) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 
 .include $ROOT/benches/trim.inc
 
