@@ -12,6 +12,10 @@ von1 on1 0 0.6
 vop2 op2 0 0.6
 von2 on2 0 0.6
 
+* dac1 inputs held at the same 0.6 V, so that rin carries no current
+vip1 ip1 0 0.6
+vin1 in1 0 0.6
+
 * unit j steps high at 10 + 10 j ns and back low 80 ns later, 50 ps edges through 50 ohm
 vgp0 gp0_s 0 pulse(0 {vdd} 10n 50p 50p 80n 1)
 rgp0 gp0_s gp0 50
@@ -42,7 +46,7 @@ rgp6 gp6_s gp6 50
 vgn6 gn6_s 0 pulse({vdd} 0 70n 50p 50p 80n 1)
 rgn6 gn6_s gn6 50
 
-xd1 vdd 0 vrefp vrefn op1 on1 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 dac1
+xd1 vdd 0 vrefp vrefn ip1 in1 op1 on1 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 dac1
 xd2 vdd 0 vrefp vrefn op2 on2 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 dac2
 
 .control

@@ -65,7 +65,7 @@ xr vddr 0 clk clkc q0 q1 q2 q3 q4 q5 q6 d0 d1 d2 d3 d4 d5 d6
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 retime
 
 * loads: both DACs into held virtual grounds, the comparator bank, 20 fF on each output
-xd1 vdd 0 vrefp vrefn vg1p vg1n a0 a1 a2 a3 a4 a5 a6 ab0 ab1 ab2 ab3 ab4 ab5 ab6 dac1
+xd1 vdd 0 vrefp vrefn vg1p vg1n vg1p vg1n a0 a1 a2 a3 a4 a5 a6 ab0 ab1 ab2 ab3 ab4 ab5 ab6 dac1
 xd2 vdd 0 vrefp vrefn vg2p vg2n b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 dac2
 vg1p vg1p 0 0.6
 vg1n vg1n 0 0.6

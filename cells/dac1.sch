@@ -416,3 +416,78 @@ C {sg13g2_pr/rppd.sym} 5220 840 0 0 {name=RN6d w=1e-6 l=40.6e-6 model=rppd body=
 C {lab_pin.sym} 5220 810 0 1 {name=l222 lab=RN6c}
 C {lab_pin.sym} 5220 870 0 1 {name=l223 lab=OUTN}
 T {equal segment, same direction} 5280 830 0 0 0.2 0.2 {}
+C {ipin.sym} -400 200 0 0 {name=p20 lab=INP}
+C {ipin.sym} -400 230 0 0 {name=p21 lab=INN}
+T {rin: four strings of three dac segments, 7.9 kohm, so that rin tracks the dac units} 5620 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5620 360 0 0 {name=RIP0a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5620 330 0 1 {name=l224 lab=INP}
+C {lab_pin.sym} 5620 390 0 1 {name=l225 lab=RIP0a}
+C {sg13g2_pr/rppd.sym} 5620 520 0 0 {name=RIP0b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5620 490 0 1 {name=l226 lab=RIP0a}
+C {lab_pin.sym} 5620 550 0 1 {name=l227 lab=RIP0b}
+C {sg13g2_pr/rppd.sym} 5620 680 0 0 {name=RIP0c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5620 650 0 1 {name=l228 lab=RIP0b}
+C {lab_pin.sym} 5620 710 0 1 {name=l229 lab=OUTP}
+C {sg13g2_pr/rppd.sym} 5820 360 0 0 {name=RIP1a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5820 330 0 1 {name=l230 lab=INP}
+C {lab_pin.sym} 5820 390 0 1 {name=l231 lab=RIP1a}
+C {sg13g2_pr/rppd.sym} 5820 520 0 0 {name=RIP1b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5820 490 0 1 {name=l232 lab=RIP1a}
+C {lab_pin.sym} 5820 550 0 1 {name=l233 lab=RIP1b}
+C {sg13g2_pr/rppd.sym} 5820 680 0 0 {name=RIP1c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5820 650 0 1 {name=l234 lab=RIP1b}
+C {lab_pin.sym} 5820 710 0 1 {name=l235 lab=OUTP}
+C {sg13g2_pr/rppd.sym} 6020 360 0 0 {name=RIP2a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6020 330 0 1 {name=l236 lab=INP}
+C {lab_pin.sym} 6020 390 0 1 {name=l237 lab=RIP2a}
+C {sg13g2_pr/rppd.sym} 6020 520 0 0 {name=RIP2b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6020 490 0 1 {name=l238 lab=RIP2a}
+C {lab_pin.sym} 6020 550 0 1 {name=l239 lab=RIP2b}
+C {sg13g2_pr/rppd.sym} 6020 680 0 0 {name=RIP2c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6020 650 0 1 {name=l240 lab=RIP2b}
+C {lab_pin.sym} 6020 710 0 1 {name=l241 lab=OUTP}
+C {sg13g2_pr/rppd.sym} 6220 360 0 0 {name=RIP3a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6220 330 0 1 {name=l242 lab=INP}
+C {lab_pin.sym} 6220 390 0 1 {name=l243 lab=RIP3a}
+C {sg13g2_pr/rppd.sym} 6220 520 0 0 {name=RIP3b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6220 490 0 1 {name=l244 lab=RIP3a}
+C {lab_pin.sym} 6220 550 0 1 {name=l245 lab=RIP3b}
+C {sg13g2_pr/rppd.sym} 6220 680 0 0 {name=RIP3c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6220 650 0 1 {name=l246 lab=RIP3b}
+C {lab_pin.sym} 6220 710 0 1 {name=l247 lab=OUTP}
+C {sg13g2_pr/rppd.sym} 6620 360 0 0 {name=RIN0a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6620 330 0 1 {name=l248 lab=INN}
+C {lab_pin.sym} 6620 390 0 1 {name=l249 lab=RIN0a}
+C {sg13g2_pr/rppd.sym} 6620 520 0 0 {name=RIN0b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6620 490 0 1 {name=l250 lab=RIN0a}
+C {lab_pin.sym} 6620 550 0 1 {name=l251 lab=RIN0b}
+C {sg13g2_pr/rppd.sym} 6620 680 0 0 {name=RIN0c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6620 650 0 1 {name=l252 lab=RIN0b}
+C {lab_pin.sym} 6620 710 0 1 {name=l253 lab=OUTN}
+C {sg13g2_pr/rppd.sym} 6820 360 0 0 {name=RIN1a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6820 330 0 1 {name=l254 lab=INN}
+C {lab_pin.sym} 6820 390 0 1 {name=l255 lab=RIN1a}
+C {sg13g2_pr/rppd.sym} 6820 520 0 0 {name=RIN1b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6820 490 0 1 {name=l256 lab=RIN1a}
+C {lab_pin.sym} 6820 550 0 1 {name=l257 lab=RIN1b}
+C {sg13g2_pr/rppd.sym} 6820 680 0 0 {name=RIN1c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6820 650 0 1 {name=l258 lab=RIN1b}
+C {lab_pin.sym} 6820 710 0 1 {name=l259 lab=OUTN}
+C {sg13g2_pr/rppd.sym} 7020 360 0 0 {name=RIN2a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7020 330 0 1 {name=l260 lab=INN}
+C {lab_pin.sym} 7020 390 0 1 {name=l261 lab=RIN2a}
+C {sg13g2_pr/rppd.sym} 7020 520 0 0 {name=RIN2b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7020 490 0 1 {name=l262 lab=RIN2a}
+C {lab_pin.sym} 7020 550 0 1 {name=l263 lab=RIN2b}
+C {sg13g2_pr/rppd.sym} 7020 680 0 0 {name=RIN2c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7020 650 0 1 {name=l264 lab=RIN2b}
+C {lab_pin.sym} 7020 710 0 1 {name=l265 lab=OUTN}
+C {sg13g2_pr/rppd.sym} 7220 360 0 0 {name=RIN3a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7220 330 0 1 {name=l266 lab=INN}
+C {lab_pin.sym} 7220 390 0 1 {name=l267 lab=RIN3a}
+C {sg13g2_pr/rppd.sym} 7220 520 0 0 {name=RIN3b w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7220 490 0 1 {name=l268 lab=RIN3a}
+C {lab_pin.sym} 7220 550 0 1 {name=l269 lab=RIN3b}
+C {sg13g2_pr/rppd.sym} 7220 680 0 0 {name=RIN3c w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7220 650 0 1 {name=l270 lab=RIN3b}
+C {lab_pin.sym} 7220 710 0 1 {name=l271 lab=OUTN}

@@ -31,10 +31,14 @@ L 4 -120 90 -100 90 {}
 L 4 -120 110 -100 110 {}
 L 4 -120 130 -100 130 {}
 L 4 -120 150 -100 150 {}
+L 4 -120 -170 -100 -170 {}
+L 4 -120 170 -100 170 {}
 B 5 -42.5 -202.5 -37.5 -197.5 {name=VDD dir=inout}
 B 5 -42.5 197.5 -37.5 202.5 {name=VSS dir=inout}
 B 5 37.5 -202.5 42.5 -197.5 {name=VREFP dir=inout}
 B 5 37.5 197.5 42.5 202.5 {name=VREFN dir=inout}
+B 5 -122.5 -172.5 -117.5 -167.5 {name=INP dir=in}
+B 5 -122.5 167.5 -117.5 172.5 {name=INN dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=OUTP dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=OUTN dir=out}
 B 5 -122.5 -152.5 -117.5 -147.5 {name=GP0 dir=in}
@@ -57,6 +61,8 @@ T {VSS} -40 164 0 0 0.2 0.2 {hcenter=true}
 T {VREFN} 40 164 0 0 0.2 0.2 {hcenter=true}
 T {OUTP} 95 -26 0 1 0.2 0.2 {}
 T {OUTN} 95 14 0 1 0.2 0.2 {}
+T {INP} -95 -176 0 0 0.2 0.2 {}
+T {INN} -95 164 0 0 0.2 0.2 {}
 T {GP0} -95 -156 0 0 0.2 0.2 {}
 T {GP1} -95 -136 0 0 0.2 0.2 {}
 T {GP2} -95 -116 0 0 0.2 0.2 {}

@@ -4,12 +4,9 @@
 .subckt int1 VDD VSS VINP VINN VREFP VREFN VCM V2P V2N OAP OAN OUTP OUTN CMO CMC
 + T0 T1 T2 T3 IB IBC A0 A1 A2 A3 A4 A5 A6 AB0 AB1 AB2 AB3 AB4 AB5 AB6
 
-* input resistors, 8 kOhm: 61.6 um of rppd at 2 um
-XRINP VINP VGP VSS rppd w=2e-6 l=61.64e-6 m=1 b=0
-XRINN VINN VGN VSS rppd w=2e-6 l=61.64e-6 m=1 b=0
-
-* outer dac, a unit high pulls VGP toward VREFN
-XDAC VDD VSS VREFP VREFN VGP VGN A0 A1 A2 A3 A4 A5 A6 AB0 AB1 AB2 AB3 AB4 AB5 AB6 dac1
+* outer dac and input resistors in one array
+* a unit high pulls VGP toward VREFN
+XDAC VDD VSS VREFP VREFN VINP VINN VGP VGN A0 A1 A2 A3 A4 A5 A6 AB0 AB1 AB2 AB3 AB4 AB5 AB6 dac1
 
 * integrating capacitors, feedback from the opposite output
 XCBP VDD VSS OUTN VGP T0 T1 T2 T3 capbank1
