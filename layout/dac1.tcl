@@ -80,12 +80,12 @@ proc dac1 {} {
     set top_high 41.415
 
     # buses and rails (metal2)
-    set bus(outp) {-1.3 -0.8}
-    set bus(outn) {-2.2 -1.7}
+    set bus(outp) {-1.1 -0.8}
+    set bus(outn) {-2.6 -2.3}
     set bus(inp) {42.3 42.8}
     set bus(inn) {43.2 43.7}
-    set rail(vrefp) {-4.4 -3.4}
-    set rail(vdd) {-6.6 -5.6}
+    set rail(vrefp) {-5.0 -4.0}
+    set rail(vdd) {-6.8 -5.8}
     set rail(vrefn) {-11.0 -9.4}
     set tap {-14.2 -13.6}
 
@@ -163,7 +163,8 @@ proc dac1 {} {
             } else {
                 draw_box metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$y2 + 0.05}]
             }
-            draw_via1 [expr {$x - 0.13}] [expr {$y1 + 0.12}] [expr {$x + 0.13}] [expr {$y2 - 0.12}]
+            set middle [expr {($y1 + $y2) / 2.0}]
+            draw_via1 [expr {$x - 0.13}] [expr {$middle - 0.1}] [expr {$x + 0.13}] [expr {$middle + 0.1}]
         }
         set xs [lsort -real $stubs($name)]
         draw_box metal2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
@@ -194,9 +195,11 @@ proc dac1 {} {
         draw_via1 [expr {$x + 0.41}] [expr {[lindex $rail(vrefn) 0] + 0.1}] \
             [expr {$x + 0.61}] [expr {[lindex $rail(vrefn) 1] - 0.1}]
 
-        # gate pad
+        # gate down to the bottom edge
         draw_box metal1 [expr {$x + 0.105}] -13.0 [expr {$x + 0.405}] -12.34
-        lappend pins [list $gate metal1 [expr {$x + 0.105}] -13.0 [expr {$x + 0.405}] -12.34]
+        draw_via1 [expr {$x + 0.155}] -12.85 [expr {$x + 0.355}] -12.65
+        draw_box metal2 [expr {$x + 0.105}] -14.7 [expr {$x + 0.405}] -12.6
+        lappend pins [list $gate metal2 [expr {$x + 0.105}] -14.7 [expr {$x + 0.405}] -14.4]
 
         # nwell tie beside the pmos, on the side of the unit
         set tx [expr {$x + 2.4 * $direction}]
