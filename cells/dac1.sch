@@ -418,7 +418,7 @@ C {lab_pin.sym} 5220 870 0 1 {name=l223 lab=OUTN}
 T {equal segment, same direction} 5280 830 0 0 0.2 0.2 {}
 C {ipin.sym} -400 200 0 0 {name=p20 lab=INP}
 C {ipin.sym} -400 230 0 0 {name=p21 lab=INN}
-T {rin: four strings of three dac segments, 7.9 kohm, so that rin tracks the dac units} 5620 250 0 0 0.2 0.2 {}
+T {7.9 kohm in four strings of three dac segments, to track the dac units} 5620 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5620 360 0 0 {name=RIP0a w=1e-6 l=40.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5620 330 0 1 {name=l224 lab=INP}
 C {lab_pin.sym} 5620 390 0 1 {name=l225 lab=RIP0a}
