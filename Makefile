@@ -15,7 +15,8 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlist tt mod-tt-1024 test signoff spectrum clean
+.PHONY: all setup netlist layout tt mod-tt-1024 test signoff spectrum clean \
+	mismatch-cmp mismatch-dac mismatch-loop crossed
 
 all: netlist
 
@@ -36,6 +37,18 @@ build/netlist/%.spice: cells/%.sch | $(XSCHEM_HOME)/.xschem
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
+# drawn core of the first integrator, one Magic script for its three cells
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+
+layout: build/layout/stamp
+
+build/layout/stamp: $(LAYOUT_SCRIPTS)
+	@mkdir -p $(@D)
+	for script in $(LAYOUT_SCRIPTS); do $(MAGIC) $$script < /dev/null > $(@D)/$$(basename $$script .tcl).log 2>&1 || exit 1; done
+	for cell in ota1 capbank1 dac1; do test -s $(@D)/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; done
+	touch $@
+
 # modulator at the typical corner, 64 + 1024 clocks
 tt: setup netlist
 	$(SIGNOFF) sim $(CONFIG) mod_tt --corner tt
@@ -47,6 +60,25 @@ mod-tt-1024: setup netlist
 # spectrum plot of the last mod_tt run at tt
 spectrum:
 	cp build/signoff/ctdsm.sim.mod_tt/spec/mod_tt/tt/mod_tt_spectrum.png doc/mod_tt_spectrum.png
+
+# fixed-seed mismatch sweeps at tt, recorded in doc/mismatch.rst
+JOBS ?= 4
+
+mismatch-cmp: setup netlist
+	$(SIGNOFF) sim mismatch/ctdsm_mismatch.toml cmp_offset --samples 30 -j $(JOBS) --out build/mismatch/cmp_offset
+
+mismatch-dac: setup netlist
+	$(SIGNOFF) sim mismatch/ctdsm_mismatch.toml dac_units --samples 30 -j $(JOBS) --out build/mismatch/dac_units
+
+mismatch-loop: setup netlist
+	$(SIGNOFF) sim mismatch/ctdsm_mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
+
+# each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.rst
+CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 headroom bias_currents capbank_ac dac_units \
+	dac_step cmp_resolve ladder_kick retime_delay
+
+crossed: setup netlist
+	$(SIGNOFF) sim mismatch/ctdsm_crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -10,6 +10,10 @@ rvrefn vrefn_s vrefn 10
 * virtual grounds held at 0.6 V
 vop1 op1 0 0.6
 von1 on1 0 0.6
+
+* input resistors held at both ends, so they carry no current
+vip1 ip1 0 0.6
+vin1 in1 0 0.6
 vop2 op2 0 0.6
 von2 on2 0 0.6
 
@@ -29,7 +33,7 @@ vgn5 gn5 0 {vdd*(1-u5)}
 vgp6 gp6 0 {vdd*u6}
 vgn6 gn6 0 {vdd*(1-u6)}
 
-xd1 vdd 0 vrefp vrefn op1 on1 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 dac1
+xd1 vdd 0 vrefp vrefn ip1 in1 op1 on1 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 dac1
 xd2 vdd 0 vrefp vrefn op2 on2 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 dac2
 
 .control

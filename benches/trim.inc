@@ -1,14 +1,26 @@
-* trim search: Rin's replica and one C1 bank, each between the AC drive and a
-* node held at VCM, so that the bank's switch strays sit on a held node as they
-* do on the virtual ground; int1's unity-gain frequency is f I_R / Im(I_C)
+* trim search: a replica of Rin (four strings of three 10.5 kOhm segments, as
+* drawn) and one C1 bank, each between the AC drive and a node held at VCM, so
+* the bank's switch strays sit on a held node as they do on the virtual ground;
+* int1's unity-gain frequency is f I_R / Im(I_C)
 vtrs trs_s vcm dc 0 ac 1
-xrtrs trs_s trs_r 0 rppd w=2e-6 l=61.64e-6 m=1 b=0
+xrtrs0a trs_s trs_0a 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs0b trs_0a trs_0b 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs0c trs_0b trs_r 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs1a trs_s trs_1a 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs1b trs_1a trs_1b 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs1c trs_1b trs_r 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs2a trs_s trs_2a 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs2b trs_2a trs_2b 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs2c trs_2b trs_r 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs3a trs_s trs_3a 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs3b trs_3a trs_3b 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
+xrtrs3c trs_3b trs_r 0 rppd w=1e-6 l=40.6e-6 m=1 b=0
 vtrr trs_r vcm 0
 xctrs vdd 0 trs_s trs_c trim0 trim1 trim2 trim3 capbank1
 vtrc trs_c vcm 0
 
 * Successive approximation from the top bit keeps the largest code whose
-* frequency lies above 1/(2 pi 8k 2.1p) = 9.474 MHz, then the nearer of it
+* frequency lies above 1/(2 pi 7.876k 2.1p) = 9.623 MHz, then the nearer of it
 * and the next code is taken, so the code is found in six AC runs.
 .control
 set num_threads=1
@@ -31,9 +43,9 @@ foreach trim_bit 8 4 2 1 0 -1
     reset
     ac lin 1 2e6 2e6
     let trs_fc = 2e6*abs(real(i(vtrr)))/abs(imag(i(vtrc)))
-    let trs_miss = abs(ln(trs_fc/9.474e6))
+    let trs_miss = abs(ln(trs_fc/9.623e6))
     if $trim_bit > 0
-      if trs_fc > 9.474e6
+      if trs_fc > 9.623e6
         set trim_code = "$&trim_try"
       end
     end
