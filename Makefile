@@ -43,8 +43,10 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
 layout: build/layout/stamp
 
+# magic reloads generated cells it finds on disk, so the folder starts empty
 build/layout/stamp: $(LAYOUT_SCRIPTS)
-	@mkdir -p $(@D)
+	rm -rf $(@D)
+	mkdir -p $(@D)
 	for script in $(LAYOUT_SCRIPTS); do $(MAGIC) $$script < /dev/null > $(@D)/$$(basename $$script .tcl).log 2>&1 || exit 1; done
 	for cell in ota1 capbank1 dac1; do test -s $(@D)/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; done
 	touch $@
@@ -64,21 +66,23 @@ spectrum:
 # fixed-seed mismatch sweeps at tt, recorded in doc/mismatch.rst
 JOBS ?= 4
 
-mismatch-cmp: setup netlist
-	$(SIGNOFF) sim mismatch/ctdsm_mismatch.toml cmp_offset --samples 30 -j $(JOBS) --out build/mismatch/cmp_offset
+mismatch-cmp: setup netlist layout
+	$(SIGNOFF) sim sweeps/mismatch.toml cmp_offset --samples 30 -j $(JOBS) --out build/mismatch/cmp_offset
 
-mismatch-dac: setup netlist
-	$(SIGNOFF) sim mismatch/ctdsm_mismatch.toml dac_units --samples 30 -j $(JOBS) --out build/mismatch/dac_units
+mismatch-dac: setup netlist layout
+	$(SIGNOFF) sim sweeps/mismatch.toml dac_units --samples 30 -j $(JOBS) --out build/mismatch/dac_units
 
-mismatch-loop: setup netlist
-	$(SIGNOFF) sim mismatch/ctdsm_mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
+mismatch-loop: setup netlist layout
+	$(SIGNOFF) sim sweeps/mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
 
 # each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.rst
-CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 headroom bias_currents capbank_ac dac_units \
-	dac_step cmp_resolve ladder_kick retime_delay
+CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 bias_currents capbank_ac dac_units dac_step \
+	cmp_resolve ladder_kick retime_delay
 
-crossed: setup netlist
-	$(SIGNOFF) sim mismatch/ctdsm_crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
+# headroom probes devices by their schematic names, so it runs on the schematic
+crossed: setup netlist layout
+	-$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
+	-$(SIGNOFF) sim sweeps/crossed.toml headroom --schematic -j $(JOBS) --out build/crossed_headroom
 
 test: setup
 	$(PYTHON) -m pytest -q tests

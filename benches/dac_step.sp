@@ -81,10 +81,11 @@ meas tran irefn avg i(vvrefn) from=5n to=165n > /dev/null
 let dac_ref_power_uw = -(0.9*irefp + 0.3*irefn)*1e6
 print dac_ref_power_uw
 
-* delay of every unit side and edge, gate at half supply to half of the current step;
-* a failed measure leaves 1 s and shows as the maximum
+* delay of every unit side and edge, gate at half supply to half of the current
+* step, and each side's step; a failed measure leaves 1 s and shows as the maximum
 foreach d 1 2
   let delays = vector(28)
+  let steps = vector(28)
   let k = 0
   foreach j 0 1 2 3 4 5 6
     foreach e 0 1
@@ -98,11 +99,17 @@ foreach d 1 2
         let dly = 1
         meas tran dly trig v(g$s$j) val=$&half cross=1 td=$&tb targ i(vo$s$d) val=$&level cross=1 td=$&tb > /dev/null
         let delays[k] = dly
+        let steps[k] = abs(ia - ib)*1e6
         let k = k + 1
       end
     end
+    let unit_delay = mean(delays[4*$j,4*$j + 3])*1e12
+    let unit_p = steps[4*$j]
+    let unit_n = steps[4*$j + 1]
+    echo dac{$d} unit {$j} delay_ps $&unit_delay p_ua $&unit_p n_ua $&unit_n
   end
   let delays$d = delays
+  let steps$d = steps
 end
 let dac1_delay_max_ps = vecmax(delays1)*1e12
 let dac1_delay_min_ps = vecmin(delays1)*1e12
@@ -110,7 +117,9 @@ let dac1_delay_mean_ps = mean(delays1)*1e12
 let dac2_delay_max_ps = vecmax(delays2)*1e12
 let dac2_delay_min_ps = vecmin(delays2)*1e12
 let dac2_delay_mean_ps = mean(delays2)*1e12
-print dac1_delay_max_ps dac1_delay_min_ps dac1_delay_mean_ps
-print dac2_delay_max_ps dac2_delay_min_ps dac2_delay_mean_ps
+let dac1_step_spread_pct = 100*(vecmax(steps1) - vecmin(steps1))/mean(steps1)
+let dac2_step_spread_pct = 100*(vecmax(steps2) - vecmin(steps2))/mean(steps2)
+print dac1_delay_max_ps dac1_delay_min_ps dac1_delay_mean_ps dac1_step_spread_pct
+print dac2_delay_max_ps dac2_delay_min_ps dac2_delay_mean_ps dac2_step_spread_pct
 .endc
 .end

@@ -24,7 +24,9 @@ T {150 ff across rs for cm loop phase} 40 300 0 0 0.2 0.2 {}
 T {cm diode, 50 ua sets the load gates} 520 380 0 0 0.2 0.2 {}
 T {cm pair, narrow to hold the cm ugf near 230 mhz} 320 580 0 0 0.2 0.2 {}
 T {ibc diode, 10 ua} 20 650 0 0 0.2 0.2 {}
-T {cm amplifier tail 100 ua} 370 650 0 0 0.2 0.2 {}
+T {cm amplifier tail 100 ua,
+l 0.5u for 50 mv vds margin
+at ss_hot} 370 650 0 0 0.2 0.2 {}
 N 0 -520 180 -520 {lab=VDD}
 N 180 -520 420 -520 {lab=VDD}
 N 420 -520 600 -520 {lab=VDD}
@@ -176,8 +178,8 @@ C {sg13g2_pr/rhigh.sym} -80 250 0 1 {name=RSP w=0.5e-6 l=18.4e-6 model=rhigh bod
 C {sg13g2_pr/rhigh.sym} 680 250 0 0 {name=RSN w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 20 250 0 0 {name=CSP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 580 250 0 1 {name=CSN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 1 {name=MBC l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 660 0 0 {name=MCT l=2u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 1 {name=MBC l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 660 0 0 {name=MCT l=0.5u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MC1 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 520 0 0 {name=MC2 l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 1 {name=MC3 l=0.2u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}

@@ -64,9 +64,9 @@ proc mos {name type cx cy w l nf conn} {
         set width [expr {$width + 0.62}]
     }
 
-    # full-length source and drain vias on 2u fingers come too close to
-    # the gate metal2, so they stop short there
-    set cover [expr {$l > 1 ? 90 : 100}]
+    # full-length source and drain vias on fingers of 0.5u and up come too
+    # close to the gate metal2, so they stop short there
+    set cover [expr {$l >= 0.5 ? 90 : 100}]
     set height [expr {$w + 0.74}]
     box values [ongrid [expr {$cx - $width / 2.0}]]um [ongrid [expr {$cy - $height / 2.0}]]um \
         [ongrid [expr {$cx - $width / 2.0}]]um [ongrid [expr {$cy - $height / 2.0}]]um
@@ -325,7 +325,7 @@ proc ota1 {} {
 
     # cm amplifier tail and its bias diode
     set yb 4.0
-    mos mct sg13_lv_nmos -7.14 $yb 5 2 22 1
+    mos mct sg13_lv_nmos -7.14 $yb 5 0.5 22 1
     set tailnets {}
     for {set k 0} {$k <= 22} {incr k} {
         if {$k % 2 == 0} {
@@ -336,54 +336,62 @@ proc ota1 {} {
             lappend tailnets CTAIL
         }
     }
-    strap mct $tailnets VSS 2.6 -33.47 20.3
-    strap mct $tailnets CTAIL 3.8 -31.2 25.7
+    strap mct $tailnets VSS 2.6 -20.3 20.3
+    strap mct $tailnets CTAIL 3.8 -16.8 24.6
     strap mct $tailnets IBC 5.2 -7.5 -6.78
     set yg [gaterow mct 1]
     square via2 -7.14 $yg 0.2
     rect metal3 -7.34 5.0 -6.94 [expr {$yg + 0.15}]
     mark IBC metal3 -7.14 5.8
-    ptap -36.5 23.0 0.5
+    ptap -36.5 26.7 0.5
 
-    # cm amplifier pair and loads
-    mos mcpair sg13_lv_nmos 25.5 $yb 10 0.3 2 0
-    set cmpairnets {CREF CTAIL CMO}
-    strap mcpair $cmpairnets CTAIL 3.8 -31.2 25.7
-    hline metal3 6.67 24.6 31.6 0.5
-    square via2 [column mcpair 0] 6.67 0.2
-    hline metal3 1.35 25.98 33.0 0.5
-    square via2 [column mcpair 2] 1.35 0.2
-    set yg [gaterow mcpair 1]
-    square via2 [finger mcpair 0] $yg 0.2
-    rect metal3 [expr {[finger mcpair 0] - 0.3}] [expr {$yg - 0.15}] [expr {[finger mcpair 0] + 0.3}] [expr {$yg + 0.15}]
-    mark VCM metal3 [finger mcpair 0] $yg
-    set yg [gaterow mcpair -1]
-    set x [finger mcpair 1]
-    square via2 $x $yg 0.2
-    rect metal3 [expr {$x - 0.2}] -1.7 [expr {$x + 0.2}] [expr {$yg + 0.15}]
+    # cm amplifier pair, abba
+    mos mcpair sg13_lv_nmos 23.7 $yb 5 0.3 4 0
+    set cmpairnets {CMO CTAIL CREF CTAIL CMO}
+    strap mcpair $cmpairnets CTAIL 3.8 22.8 24.6
+    strap mcpair $cmpairnets CMO 2.4 22.14 33.42
+    strap mcpair $cmpairnets CREF 5.2 23.5 31.34
+    gatestrap mcpair 1 {1 2} 23.06 24.34
+    mark VCM metal3 23.7 [gaterow mcpair 1]
+    set yg [gatestrap mcpair -1 {0 3} 22.48 24.92]
+    rect metal3 22.48 -1.7 22.88 $yg
+    mark CMO metal3 26.8 2.4
 
-    mos mc4 sg13_lv_pmos 30.8 $yb 5 0.2 2 1
-    mos mc3 sg13_lv_pmos 32.5 $yb 5 0.2 2 1
-    strap mc4 {CREF VDD CREF} VDD 5.4 30.6 34.8
-    strap mc3 {CMO VDD CMO} VDD 5.4 30.6 34.8
-    strap mc4 {CREF VDD CREF} CREF 4.2 29.75 31.6
-    strap mc3 {CMO VDD CMO} CMO 3.0 31.7 33.3
-    square via2 [finger mc4 0] [gaterow mc4 1] 0.2
-    square via2 [finger mc4 1] [gaterow mc4 1] 0.2
-    square via2 [finger mc3 0] [gaterow mc3 -1] 0.2
-    square via2 [finger mc3 1] [gaterow mc3 -1] 0.2
-    vline metal4 29.9 4.0 6.9
-    square via3 29.9 4.2 0.2
-    square via3 29.9 6.67 0.2
-    vline metal4 32.5 1.15 3.2
-    square via3 32.5 1.35 0.2
-    square via3 32.5 3.0 0.2
-    mark CMO metal3 28.0 1.35
-    rect nwell 29.4 0.6 35.6 7.4
-    ntap 34.0 1.5 35.0 6.5
-    stack 34.5 4.0 1 4
-    vline metal4 34.5 3.7 86.0 0.6
-    square via3 34.5 5.4 0.2
+    # cm diodes, abba
+    # each end finger is its own device because separate gate contacts
+    # at l 0.2 break the metal1 spacing
+    mos mc3a sg13_lv_pmos 29.35 $yb 5 0.2 1 0
+    mos mc4 sg13_lv_pmos 31.14 $yb 5 0.2 2 1
+    mos mc3b sg13_lv_pmos 32.93 $yb 5 0.2 1 0
+    strap mc3a {CMO VDD} VDD 3.8 28.86 34.7
+    strap mc4 {VDD CREF VDD} VDD 3.8 28.86 34.7
+    strap mc3b {VDD CMO} VDD 3.8 28.86 34.7
+    strap mc3a {CMO VDD} CMO 2.4 28.86 33.42
+    strap mc3b {VDD CMO} CMO 2.4 28.86 33.42
+    strap mc4 {VDD CREF VDD} CREF 5.2 30.94 31.34
+    square via3 34.5 3.8 0.2
+    set yg [gatestrap mc4 1 {0 1} 30.65 31.63]
+    rect metal3 30.99 5.2 31.29 $yg
+    set yg [gaterow mc3a -1]
+    hline metal3 $yg 29.15 33.13 0.3
+    square via2 29.35 $yg 0.2
+    square via2 32.93 $yg 0.2
+    rect metal3 32.78 $yg 33.08 2.4
+
+    # dummies on their own diffusion, tied to the nearest tap
+    foreach x {21.4 26.0} side {1 2} {
+        mos cmdummyn$side sg13_lv_nmos $x $yb 5 0.3 1 0
+        rect metal1 [expr {$x - 0.47}] 0.4 [expr {$x + 0.47}] 1.6
+    }
+    foreach x {27.85 34.43} side {1 2} {
+        mos cmdummyp$side sg13_lv_pmos $x $yb 5 0.2 1 0
+        rect metal1 [expr {$x - 0.4}] 6.4 [expr {$x + 0.4}] 7.5
+    }
+
+    rect nwell 27.1 0.6 35.6 8.4
+    ntap 27.4 7.4 35.2 8.0
+    stack 35.0 7.7 1 4
+    vline metal4 34.5 3.6 86.0 0.6
     square via3 34.5 85.8 0.2
 
     # ground trunks
