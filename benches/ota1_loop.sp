@@ -21,6 +21,10 @@ izn 0 x1n dc 0 ac 0 180
 
 .include $ROOT/benches/trim.inc
 
+* 1 TOhm from every node to ground keeps the DC search regular on the
+* extracted DAC segment nodes, which only rppd joins
+.option rshunt=1e12
+
 .control
 set num_threads=1
 ac dec 40 1e4 2e10

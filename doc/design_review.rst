@@ -160,27 +160,52 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Drive one input, test the bench on an amplifier of known gain, and
        enlarge the input pair or rewrite the noise budget.
-     - Not built yet. It goes with the corner work and stands in
-       ``signoff/pending`` under ota1-noise.
+     - ``benches/ota1_noise.sp`` drives inp alone and checks its own method on
+       an amplifier of gain 100 with 10 kOhm in each input, which it reads
+       within 0.1 % of sqrt(8 k T 10k) (check_ratio = 1.000 at tt and
+       ss_hot). OTA1 reads 10.5 nV/rtHz over the band at tt and 12.6 at
+       ss_hot, mostly flicker noise. The input pair is kept, because a larger
+       one would load the virtual grounds of the drawn core, and the budget
+       is rewritten with the true figure: 24.8 nV/rtHz at the input at a
+       noise gain of 2.37, with Rin (16) and DAC1 (19) 35 nV/rtHz in all and
+       a thermal SNR of 72 dB at tt and 71 dB at ss_hot, far above the 56 dB
+       SNDR row. ota1_loop runs in CI as before.
    * - 16
      - The bias mirrors run at 0.3 to 0.5 V more Vds than their diodes, so
        XMN1 gives +28 % at ff_cold and OTA1's loop UGF at ss_hot reads 19 %
        high with int1 at full swing.
      - medium
      - Cascoded or replica-biased mirrors, or much longer devices.
-     - Not built yet (bias bench at every corner), listed under bias-mirrors.
+     - Every mirror in ``cells/bias.sch`` is cascoded, with resistors setting
+       the reference devices' drain voltages. ``benches/bias_currents.sp``
+       prints every branch at the four corners (``signoff sim``): the OTA
+       bias lines stay within 19.97 to 20.32 uA (20 uA aimed) and the CMFB
+       lines within 9.99 to 10.16 uA, against 18.9 to 23.1 uA before. OTA1's
+       tail now spans 224 to 252 uA against 213 to 284 uA.
    * - 17
      - At the slow corners with the outputs at 0.6 +- 0.25 V, the CMFB tail and
        OTA2's tail keep only 17 to 31 mV of Vds - Vdsat.
      - low
      - An operating-point bench that prints the smallest margins, and any
        device under 50 mV widened or re-biased.
-     - Not built yet, listed under headroom.
+     - ``benches/headroom.sp`` prints each OTA's smallest Vds - Vdsat at its
+       operating point and with the outputs at 0.6 +- 0.25 V per side. Both
+       CMFB tails (0.5 um now) keep 53 to 55 mV, and OTA2 keeps 48.6 to
+       49.2 mV (its tail at ss_cold and output device at ss_hot). OTA1's
+       output PMOS keeps 35 mV at ss_hot at that full swing, over 100 mV at
+       the 0.33 V peak that loop200 records; wider output devices cost 8 to
+       12 % of the loop's unity-gain frequency and were not kept. Both stand
+       in ``signoff/pending`` under headroom.
    * - 18
      - At ff_cold with TRIM 6, int2 peaks at 0.502 V and loop200 reads 43 dB.
      - medium
      - Every bench that depends on RC finds its own code at its corner.
-     - Not built yet. int2_swing at ff_cold stands in ``signoff/pending``.
+     - ``benches/trim.inc``, included by ota1_loop, ota2_loop, cmfb1, cmfb2,
+       loop200 and mod_tt, runs six AC runs on a replica of Rin and one C1
+       bank in the bench's own deck and sets the code nearest to
+       1/(2 pi 7.876k 2.1p) = 9.623 MHz before the bench's own analysis. Each
+       bench prints trim_code: 6 at tt, 0 at ss_cold and ss_hot, 14 at
+       ff_cold.
    * - 19
      - The comparators' SR latches hold a state that no DC solution can
        choose, so the operating point of cmfb1 landed on their metastable

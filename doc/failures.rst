@@ -165,3 +165,39 @@ Transient stop under trapezoidal integration
   1 GOhm shunt on every node or with trap damped by xmu = 0.4, so the fault
   lies in the integration method, not the circuit. The transient benches
   use gear.
+
+Trim search read the bank's strays as integrating capacitance
+  The first trim replica drove Rin into the C1 bank with the bank's virtual-
+  ground side free, and took the -3 dB frequency. The 0.49 pF of switch
+  junctions on that side then added to C1, so tt chose code 2 for code 6.
+  Rin and the bank now each sit between the drive and a node held at VCM, as
+  the bank does in the loop, and the frequency is f I_R / Im(I_C), which
+  gives code 6 at tt.
+
+Trim search voided by the deck's saved vectors
+  loop200 and mod_tt save only the nodes they read, so the replica's currents
+  did not exist in the search's AC runs and every run of loop200 failed. The
+  replica's two currents are added to those decks' save lists.
+
+Margins of 17 to 31 mV at the slow corners
+  The CMFB tails of both OTAs (2 um devices) and OTA2's tail kept 17 to 31 mV
+  of Vds - Vdsat at ss_cold and ss_hot. Both CMFB tails and their bias diodes
+  are now 0.5 um long (53 to 55 mV). OTA2's bias diode, tail and sinks went to
+  1 um, and its output devices to 320 um, which also lifted its phase margin
+  at ff_cold. A wider OTA2 input pair was tried first and cost 13 degrees of
+  phase margin at tt.
+
+OTA1 output devices at full swing (open)
+  With OTA1's shorter CMFB tail the output common mode sits 8 mV higher at
+  ss_hot, and the output PMOS keeps 35 mV with the outputs at 0.6 +- 0.25 V.
+  280 um and 320 um output devices gave 45 and 48 mV and cost 8 to 12 % of
+  the loop's unity-gain frequency, so the drawn 200 um stay. At the largest
+  swing that loop200 records (0.33 V differential) the margin is over 100 mV.
+
+Layout scripts merged into one
+  The OTA1 part of the script defined its own snap procedure, which hid
+  Magic's command of that name, and the capacitor bank's ``snap internal``
+  then failed once the parts ran in one session. The procedure is renamed.
+  Generated device cells also keep their names between runs, so Magic reloaded
+  stale ones from an old build folder; the layout target empties the folder
+  first.
