@@ -16,7 +16,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlist layout tt mod-tt-1024 test signoff spectrum clean \
-	mismatch-cmp mismatch-dac mismatch-loop crossed
+	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png
 
 all: netlist
 
@@ -63,6 +63,14 @@ mod-tt-1024: setup netlist
 spectrum:
 	cp build/signoff/ctdsm.sim.mod_tt/spec/mod_tt/tt/mod_tt_spectrum.png doc/mod_tt_spectrum.png
 
+# picture of the drawn core for the README, from the GDS that signoff extract writes
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout-png: layout
+	$(SIGNOFF) extract signoff/int1.toml ota1 capbank1 dac1
+	$(PYTHON_KLAYOUT) tools/layout_png.py build/extracted/ota1.gds build/extracted/capbank1.gds \
+		build/extracted/dac1.gds --out doc/int1_layout.png --width 1400
+
 # fixed-seed mismatch sweeps at tt, recorded in doc/mismatch.rst
 JOBS ?= 4
 
@@ -76,13 +84,14 @@ mismatch-loop: setup netlist layout
 	$(SIGNOFF) sim sweeps/mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
 
 # each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.rst
-CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 bias_currents capbank_ac dac_units dac_step \
-	cmp_resolve ladder_kick retime_delay
+CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 capbank_ac dac_units dac_step cmp_resolve \
+	ladder_kick retime_delay
 
-# headroom probes devices by their schematic names, so it runs on the schematic
+# headroom and bias_currents probe devices by their schematic names, so they
+# run on the schematic
 crossed: setup netlist layout
 	-$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
-	-$(SIGNOFF) sim sweeps/crossed.toml headroom --schematic -j $(JOBS) --out build/crossed_headroom
+	-$(SIGNOFF) sim sweeps/crossed.toml headroom bias_currents --schematic -j $(JOBS) --out build/crossed_schematic
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -90,9 +90,11 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - Budget Ru C/6, netlist every unit as the series segments that the layout
        draws, and let the model add what remains.
      - Netlisting: every DAC unit in ``cells/dac1.sch`` and ``cells/dac2.sch``
-       is four series rppd segments. ``benches/dac_step.sp`` prints the unit
-       delays (150 to 257 ps over the four corners, run with ``signoff sim``
-       while designing), but no row holds it yet.
+       is four series rppd segments. ``benches/dac_step.sp`` prints each
+       unit's delay and current step, and DAC1 is now the extraction of the
+       drawn array: 158 to 221 ps over the four corners, about 5.5 ps more
+       than the schematic at tt (``doc/corners.rst``). No row holds it; the
+       model is to take these figures.
    * - 10
      - The mean squared DAC step is 6.9 units squared, so 3 ps rms of jitter
        gives 80 dB in band, not 85 dB.
@@ -231,8 +233,15 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        ota1_loop and cmfb1 benches on the extracted netlist. Once drawn, the
        core's layout key goes into ``signoff/ctdsm.toml`` so that the ota1 rows
        and the model's DAC errors use the fresh extraction.
-     - Not built yet (layout). The rule stands in ``signoff/pending`` under
-       int1-layout.
+     - ``layout/int1.tcl`` draws ota1, capbank1 and dac1 (with Rin).
+       ``signoff/int1.toml`` passes DRC and LVS on all three, and a planted
+       fault that exchanges two DAC1 units between the P and N sides is
+       caught by LVS. ``signoff/ctdsm.toml`` gives the three cells their
+       layout keys, so ota1_loop, cmfb1, loop200 and mod_tt simulate the
+       extraction. The row ota1_ugf of the analog configuration stays
+       pending because its loop load (int2 and the bias cell) is not drawn.
+       cmfb1 has no bench in the analog configuration; it runs on the
+       extraction in ``signoff/ctdsm.toml``.
    * - 21
      - The offline trim chooser reads RC from the out-of-band noise shape, but
        DAC delay moves that shape too. The plan's loop gives an NTF gain of 4.05

@@ -1,0 +1,276 @@
+Corners, crossings and mismatch
+===============================
+
+Every bench whose figure depends on RC finds its own trim code in its own
+deck. ``benches/trim.inc`` holds a replica of Rin (four strings of three
+10.5 kOhm rppd segments, as drawn) and one C1 bank, each between an AC drive
+and a node held at VCM, so that the bank's switch strays sit on a held node
+as they do on the virtual ground. Six AC runs at 2 MHz find the code whose
+unity-gain frequency f I_R / Im(I_C) lies nearest 1/(2 pi 7.876k 2.1p) =
+9.623 MHz, and the bench then runs at that code. Every bench prints the code
+it used as trim_code.
+
+.. list-table:: Trim codes found by the benches (``signoff sim``, schematic and extracted alike)
+   :header-rows: 1
+
+   * - Corner
+     - trim_code
+     - Replica frequency (MHz)
+   * - tt
+     - 6
+     - 9.623
+   * - ss_cold
+     - 0
+     - 9.687
+   * - ss_hot
+     - 0
+     - 9.511
+   * - ff_cold
+     - 14
+     - 9.635
+
+At ss_cold and ss_hot the slowest code already leaves the time constant
+0.7 % fast and 1.2 % slow, which is the end of the trim range that the plan
+foresaw.
+
+Bias currents
+-------------
+
+``benches/bias_currents.sp`` prints every branch of the bias cell into the
+OTAs' own bias diodes, from an operating point. The cascoded mirrors hold
+their currents within 1.6 % over the corners (``signoff sim`` at the four
+corners).
+
+.. list-table:: Branch currents (uA)
+   :header-rows: 1
+
+   * - Corner
+     - IB1, IB2
+     - IBC1, IBC2
+     - OTA1 tail
+     - OTA2 tail
+   * - tt
+     - 20.19
+     - 10.10
+     - 245.2
+     - 240.8
+   * - ss_cold
+     - 19.98
+     - 9.99
+     - 223.9
+     - 219.5
+   * - ss_hot
+     - 20.02
+     - 10.01
+     - 240.1
+     - 235.2
+   * - ff_cold
+     - 20.32
+     - 10.16
+     - 251.7
+     - 247.4
+
+The tails still move by about 6 % around tt, through the OTAs' own tail
+mirrors.
+
+Headroom
+--------
+
+``benches/headroom.sp`` closes each OTA as an inverting stage of gain 1
+loaded like the integrator network, and prints the smallest Vds - Vdsat of
+its devices with the outputs at 0.6 V and at 0.6 +- 0.25 V per side. It
+probes the devices by their schematic names, so it runs with
+``signoff sim --schematic``.
+
+.. list-table:: Smallest Vds - Vdsat (mV) and its device
+   :header-rows: 1
+
+   * - Corner
+     - OTA1
+     - OTA2
+   * - tt
+     - 93.9 (CMFB tail)
+     - 92.9 (CMFB tail)
+   * - ss_cold
+     - 53.8 (CMFB tail)
+     - 48.6 (tail, outputs at full swing)
+   * - ss_hot
+     - 35.0 (output PMOS, outputs at full swing)
+     - 49.2 (output PMOS, outputs at full swing)
+   * - ff_cold
+     - 132.5 (CMFB tail)
+     - 132.2 (CMFB tail)
+
+The margins under 50 mV are listed in ``signoff/pending`` under headroom.
+At the 0.33 V differential peak that loop200 records, OTA1's output PMOS
+keeps over 100 mV.
+
+DAC1 units, extracted
+---------------------
+
+``benches/dac_step.sp`` steps each unit in turn into held virtual grounds and
+prints each unit's delay (gate at half supply to half of the current step,
+the mean of both sides and both edges) and the current step of each side.
+DAC1 is the C-only extraction of the drawn array (``signoff sim`` at the four
+corners, with the layout key of ``signoff/ctdsm.toml``).
+
+.. list-table:: DAC1 unit delay (ps) and current step of each side (uA)
+   :header-rows: 1
+
+   * - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 180.5
+     - 215.8
+     - 209.7
+     - 158.4
+   * - 1
+     - 181.5
+     - 216.8
+     - 210.7
+     - 159.4
+   * - 2
+     - 182.4
+     - 217.7
+     - 211.6
+     - 160.3
+   * - 3
+     - 183.3
+     - 218.5
+     - 212.5
+     - 161.2
+   * - 4
+     - 184.2
+     - 219.4
+     - 213.4
+     - 162.1
+   * - 5
+     - 185.3
+     - 220.5
+     - 214.4
+     - 163.2
+   * - 6
+     - 185.2
+     - 220.2
+     - 214.2
+     - 163.2
+   * - current step
+     - 14.115
+     - 12.888
+     - 12.670
+     - 15.795
+
+Every unit side carries the same current step to five digits, because the
+extraction has no wire resistance. The delay grows by about 0.9 ps a unit
+on the schematic too, so that trend comes from the bench's drive, and the
+layout adds about 5.5 ps to every unit at tt.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once at the crossings that
+the ranges allow, from ``sweeps/crossed.toml``: fast devices hot at 1.08 V
+(ff_hot_low, with bcs passives), slow devices cold at 1.32 V (ss_cold_high,
+wcs passives), and typical devices against wcs and bcs passives at 1.2 V and
+27 C. The drawn core is simulated from its extraction, except in headroom and
+bias_currents, which probe devices by their schematic names. The corners of
+the specification are not changed by it. The figures below are from the run
+of 2026-12-20 on the design of commit 3db0167 and the comparator as it was
+then.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - tt_wcs
+     - tt_bcs
+   * - ota1_loop ugf (MHz)
+     - >= 400
+     - 463.8
+     - 724.6
+     - 620.8
+     - 540.1
+   * - ota1_loop pm (deg)
+     - >= 55
+     - 70.5
+     - 59.5
+     - 63.8
+     - 68.3
+   * - ota2_loop pm (deg)
+     - >= 55
+     - 63.4
+     - 56.6
+     - 57.6
+     - 63.8
+   * - cmfb1 pm (deg)
+     - >= 50
+     - 59.6
+     - 69.6
+     - 68.4
+     - 60.3
+   * - cmfb2 pm (deg)
+     - >= 50
+     - 61.3
+     - 66.2
+     - 65.9
+     - 61.3
+   * - trim code
+     -
+     - 13
+     - 0
+     - 0
+     - 13
+   * - cmp_resolve (ps)
+     - <= 1000
+     - 594
+     - 560
+     - 575
+     - 569
+   * - DAC1 unit delay, worst (ps)
+     - <= 600
+     - 171
+     - 215
+     - 200
+     - 173
+   * - retime to DAC1 switch (ps)
+     - 
+     - 196
+     - 208
+     - 197
+     - 195
+   * - ladder tap settling (ps)
+     -
+     - 3043
+     - 1855
+     - 2373
+     - 2683
+   * - OTA1 headroom (mV)
+     - >= 50 aimed
+     - **48.5**
+     - 62.4
+     - 94.0
+     - 93.8
+   * - OTA2 headroom (mV)
+     - >= 50 aimed
+     - 53.6
+     - 57.3
+     - 92.9
+     - 92.8
+   * - OTA1 bias line (uA)
+     -
+     - 20.52
+     - 20.15
+     - 20.17
+     - 20.23
+
+No block stops working at a crossing and every row of the specification
+holds. The one miss is OTA1's output PMOS at full swing, fast and hot at
+1.08 V, which is the same device that stands under headroom in
+``signoff/pending``. The trim range reaches its end at ss_cold_high and
+tt_wcs (code 0), where the replica sits 0.6 % and 0.1 % fast of its target.

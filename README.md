@@ -64,13 +64,22 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | `make tt` | runs the modulator on transistors at the typical corner (mod_tt) and prints its SNDR |
 | `make test` | runs the tests of the measurement code and the loop model |
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make
+| Target | What it does |
+|---|---|
+| `make layout` | draws the first integrator core (ota1, capbank1, dac1) into `build/layout/` |
+| `make signoff` | runs the whole sign-off of the schematic-level configuration, as CI does |
+| `make crossed` | runs each block's shortest bench at the crossed corners (`doc/corners.rst`) |
+| `make mismatch-cmp`, `mismatch-dac`, `mismatch-loop` | fixed-seed mismatch sweeps at tt (`doc/corners.rst`) |
+| `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
+
+CI (`.ci/run`) runs `signoff run` on both configurations in `signoff/`. `make
 mod-tt-1024` runs a 1024-clock record of the modulator at tt, which takes
 about 90 minutes at the 5 s a clock of mod_tt (not run this time), and `make spectrum` copies the spectrum of the last mod_tt
 run to `doc/mod_tt_spectrum.png`.
 
-Tools: ngspice 45, xschem 3.4, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`,
-GNU make and Python 3.11 with the packages of `requirements.txt`.
+Tools: ngspice 45, xschem 3.4, Magic 8.3, KLayout (its Python module for
+`make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make
+and Python 3.11 with the packages of `requirements.txt`.
 
 ## Ports
 
@@ -95,11 +104,12 @@ into `build/netlist/`. The levels above them are SPICE subcircuits in
 |---|---|
 | ota1, ota2 | two-stage Miller fully differential OTA, NMOS input pair, resistive-sense CMFB; the CMFB output (CMO) and the CM control (CMC) are separate ports |
 | capbank1, capbank2 | fixed MIM and four binary MIM units switched on the virtual-ground side |
-| dac1, dac2 | seven differential rppd units, each side four series segments with its own switch pair to VREFP and VREFN |
+| dac1 | seven differential rppd units, each side four series 10.5 kOhm segments with its own switch pair to VREFP and VREFN, and the input resistors Rin (four strings of three such segments, 7.9 kOhm) |
+| dac2 | seven differential rppd units, each side four series segments with its own switch pair to VREFP and VREFN |
 | cmp | StrongARM comparator with signal and reference pairs, kickback-cancelling dummies on a local clock, and a NOR SR latch |
 | ladder | 16-segment rppd ladder with MIM decoupling on the seven used taps |
 | retime | clock buffer, seven kit flip-flops on the falling clock edge for D0 to D6, and the DAC switch drivers behind a latch that opens on the same edge |
-| bias | mirrors from IBIAS to both OTAs and their CMFB amplifiers |
+| bias | cascoded mirrors from IBIAS to both OTAs (20 uA) and their CMFB amplifiers (10 uA) |
 
 The comparators decide on the rising clock edge and hold their decision in
 their SR latches. On the falling edge the kit flip-flops take the decisions for
@@ -110,14 +120,38 @@ ss_cold (retime_delay, run with `signoff sim` on 2026-12-20), where a
 flip-flop in the DAC path took about 0.8 ns.
 
 Every MOS device takes its junction areas from the kit's own model, which
-computes them from w and ng when they are not given. Long nets carry estimated
-wire loads (the kit's cparasitic): the virtual grounds, the integrator
-outputs, the comparator clock and taps, the references, the bias lines and the
-DAC drive lines. Each DAC unit is netlisted as four series rppd segments, as
+computes them from w and ng when they are not given. Long nets outside the
+drawn core carry estimated wire loads (the kit's cparasitic): the routing
+between the three drawn cells, the comparator clock and taps, the references,
+the bias lines and the DAC drive lines. Each DAC unit is netlisted as four series rppd segments, as
 the layout will draw it, so that its body capacitance is spread along it. The
 OTAs, the comparator and the bias cell are drawn with wires. The arrays (DACs,
 trim banks, ladder and retiming) join their units by labels. Every leaf cell
 has its symbol beside it, which also fixes the port order of its subcircuit.
+
+## Layout
+
+The first integrator core is drawn by one Magic script, `layout/int1.tcl`,
+as three cells whose ports carry the schematic's names, so each loop-break
+pair stays reachable in the extracted netlist. In `signoff/ctdsm.toml` these
+cells have their layout keys, so every bench that holds them simulates their
+C-only extraction. `signoff/int1.toml` (kind analog) requires zero DRC
+errors in the kit's KLayout deck and an LVS match for each of them, and
+holds the row ota1_ugf on the extracted core.
+
+| Cell | Area (um2) | Drawing |
+|---|---|---|
+| ota1 | 7578 | input pair as 12 fingers in ABBA order with a dummy at each end; loads and output devices mirrored about the centre line in one n-well; tail and sinks as rows of 5 um fingers with substrate taps between them; CM pair and loads each ABBA with dummies; Miller and sense capacitors in the corners |
+| capbank1 | 4750 | the five MIM capacitors on one shared TOP plate, the switches as stripes under them with a short metal3 line to the virtual ground, drivers beside them |
+| dac1 | 7359 | one row of 84 vertical segments at 1.5 um pitch, two dummies at each end, DAC units and Rin strings in the order `P6 N5 P4 N3 P2 N1 P0 Rin | Rin N0 P1 N2 P3 N4 P5 N6`, switches under each unit's first segment, buses below and above |
+
+In DAC1 the two sides of every unit sit at mirrored places about the array's
+centre, so a linear gradient adds to one side what it takes from the other,
+and the differential current of each unit is free of it to first order. The
+routing between the three cells is not drawn. It is carried as 10 fF on each
+virtual ground and output in `spice/int1.sp`.
+
+![first integrator core](doc/int1_layout.png)
 
 Each integrator brings out both ends of two loop breaks: the OTA outputs (OAP,
 OAN) apart from the network (OUTP, OUTN), and CMO apart from CMC. The top level
@@ -137,8 +171,16 @@ code is in `measure/` and is tested in `tests/`.
 | cmfb1, cmfb2 | pm_deg | AC, CM loop broken between CMO and CMC |
 | loop200 | int1_peak_v, int2_peak_v, sndr_db, power_mw | whole modulator, 32 clocks of start-up from the operating point and 200 measured, -6 dBFS at 2 MHz from zero phase; SNDR from a sine fit over the last 192 clocks, residual Hann-windowed and summed to 4 MHz |
 | mod_tt | sndr_db | whole modulator at tt, 64 + 512 clocks, -6 dBFS at 1 MHz from zero phase; the 512 decisions pass a 129-tap lowpass at 6 MHz, and the 384 samples with a full history are read with the tone on bin 3, DC and the tone's bin counted at their neighbours' level |
+| ota1_noise | vn_band_nv, check_ratio | .noise of OTA1 driven from one input, with its method checked on an amplifier of known gain and noise |
+| headroom | ota1_min_mv, ota2_min_mv | operating points of both OTAs as gain-1 stages, outputs at 0.6 V and 0.6 +- 0.25 V per side |
+| bias_currents | every bias branch in uA | operating point of the bias cell into both OTAs |
+| dac_step | each unit's delay and current step | transient, each DAC unit stepped in turn into held virtual grounds |
+| dac_units | unit current steps and their spread | operating points, each unit toggled alone; used by the mismatch sweep |
 
-Every bench holds TRIM at 6. The loop-gain benches hold the static DAC code
+Every bench whose figure depends on RC finds its own trim code first, in its
+own deck: `benches/trim.inc` runs six AC runs on a replica of Rin and one C1
+bank and sets the code whose unity-gain frequency lies nearest 9.623 MHz
+(`doc/corners.rst`). The code is printed as trim_code. The loop-gain benches hold the static DAC code
 that the input balances. Those with the comparator bank also hold each SR
 latch at the decision of that code through 500 Ohm, because a DC solution
 cannot choose a latch's state, and add 1 TOhm from every node to ground so
