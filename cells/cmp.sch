@@ -190,31 +190,35 @@ in reset} 1169 42 0 1 0.2 0.2 {}
 C {lab_pin.sym} 200 120 0 0 {name=l12 lab=SN}
 C {lab_wire.sym} 1360 100 0 0 {name=l13 lab=SP}
 C {lab_wire.sym} 1380 460 0 0 {name=l14 lab=SN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 1 {name=M5 l=0.4u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 1 {name=M5 l=0.4u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 200 0 0 {name=l15 lab=VSS}
-T {area against
-latch offset} 389 242 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M6 l=0.4u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice the area against
+latch offset, 8u misses
+1 ns at ss_cold} 389 242 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M6 l=0.4u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 200 0 1 {name=l16 lab=VSS}
-T {area against
-latch offset} 811 242 0 0 0.2 0.2 {}
+T {twice the area against
+latch offset, 8u misses
+1 ns at ss_cold} 811 242 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 290 0 0 {name=l17 lab=DN}
 C {lab_pin.sym} 1180 290 0 1 {name=l18 lab=DP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 370 0 1 {name=M1 l=0.6u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 370 0 1 {name=M1 l=0.6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l19 lab=VSS}
-T {area for offset,
+T {area for offset, width
+for gain over the latch,
 gate charge cancelled
 by dummies} 450 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 370 0 1 {name=M2 l=0.6u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 370 0 1 {name=M2 l=0.6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 370 0 0 {name=l20 lab=VSS}
 T {matches the
 signal pair} 249 412 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 370 0 0 {name=M3 l=0.6u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 370 0 0 {name=M3 l=0.6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l21 lab=VSS}
-T {area for offset,
+T {area for offset, width
+for gain over the latch,
 gate charge cancelled
 by dummies} 750 380 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 370 0 0 {name=M4 l=0.6u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 370 0 0 {name=M4 l=0.6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 370 0 1 {name=l22 lab=VSS}
 T {matches the
 signal pair} 951 412 0 0 0.2 0.2 {}
@@ -224,26 +228,30 @@ C {lab_pin.sym} 560 540 0 0 {name=l24 lab=CKL}
 C {lab_pin.sym} 600 570 0 0 {name=l25 lab=VSS}
 T {strong tail for
 1 ns at ss_cold} 611 582 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 820 0 1 {name=M27 l=0.5u w=5.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 820 0 1 {name=M27 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 820 0 0 {name=l26 lab=VSS}
 T {returns the gate
-charge drawn
-at evaluation} 230 885 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 820 0 1 {name=M26 l=0.5u w=5.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+charge drawn at
+evaluation, width for
+tap settling at reset} 230 885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 820 0 1 {name=M26 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 820 0 0 {name=l27 lab=VSS}
 T {returns the gate
-charge drawn
-at evaluation} 370 885 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 820 0 0 {name=M28 l=0.5u w=5.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+charge drawn at
+evaluation, width for
+tap settling at reset} 370 885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 820 0 0 {name=M28 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 820 0 1 {name=l28 lab=VSS}
 T {returns the gate
-charge drawn
-at evaluation} 750 885 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 820 0 0 {name=M29 l=0.5u w=5.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+charge drawn at
+evaluation, width for
+tap settling at reset} 750 885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 820 0 0 {name=M29 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 820 0 1 {name=l29 lab=VSS}
 T {returns the gate
-charge drawn
-at evaluation} 890 885 0 0 0.2 0.2 {}
+charge drawn at
+evaluation, width for
+tap settling at reset} 890 885 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 770 0 1 {name=l30 lab=CKD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 0 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {small fixed
