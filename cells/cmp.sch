@@ -156,10 +156,12 @@ C {lab_pin.sym} -260 190 0 0 {name=l3 lab=VSS}
 T {fast edge on tail
 and precharge} -249 202 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 80 0 1 {name=l4 lab=CKL}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 300 0 0 {name=M34 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 300 0 0 {name=M34 l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 240 0 0 {name=l5 lab=VDD}
 T {edge matches the dummy
-release to the tail fall} -249 342 0 0 0.2 0.2 {}
+release to the tail fall,
+trimmed on the bank
+thresholds, 20 mV/um} -249 342 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 460 0 0 {name=M35 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 490 0 0 {name=l6 lab=VSS}
 T {edge matches the dummy
