@@ -160,8 +160,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -280 300 0 0 {name=M34 l=0.13u w=5.7u ng=2 m=1 mo
 C {lab_pin.sym} -260 240 0 0 {name=l5 lab=VDD}
 T {edge matches the dummy
 release to the tail fall,
-trimmed on the bank
-thresholds, 20 mV/um} -249 342 0 0 0.2 0.2 {}
+outer thresholds move
+2 mV per 0.1u} -249 342 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 460 0 0 {name=M35 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 490 0 0 {name=l6 lab=VSS}
 T {edge matches the dummy
