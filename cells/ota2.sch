@@ -10,8 +10,8 @@ T {gm 7 ms for the dac2 step through rz, 320u
 keeps 50 mv vds margin at 0.85 v out, ss_hot} -270 -380 0 0 0.2 0.2 {}
 T {1.6 kohm, its zero buys the phase lost to rz
 and the virtual-ground cap} -270 -300 0 0 0.2 0.2 {}
-T {0.34 pf for 220 mhz loop ugf
-behind the rz feedback} -270 -200 0 0 0.2 0.2 {}
+T {0.47 pf for 180 mhz loop ugf behind the rz
+feedback and the 0.9 pf comparator load} -270 -200 0 0 0.2 0.2 {}
 T {small pair keeps the virtual-ground pole
 clear of the 220 mhz ugf} 310 -35 0 0 0.2 0.2 {}
 T {sink 520 ua, 44 units of the ib
@@ -172,8 +172,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 1 {name=M6P l=1u w=10u ng=2 m=44 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M6N l=1u w=10u ng=2 m=44 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 100 -270 0 1 {name=RZP w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 500 -270 0 0 {name=RZN w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 100 -190 0 0 {name=CCP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 500 -190 0 1 {name=CCN model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -190 0 0 {name=CCP model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -190 0 1 {name=CCN model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -80 250 0 1 {name=RSP w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 680 250 0 0 {name=RSN w=0.5e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 20 250 0 0 {name=CSP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
