@@ -274,3 +274,80 @@ holds. The one miss is OTA1's output PMOS at full swing, fast and hot at
 1.08 V, which is the same device that stands under headroom in
 ``signoff/pending``. The trim range reaches its end at ss_cold_high and
 tt_wcs (code 0), where the replica sits 0.6 % and 0.1 % fast of its target.
+
+Mismatch
+--------
+
+The sweeps run at tt with fixed seeds (sample n draws with seed n) from
+``sweeps/mismatch.toml`` by ``make mismatch-cmp``, ``mismatch-dac`` and
+``mismatch-loop``. They use the schematic of every cell.
+
+Comparator offsets. ``benches/cmp_offset.sp`` finds each of the seven
+thresholds by bisection, one comparator a clock. The 30 samples below were
+run with ``signoff sim signoff/ctdsm.toml cmp_offset --samples 30`` on the
+comparator of commit 190aca4, the same bench and seeds that
+``make mismatch-cmp`` runs.
+
+.. list-table:: Comparator offsets over 30 samples at tt (mV)
+   :header-rows: 1
+
+   * - Comparator
+     - Mean
+     - Sigma
+     - Largest
+     - 3 sigma
+   * - 0
+     - -1.04
+     - 5.33
+     - 9.3
+     - 16.0
+   * - 1
+     - -0.48
+     - 5.21
+     - 13.0
+     - 15.6
+   * - 2
+     - +1.24
+     - 5.81
+     - 15.7
+     - 17.4
+   * - 3
+     - -1.31
+     - 4.78
+     - 12.4
+     - 14.3
+   * - 4
+     - -0.33
+     - 4.75
+     - 11.4
+     - 14.3
+   * - 5
+     - +0.36
+     - 6.05
+     - 14.6
+     - 18.2
+   * - 6
+     - +1.74
+     - 7.82
+     - 21.2
+     - **23.5**
+   * - all 210
+     -
+     - 5.78
+     - 21.2
+     - 17.3
+
+The seven comparators are the same circuit, so the pooled sigma of 5.78 mV
+is the bank's figure, and its 3 sigma of 17.3 mV lies under a quarter of the
+75 mV step (18.75 mV). Comparator 6 alone misses that bound. A sigma taken
+from 30 values is uncertain by about 13 %, and comparator 0, which mirrors it
+on the ladder, reads 5.33 mV, but no run has shown that the difference is
+chance, so comparator 6 stands in ``signoff/pending`` under cmp-offset.
+
+DAC unit errors. ``benches/dac_units.sp`` toggles each unit alone and takes
+the step of each side's current. Over 30 samples (``make mismatch-dac``), the
+spread of the 14 unit sides within a sample has a mean of 0.132 % for DAC1
+(1 um x 40.6 um segments, four to a side) and 0.131 % for DAC2, with a worst
+side 0.43 % from its array's mean. The differential unit error, the mean of
+a unit's two sides, is therefore about 0.093 % for either DAC. These are the
+kit's draws at the drawn segment size that the model is to use.

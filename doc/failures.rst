@@ -98,12 +98,31 @@ Dummy clock tied to the shared clock
   two-inverter clock buffer and a separate inverter for the dummy clock,
   timed to the tail.
 
-Comparator offset above its budget (open)
+Comparator offset above its budget
   Offset sigma was 8, then 7, then 6.8 mV against the 6 mV budget, because the
   latch contributes almost as much as the input pairs (about 5.4 and 4.8 mV at
   an earlier sizing). Larger input and latch devices (8u/0.7u, 3u/0.5u) pushed
-  the 1 mV resolution at ss_cold to 1.07 to 1.12 ns, past its 1 ns budget, so
-  the offset is left at 6.8 mV (cmp_offset, tt, 5 samples of the bank).
+  the 1 mV resolution at ss_cold to 1.07 to 1.12 ns. The input pairs went to
+  16u/0.6u and the latch NMOS to 5u/0.4u, which keeps 970 ps at ss_cold, and
+  the latch PMOS stayed (longer ones broke the 1 ns). Over 30 samples the
+  bank's pooled sigma is 5.78 mV, but comparator 6 alone reads 7.82 mV
+  (``doc/corners.rst``).
+
+Thresholds spread by the larger input pairs
+  With the larger pairs and the old dummy clock driver, the bank's outer
+  thresholds moved by 44 mV with no mismatch at all, because the kickback
+  dummies no longer cancelled the pairs' charge. The dummy clock driver (M34)
+  sets that error at about 2 mV per 0.1 um and was widened to 5.7 um, which
+  left the 30-sample means within 1.7 mV of zero at tt. Other corners were not
+  trimmed.
+
+OTA2 phase margin lost to the comparator load
+  The larger comparators load each int2 output with 0.82 to 0.95 pF instead
+  of 0.32 to 0.41 pF, and OTA2's loop fell to 51.8 to 55.4 degrees. Larger
+  Miller resistors made it worse (44.8 degrees at ss_cold with 18 um). Miller
+  capacitors of 0.47 pF (17.5 um) restored 61.8 to 66.4 degrees, with the
+  loop's unity-gain frequency at 176 to 219 MHz, and the direct DAC2 step
+  still settles within 0.25 mV by T/2 (ota2_settle at tt).
 
 Ladder taps slow to settle
   At 108 uA (segments of about 347 ohm) the centre tap's time constant was 1.9
