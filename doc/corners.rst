@@ -10,15 +10,15 @@ unity-gain frequency f I_R / Im(I_C) lies nearest 1/(2 pi 7.876k 2.1p) =
 9.623 MHz, and the bench then runs at that code. Every bench prints the code
 it used as trim_code.
 
-.. list-table:: Trim codes found by the benches (``signoff sim``, schematic and extracted alike)
+.. list-table:: Trim codes found by the benches with the extracted C1 bank (``signoff run`` on commit 66850ca)
    :header-rows: 1
 
    * - Corner
      - trim_code
      - Replica frequency (MHz)
    * - tt
-     - 6
-     - 9.623
+     - 5
+     - 9.739
    * - ss_cold
      - 0
      - 9.687
@@ -27,7 +27,12 @@ it used as trim_code.
      - 9.511
    * - ff_cold
      - 14
-     - 9.635
+     - 9.523
+
+The extracted bank carries 34 fF more than its schematic at code 6 (coupling
+from the virtual ground to the unit plates), so code 6 reads 9.470 MHz at
+tt, 1.6 % slow, and the search takes code 5 (1.2 % fast). On the schematic
+bank tt takes code 6 at 9.623 MHz.
 
 At ss_cold and ss_hot the slowest code already leaves the time constant
 0.7 % fast and 1.2 % slow, which is the end of the trim range that the plan
@@ -177,9 +182,10 @@ the ranges allow, from ``sweeps/crossed.toml``: fast devices hot at 1.08 V
 wcs passives), and typical devices against wcs and bcs passives at 1.2 V and
 27 C. The drawn core is simulated from its extraction, except in headroom and
 bias_currents, which probe devices by their schematic names. The corners of
-the specification are not changed by it. The figures below are from the run
-of 2026-12-20 on the design of commit 3db0167 and the comparator as it was
-then.
+the specification are not changed by it. The figures below are from the run of
+2026-12-20 on commit 3db0167, with ota2_loop, cmfb2, cmp_resolve and
+ladder_kick run again on commit 66850ca, after the comparator and OTA2
+changed.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -204,10 +210,10 @@ then.
      - 68.3
    * - ota2_loop pm (deg)
      - >= 55
-     - 63.4
-     - 56.6
-     - 57.6
-     - 63.8
+     - 66.7
+     - 59.7
+     - 61.0
+     - 67.3
    * - cmfb1 pm (deg)
      - >= 50
      - 59.6
@@ -216,10 +222,10 @@ then.
      - 60.3
    * - cmfb2 pm (deg)
      - >= 50
-     - 61.3
-     - 66.2
-     - 65.9
-     - 61.3
+     - 64.8
+     - 68.3
+     - 68.5
+     - 65.0
    * - trim code
      -
      - 13
@@ -228,10 +234,10 @@ then.
      - 13
    * - cmp_resolve (ps)
      - <= 1000
+     - 650
+     - 572
+     - 601
      - 594
-     - 560
-     - 575
-     - 569
    * - DAC1 unit delay, worst (ps)
      - <= 600
      - 171
@@ -246,10 +252,10 @@ then.
      - 195
    * - ladder tap settling (ps)
      -
-     - 3043
-     - 1855
-     - 2373
-     - 2683
+     - 2459
+     - 2622
+     - 2409
+     - 2286
    * - OTA1 headroom (mV)
      - >= 50 aimed
      - **48.5**
