@@ -357,3 +357,33 @@ spread of the 14 unit sides within a sample has a mean of 0.132 % for DAC1
 side 0.43 % from its array's mean. The differential unit error, the mean of
 a unit's two sides, is therefore about 0.093 % for either DAC. These are the
 kit's draws at the drawn segment size that the model is to use.
+
+Modulator over mismatch. ``make mismatch-loop`` runs loop200 over 10
+fixed-seed samples at tt on the schematic of every cell. In this session it
+was stopped after three samples to free the machine for the sign-off run, on
+commit 66850ca. Every sample found trim code 6.
+
+.. list-table:: loop200 over mismatch at tt (three of ten samples)
+   :header-rows: 1
+
+   * - Sample
+     - int1 peak (V)
+     - int2 peak (V)
+     - SNDR (dB)
+   * - 1
+     - 0.345
+     - 0.290
+     - 50.8
+   * - 2
+     - 0.331
+     - 0.300
+     - 47.8
+   * - 3
+     - 0.315
+     - 0.286
+     - 40.3
+
+All three hold int1_swing, int2_swing and loop_function. The SNDR of a
+192-clock record spreads by more than 15 dB between records of an ideal
+loop, so the spread above is what the reading gives, not a measure of the
+mismatch.

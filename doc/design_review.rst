@@ -208,7 +208,7 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        1/(2 pi 7.876k 2.1p) = 9.623 MHz before the bench's own analysis. Each
        bench prints trim_code: with the extracted C1 bank 5 at tt, 0 at
        ss_cold and ss_hot, 14 at ff_cold, and loop200 at ff_cold reads
-       0.315 V on int2 (``doc/corners.rst``).
+       0.295 V on int2 (README, results).
    * - 19
      - The comparators' SR latches hold a state that no DC solution can
        choose, so the operating point of cmfb1 landed on their metastable

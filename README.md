@@ -20,34 +20,40 @@ linearity.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, at
-TRIM = 6, from the CI run of `signoff run signoff/ctdsm.toml` on commit
-435dbb8 (2026-12-20). No layout is drawn yet, and the model rows wait for the
-model.
+The figures below come from `signoff run signoff/ctdsm.toml` on commit
+66850ca (2026-12-20, run by hand before CI). In every row bench the drawn
+first integrator core (ota1, capbank1, dac1) is simulated from its C-only
+extraction and every other cell from its schematic with estimated wire
+loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and
+ss_hot, 14 at ff_cold. The model rows wait for the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
-| ota1_ugf (MHz) | >= 400 | 659 | 710 | 506 | 830 | schematic |
-| ota1_pm (deg) | >= 55 | 69.8 | 66.1 | 74.9 | 65.3 | schematic |
-| ota1_gain (dB, stretch) | >= 50 | 48.7 | 48.3 | 46.3 | 50.8 | schematic |
-| ota2_pm (deg) | >= 55 | 62.3 | 64.7 | 66.1 | 57.8 | schematic |
-| cmfb1_pm (deg) | >= 50 | 63.8 | 67.9 | 67.6 | 59.3 | schematic |
-| cmfb2_pm (deg) | >= 50 | 67.4 | 69.2 | 72.7 | 61.6 | schematic |
-| int1_swing (V) | <= 0.5 | 0.327 | 0.315 | 0.307 | 0.453 | schematic |
-| int2_swing (V) | <= 0.5 | 0.316 | 0.292 | 0.281 | **0.579** | schematic |
-| loop_function (dB) | >= 40 | 58.2 | 55.0 | 54.5 | 43.4 | schematic |
-| power (mW) | <= 8 | 3.96 | | | | schematic |
-| loop_tt (dB) | >= 56 | 62.5 | | | | schematic |
+| ota1_ugf (MHz) | >= 400 | 563 | 682 | 484 | 654 | extracted core |
+| ota1_pm (deg) | >= 55 | 68.2 | 61.7 | 69.6 | 67.1 | extracted core |
+| ota1_gain (dB, stretch) | >= 50 | 48.8 | 48.2 | 46.2 | 51.0 | extracted core |
+| ota2_pm (deg) | >= 55 | 65.0 | 61.8 | 66.4 | 64.0 | schematic, extracted int1 as source |
+| cmfb1_pm (deg) | >= 50 | 64.2 | 70.3 | 68.6 | 59.5 | extracted core |
+| cmfb2_pm (deg) | >= 50 | 67.8 | 70.5 | 72.5 | 62.9 | schematic, extracted int1 as source |
+| int1_swing (V) | <= 0.5 | 0.345 | 0.354 | 0.327 | 0.321 | extracted core in the modulator |
+| int2_swing (V) | <= 0.5 | 0.335 | 0.334 | 0.307 | 0.295 | extracted core in the modulator |
+| loop_function (dB) | >= 40 | 43.2 | 43.9 | 61.1 | 43.5 | extracted core in the modulator |
+| power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
+| loop_tt (dB) | >= 56 | MODTT | | | | extracted core in the modulator |
 | sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
-int2_swing misses at ff_cold, where RC is 0.80 of nominal and TRIM 6 is no
-longer the right code. Each bench is to find its own code at its corner,
-which is not built yet. loop_tt is read through a lowpass that reads
-0.86 dB low on average with a spread of 1.86 dB on records of the loop model
-(`tests/test_shaped_sndr.py`), so a single record can read up to about 6 dB
-high or 5 dB low. mod_tt run once by hand at ss_cold, also at TRIM 6, ran to
-its end and read 58.2 dB (`doc/convergence.rst`).
+In `signoff/int1.toml` the drawn core passes DRC and LVS, and ota1_ugf on
+its extraction reads 484 to 682 MHz over the corners, but the row stays
+pending there because the loop load (int2 and the bias cell) is not drawn.
+
+loop_function reads a 192-clock record by a sine fit, which spreads by more
+than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
+phases), so its 43 to 61 dB say that the loop works and little more. The
+same bench on the schematic of every cell read 61.3 dB at tt. loop_tt is
+read through a lowpass that reads 0.86 dB low on average with a spread of
+1.86 dB on records of the loop model (`tests/test_shaped_sndr.py`). The
+corner, crossing and mismatch runs are recorded in `doc/corners.rst`.
 
 Only the sign-off can sign this design off. Its command, `signoff`, is a tool
 this project needs (it is installed on the build machine, not in this
