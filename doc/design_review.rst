@@ -237,12 +237,16 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - ``layout/int1.tcl`` draws ota1, capbank1 and dac1 (with Rin).
        ``signoff/int1.toml`` passes DRC and LVS on all three, and a planted
        fault that exchanges two DAC1 units between the P and N sides is
-       caught by LVS. ``signoff/ctdsm.toml`` gives the three cells their
-       layout keys, so ota1_loop, cmfb1, loop200 and mod_tt simulate the
-       extraction. The row ota1_ugf of the analog configuration stays
+       caught by LVS. With the three cells' layout keys in
+       ``signoff/ctdsm.toml`` every row held on the extracted core at the four
+       corners (run on commit 66850ca, README), except loop_tt: the
+       extraction holds 312 OTA1 finger devices against 22, and mod_tt had
+       not finished after 71 minutes of CPU. The keys were taken out again,
+       so ``signoff/ctdsm.toml`` simulates the schematic, and the extracted
+       core is signed off in ``signoff/int1.toml``, whose row ota1_ugf stays
        pending because its loop load (int2 and the bias cell) is not drawn.
-       cmfb1 has no bench in the analog configuration; it runs on the
-       extraction in ``signoff/ctdsm.toml``.
+       A merged extraction (parallel fingers as one device) is the fix; it
+       stands in ``signoff/pending`` under extracted-core.
    * - 21
      - The offline trim chooser reads RC from the out-of-band noise shape, but
        DAC delay moves that shape too. The plan's loop gives an NTF gain of 4.05

@@ -21,10 +21,15 @@ linearity.
 ## Results
 
 The figures below come from `signoff run signoff/ctdsm.toml` on commit
-66850ca (2026-12-20, run by hand before CI). In every row bench the drawn
-first integrator core (ota1, capbank1, dac1) is simulated from its C-only
-extraction and every other cell from its schematic with estimated wire
-loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and
+66850ca (2026-12-20, run by hand before CI), when that configuration held the
+layout keys of the drawn first integrator core (ota1, capbank1, dac1). In
+every row bench the core was simulated from its C-only extraction and every
+other cell from its schematic with estimated wire loads. The extraction
+holds 312 finger devices of OTA1 against 22 in the schematic, and mod_tt had
+not finished after 71 minutes of CPU, so the keys were taken out again:
+`signoff/ctdsm.toml` now simulates the schematic of every cell, and the CI
+log gives its figures. The extracted core is signed off in
+`signoff/int1.toml`. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and
 ss_hot, 14 at ff_cold. The model rows wait for the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
@@ -39,7 +44,7 @@ ss_hot, 14 at ff_cold. The model rows wait for the model.
 | int2_swing (V) | <= 0.5 | 0.335 | 0.334 | 0.307 | 0.295 | extracted core in the modulator |
 | loop_function (dB) | >= 40 | 43.2 | 43.9 | 61.1 | 43.5 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
-| loop_tt (dB) | >= 56 | MODTT | | | | extracted core in the modulator |
+| loop_tt (dB) | >= 56 | not finished | | | | extracted core in the modulator |
 | sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
@@ -139,9 +144,7 @@ has its symbol beside it, which also fixes the port order of its subcircuit.
 
 The first integrator core is drawn by one Magic script, `layout/int1.tcl`,
 as three cells whose ports carry the schematic's names, so each loop-break
-pair stays reachable in the extracted netlist. In `signoff/ctdsm.toml` these
-cells have their layout keys, so every bench that holds them simulates their
-C-only extraction. `signoff/int1.toml` (kind analog) requires zero DRC
+pair stays reachable in the extracted netlist. `signoff/int1.toml` (kind analog) requires zero DRC
 errors in the kit's KLayout deck and an LVS match for each of them, and
 holds the row ota1_ugf on the extracted core.
 
@@ -154,8 +157,8 @@ holds the row ota1_ugf on the extracted core.
 In DAC1 the two sides of every unit sit at mirrored places about the array's
 centre, so a linear gradient adds to one side what it takes from the other,
 and the differential current of each unit is free of it to first order. The
-routing between the three cells is not drawn. It is carried as 10 fF on each
-virtual ground and output in `spice/int1.sp`.
+routing between the three cells is not drawn, and `spice/int1.sp` keeps its
+estimated wire loads (20 fF on each virtual ground, 15 fF on each output).
 
 ![first integrator core](doc/int1_layout.png)
 
