@@ -117,7 +117,8 @@ DAC1 units, extracted
 prints each unit's delay (gate at half supply to half of the current step,
 the mean of both sides and both edges) and the current step of each side.
 DAC1 is the C-only extraction of the drawn array (``signoff sim`` at the four
-corners, with the layout key of ``signoff/ctdsm.toml``).
+corners on commit 3db0167, when ``signoff/ctdsm.toml`` still held the drawn
+cells' layout keys).
 
 .. list-table:: DAC1 unit delay (ps) and current step of each side (uA)
    :header-rows: 1
