@@ -23,7 +23,7 @@ of the ib diode} 320 105 0 0 0.2 0.2 {}
 T {50 kohm sense, light load on the outputs} -270 300 0 0 0.2 0.2 {}
 T {150 ff across rs for cm loop phase} 40 300 0 0 0.2 0.2 {}
 T {cm diode, 50 ua sets the load gates} 520 380 0 0 0.2 0.2 {}
-T {cm pair, narrow to hold the cm ugf near 310 mhz} 320 580 0 0 0.2 0.2 {}
+T {cm pair, narrow to hold the cm ugf near 220 mhz} 320 580 0 0 0.2 0.2 {}
 T {ibc diode, 10 ua} 20 650 0 0 0.2 0.2 {}
 T {cm amplifier tail 100 ua, l 0.5u
 for 50 mv vds margin at ss_hot} 370 650 0 0 0.2 0.2 {}
