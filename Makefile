@@ -15,7 +15,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlist layout tt mod-tt-1024 test signoff spectrum clean \
+.PHONY: all setup netlist layout pex tt mod-tt-1024 test signoff spectrum clean \
 	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png
 
 all: netlist
@@ -49,6 +49,20 @@ build/layout/stamp: $(LAYOUT_SCRIPTS)
 	mkdir -p $(@D)
 	for script in $(LAYOUT_SCRIPTS); do $(MAGIC) $$script < /dev/null > $(@D)/$$(basename $$script .tcl).log 2>&1 || exit 1; done
 	for cell in ota1 capbank1 dac1; do test -s $(@D)/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; done
+	touch $@
+
+# extraction of the drawn core for the modulator's benches: Magic's C-only
+# extraction through signoff extract, its parallel fingers merged into one
+# device each (tools/merge_fingers.py), so that OTA1 is 19 devices, not 312
+PEX_CELLS := ota1 capbank1 dac1
+
+pex: build/pex/stamp
+
+build/pex/stamp: build/layout/stamp tools/merge_fingers.py $(foreach c,$(PEX_CELLS),build/netlist/$(c).spice)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	$(SIGNOFF) extract signoff/int1.toml $(PEX_CELLS)
+	for cell in $(PEX_CELLS); do python3 tools/merge_fingers.py build/extracted/$$cell.spice $(@D)/$$cell.spice || exit 1; done
 	touch $@
 
 # modulator at the typical corner, 64 + 1024 clocks

@@ -19,10 +19,11 @@ XRGN V2P VGN VSS rhigh w=0.5e-6 l=62.9e-6 m=1 b=0
 
 XOTA VDD VSS VGP VGN OAP OAN VCM CMO CMC IB IBC ota1
 
-* wire loads, estimated: the virtual grounds run across the DAC1 array (its
-* extraction gives 14 to 16 fF each) and the outputs to int2
-XCW1 VGP VSS cparasitic c=20f
-XCW2 VGN VSS cparasitic c=20f
-XCW3 OUTP VSS cparasitic c=15f
-XCW4 OUTN VSS cparasitic c=15f
+* routing between the three drawn cells and on to int2, which is not drawn:
+* about 100 um of metal3 on each net, estimated; the wiring inside the cells
+* is extracted (make pex)
+XCW1 VGP VSS cparasitic c=10f
+XCW2 VGN VSS cparasitic c=10f
+XCW3 OUTP VSS cparasitic c=10f
+XCW4 OUTN VSS cparasitic c=10f
 .ends int1
