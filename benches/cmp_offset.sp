@@ -26,8 +26,9 @@ bstep vd 0 v = slot(time) == 1 ? {c0} : slot(time) == 2 ? {c1} : slot(time) == 3
 bsp sp 0 v = 0.6 + v(vd) / 2
 bsn sn 0 v = 0.6 - v(vd) / 2
 
-* int2 output, fitted to its impedance at tt with the bank in reset
-* (223 ohm at -50 deg at 1 GHz, 57 ohm at -81 deg at 5 GHz)
+* int2 output as the bank sees it, from benches/int2_zout.sp at tt with the
+* present OTA2 and C2 bank, the bank left out: 247 ohm at -44 deg at 1 GHz
+* (345 ohm parallel 449 fF), 51 ohm at -81 deg at 5 GHz
 .param rout=350 cout=0.45p
 rop sp xp {rout}
 ron sn xn {rout}

@@ -23,7 +23,9 @@ bstep vd 0 v = time < 25.4n ? -0.3 : (clocks(time) - 2 * floor(clocks(time) / 2)
 bsp sp 0 v = 0.6 + v(vd) / 2
 bsn sn 0 v = 0.6 - v(vd) / 2
 
-* int2 output, fitted to its impedance at tt with the bank in reset
+* int2 output as the bank sees it, from benches/int2_zout.sp at tt with the
+* present OTA2 and C2 bank, the bank left out: 247 ohm at -44 deg at 1 GHz
+* (345 ohm parallel 449 fF), 51 ohm at -81 deg at 5 GHz
 rop sp xp 350
 ron sn xn 350
 cop xp 0 0.45p
