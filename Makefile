@@ -66,11 +66,11 @@ build/pex/stamp: build/layout/stamp tools/merge_fingers.py $(foreach c,$(PEX_CEL
 	touch $@
 
 # modulator at the typical corner, 64 + 1024 clocks
-tt: setup netlist
+tt: setup netlist layout pex
 	$(SIGNOFF) sim $(CONFIG) mod_tt --corner tt
 
 # the 1024-clock record, too long for CI; its result is recorded in the README
-mod-tt-1024: setup netlist
+mod-tt-1024: setup netlist layout pex
 	$(SIGNOFF) sim $(CONFIG) mod_tt_1024 --corner tt
 
 # spectrum plot of the last mod_tt run at tt
@@ -85,7 +85,7 @@ layout-png: layout
 	$(PYTHON_KLAYOUT) tools/layout_png.py build/extracted/ota1.gds build/extracted/capbank1.gds \
 		build/extracted/dac1.gds --out doc/int1_layout.png --width 1400
 
-# fixed-seed mismatch sweeps at tt, recorded in doc/mismatch.rst
+# fixed-seed mismatch sweeps at tt, recorded in doc/corners.rst
 JOBS ?= 4
 
 mismatch-cmp: setup netlist layout
@@ -97,20 +97,20 @@ mismatch-dac: setup netlist layout
 mismatch-loop: setup netlist layout
 	$(SIGNOFF) sim sweeps/mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
 
-# each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.rst
+# each block's shortest bench at the crossed corners, recorded in doc/corners.rst
 CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 capbank_ac dac_units dac_step cmp_resolve \
 	ladder_kick retime_delay
 
 # headroom and bias_currents probe devices by their schematic names, so they
 # run on the schematic
-crossed: setup netlist layout
+crossed: setup netlist layout pex
 	-$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
 	-$(SIGNOFF) sim sweeps/crossed.toml headroom bias_currents --schematic -j $(JOBS) --out build/crossed_schematic
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout pex
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -212,6 +212,14 @@ OTA1 output devices at full swing (open)
   280 um and 320 um output devices gave 45 and 48 mV and cost 8 to 12 % of
   the loop's unity-gain frequency, so the drawn 200 um stay. At the largest
   swing that loop200 records (0.33 V differential) the margin is over 100 mV.
+  A third try cut OTA1's bias lines by 15 % (IB1 17 uA, IBC1 8.5 uA, in a
+  scratch copy; signoff sim headroom, ota1_loop and cmfb1 at ss_hot and
+  ss_cold): the output PMOS kept 42 mV at ss_hot and ota1_ugf fell to
+  411 MHz there on the extracted core, too near its 400 MHz row. At ss_hot
+  the supply is 1.08 V, so with the output at 0.85 V the device has 0.23 V
+  of Vsd, and its Vdsat of about 0.19 V barely moves with width or current;
+  50 mV needs a lower output common mode for OTA1, which the design does not
+  have (its CMFB takes the one VCM).
 
 Layout scripts merged into one
   The OTA1 part of the script defined its own snap procedure, which hid
@@ -220,3 +228,12 @@ Layout scripts merged into one
   Generated device cells also keep their names between runs, so Magic reloaded
   stale ones from an old build folder; the layout target empties the folder
   first.
+
+Merged extraction first lost drain capacitance
+  Merging the extracted fingers of a device into one device of ng fingers,
+  with the fingers' summed ad, as, pd and ps, gave OTA1's loop 648 MHz at tt
+  against 563 MHz for the fingers as drawn: with ad/as given, the kit's model
+  takes about 17 % less capacitance from a 20-finger PMOS than from 20
+  separate ones. ``tools/merge_fingers.py`` now writes m copies of one
+  finger with the mean areas, which gives the same 563.17 MHz and 68.24 deg
+  as the unmerged netlist.

@@ -20,17 +20,15 @@ linearity.
 
 ## Results
 
-The figures below come from `signoff run signoff/ctdsm.toml` on commit
-66850ca (2026-12-20, run by hand before CI), when that configuration held the
-layout keys of the drawn first integrator core (ota1, capbank1, dac1). In
-every row bench the core was simulated from its C-only extraction and every
-other cell from its schematic with estimated wire loads. The extraction
-holds 312 finger devices of OTA1 against 22 in the schematic, and mod_tt had
-not finished after 71 minutes of CPU, so the keys were taken out again:
-`signoff/ctdsm.toml` now simulates the schematic of every cell, and the CI
-log gives its figures. The extracted core is signed off in
-`signoff/int1.toml`. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and
-ss_hot, 14 at ff_cold. The model rows wait for the model.
+The figures below come from `signoff run signoff/ctdsm.toml -j 6` on commit
+3c578ee (2026-12-21, run by hand before CI). The drawn first integrator core
+(ota1, capbank1, dac1) is simulated from its C-only extraction in every row
+bench, with the parallel fingers that Magic writes one by one merged into m
+copies of one finger (`make pex`, `tools/merge_fingers.py`), which gives the
+same OTA1 loop as the fingers as drawn (563.17 MHz and 68.24 deg at tt either
+way); every other cell is simulated from its schematic with estimated wire
+loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
+14 at ff_cold. The model rows wait for the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -40,11 +38,11 @@ ss_hot, 14 at ff_cold. The model rows wait for the model.
 | ota2_pm (deg) | >= 55 | 65.0 | 61.8 | 66.4 | 64.0 | schematic, extracted int1 as source |
 | cmfb1_pm (deg) | >= 50 | 64.2 | 70.3 | 68.6 | 59.5 | extracted core |
 | cmfb2_pm (deg) | >= 50 | 67.8 | 70.5 | 72.5 | 62.9 | schematic, extracted int1 as source |
-| int1_swing (V) | <= 0.5 | 0.345 | 0.354 | 0.327 | 0.321 | extracted core in the modulator |
-| int2_swing (V) | <= 0.5 | 0.335 | 0.334 | 0.307 | 0.295 | extracted core in the modulator |
-| loop_function (dB) | >= 40 | 43.2 | 43.9 | 61.1 | 43.5 | extracted core in the modulator |
+| int1_swing (V) | <= 0.5 | 0.345 | 0.354 | 0.335 | 0.340 | extracted core in the modulator |
+| int2_swing (V) | <= 0.5 | 0.335 | 0.334 | 0.316 | 0.316 | extracted core in the modulator |
+| loop_function (dB) | >= 40 | 43.2 | 43.9 | 44.0 | 44.6 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
-| loop_tt (dB) | >= 56 | not finished | | | | extracted core in the modulator |
+| loop_tt (dB) | >= 56 | MODTT | | | | extracted core in the modulator |
 | sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
@@ -54,8 +52,9 @@ pending there because the loop load (int2 and the bias cell) is not drawn.
 
 loop_function reads a 192-clock record by a sine fit, which spreads by more
 than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
-phases), so its 43 to 61 dB say that the loop works and little more. The
-same bench on the schematic of every cell read 61.3 dB at tt. loop_tt is
+phases), so its 43.2 to 44.6 dB say that the loop works and little more
+(44.3 to 62.1 dB with the schematic of every cell, in CI on commit 1df6bdf).
+loop_tt is
 read through a lowpass that reads 0.86 dB low on average with a spread of
 1.86 dB on records of the loop model (`tests/test_shaped_sndr.py`). The
 corner, crossing and mismatch runs are recorded in `doc/corners.rst`.
@@ -78,7 +77,8 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | Target | What it does |
 |---|---|
 | `make layout` | draws the first integrator core (ota1, capbank1, dac1) into `build/layout/` |
-| `make signoff` | runs the whole sign-off of the schematic-level configuration, as CI does |
+| `make pex` | extracts the drawn core (`signoff extract`) and merges its parallel fingers into `build/pex/`, the netlists that `signoff/ctdsm.toml` simulates |
+| `make signoff` | runs the whole sign-off of the modulator configuration, as CI does |
 | `make crossed` | runs each block's shortest bench at the crossed corners (`doc/corners.rst`) |
 | `make mismatch-cmp`, `mismatch-dac`, `mismatch-loop` | fixed-seed mismatch sweeps at tt (`doc/corners.rst`) |
 | `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
@@ -157,8 +157,10 @@ holds the row ota1_ugf on the extracted core.
 In DAC1 the two sides of every unit sit at mirrored places about the array's
 centre, so a linear gradient adds to one side what it takes from the other,
 and the differential current of each unit is free of it to first order. The
-routing between the three cells is not drawn, and `spice/int1.sp` keeps its
-estimated wire loads (20 fF on each virtual ground, 15 fF on each output).
+routing between the three cells and on to int2 is not drawn, and
+`spice/int1.sp` keeps an estimate of it (10 fF on each virtual ground and
+each output, about 100 um of metal3); the wiring inside the cells is
+extracted.
 
 ![first integrator core](doc/int1_layout.png)
 
