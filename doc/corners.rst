@@ -351,6 +351,152 @@ from 30 values is uncertain by about 13 %, and comparator 0, which mirrors it
 on the ladder, reads 5.33 mV, but no run has shown that the difference is
 chance, so comparator 6 stands in ``signoff/pending`` under cmp-offset.
 
+A second draw of 30 samples (``signoff sim sweeps/mismatch.toml cmp_offset
+--samples 30 --seed 2`` on commit 9bb0cd5, whose source for the bank is the
+one that ``benches/int2_zout.sp`` measures on the present int2: 247 Ohm at
+-44 deg at 1 GHz) gave the sigmas below, and the 60 samples of both draws
+together the last column.
+
+.. list-table:: Comparator offset sigma, second draw and both draws (mV)
+   :header-rows: 1
+
+   * - Comparator
+     - Mean, seed 2
+     - Sigma, seed 2
+     - Mean, 60
+     - Sigma, 60
+     - 3 sigma, 60
+   * - 0
+     - -2.85
+     - 6.60
+     - -1.94
+     - 6.02
+     - 18.1
+   * - 1
+     - +0.01
+     - 5.40
+     - -0.24
+     - 5.26
+     - 15.8
+   * - 2
+     - +0.30
+     - 4.72
+     - +0.77
+     - 5.27
+     - 15.8
+   * - 3
+     - +1.38
+     - 4.60
+     - +0.04
+     - 4.85
+     - 14.5
+   * - 4
+     - -0.35
+     - 5.40
+     - -0.34
+     - 5.04
+     - 15.1
+   * - 5
+     - -0.98
+     - 6.16
+     - -0.31
+     - 6.09
+     - 18.3
+   * - 6
+     - +1.97
+     - 6.63
+     - +1.85
+     - 7.19
+     - **21.6**
+
+The pooled sigma of the second draw is 5.80 mV, as in the first (5.78 mV),
+but the outer comparators (0, 5 and 6) read 6.0 to 7.2 mV over 60 samples
+against 4.9 to 5.3 mV for the middle ones, so the difference is not chance.
+
+Where it comes from. A gate offset of 10 mV on one device type in every
+comparator (nominal tt, ``benches/cmp_offset.sp`` on a copy of the netlist
+with a source in series with that gate) moves the thresholds by the factors
+below. At the outer thresholds each input pair is unbalanced by 112 mV, so
+the device with the higher gate carries most of its branch's current and
+refers its own offset to the input by up to 1.8, while the latch's NMOS pair,
+after less input gain, refers by 0.94 instead of 0.72.
+
+.. list-table:: Threshold shift per gate offset (nominal tt)
+   :header-rows: 1
+
+   * - Device
+     - Comparator 0
+     - Comparator 3
+     - Comparator 6
+   * - M1 (INP, 16u/0.6u)
+     - 0.43
+     - 0.92
+     - 1.45
+   * - M2 (REFN, 16u/0.6u)
+     - 1.78
+     - 1.04
+     - 0.43
+   * - M5 (latch NMOS, 5u/0.4u)
+     - 0.96
+     - 0.72
+     - 0.94
+   * - M7 (latch PMOS, 2.5u/0.15u)
+     - 0.45
+     - 0.33
+     - 0.45
+   * - M9, M11 (reset)
+     - 0.02
+     - 0.00
+     - 0.00
+
+With the kit's Pelgrom threshold coefficients (3.9 mV um for NMOS, 2.2 mV um
+for PMOS) this gives 4.1 mV at comparator 3 and 5.3 mV at comparator 6, of
+which the latch NMOS pair makes about half and the input devices a third;
+the sampled sigmas are 18 to 37 % higher; the estimate leaves out the kit's
+mobility and size terms and the other devices.
+
+Thresholds over the corners. The same bench without mismatch
+(``signoff sim signoff/ctdsm.toml cmp_offset --corner tt,ss_cold,ss_hot,ff_cold``
+on commit 9bb0cd5) reads each threshold's error as a fixed fraction of the
+threshold. The dummy clock driver was sized so that tt reads no error; at
+the other corners the error grows in proportion to the threshold, which
+points to charge that reaches the signal and the reference inputs
+unequally. No run here isolates it.
+
+.. list-table:: Threshold errors without mismatch (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Comparator 0
+     - Comparator 3
+     - Comparator 6
+     - Threshold gain
+   * - tt
+     - -0.9
+     - +0.1
+     - +2.1
+     - 1.00
+   * - ss_cold
+     - +7.5
+     - +0.1
+     - -6.0
+     - 0.97
+   * - ss_hot
+     - -12.4
+     - +0.1
+     - +13.6
+     - 1.06
+   * - ff_cold
+     - +16.7
+     - +0.1
+     - -15.7
+     - 0.93
+
+A gain error of the thresholds acts as a change of the quantizer's gain,
+which the loop shapes like its quantization error; the rows loop_function
+at the four corners carry it, and the model is to carry both the corner
+thresholds and the mismatch.
+
 DAC unit errors. ``benches/dac_units.sp`` toggles each unit alone and takes
 the step of each side's current. Over 30 samples (``make mismatch-dac``), the
 spread of the 14 unit sides within a sample has a mean of 0.132 % for DAC1

@@ -237,16 +237,16 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - ``layout/int1.tcl`` draws ota1, capbank1 and dac1 (with Rin).
        ``signoff/int1.toml`` passes DRC and LVS on all three, and a planted
        fault that exchanges two DAC1 units between the P and N sides is
-       caught by LVS. With the three cells' layout keys in
-       ``signoff/ctdsm.toml`` every row held on the extracted core at the four
-       corners (run on commit 66850ca, README), except loop_tt: the
-       extraction holds 312 OTA1 finger devices against 22, and mod_tt had
-       not finished after 71 minutes of CPU. The keys were taken out again,
-       so ``signoff/ctdsm.toml`` simulates the schematic, and the extracted
-       core is signed off in ``signoff/int1.toml``, whose row ota1_ugf stays
-       pending because its loop load (int2 and the bias cell) is not drawn.
-       A merged extraction (parallel fingers as one device) is the fix; it
-       stands in ``signoff/pending`` under extracted-core.
+       caught by LVS. ``make pex`` merges the parallel fingers of Magic's
+       extraction into m copies of one finger (OTA1: 312 fingers, 19
+       devices), which reads the same OTA1 loop as the fingers as drawn
+       (563.17 MHz, 68.24 deg at tt). With the three cells' layout keys and
+       these netlists in ``signoff/ctdsm.toml`` every row held at the four
+       corners on the extracted core (``signoff run`` on commit 3c578ee,
+       README), loop_tt 59.9 dB, and ``signoff/int1.toml`` matches the
+       merged netlists to the schematic in its pex check. Its row ota1_ugf
+       stays pending there because its loop load (int2 and the bias cell) is
+       not drawn.
    * - 21
      - The offline trim chooser reads RC from the out-of-band noise shape, but
        DAC delay moves that shape too. The plan's loop gives an NTF gain of 4.05

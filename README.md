@@ -42,13 +42,19 @@ loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
 | int2_swing (V) | <= 0.5 | 0.335 | 0.334 | 0.316 | 0.316 | extracted core in the modulator |
 | loop_function (dB) | >= 40 | 43.2 | 43.9 | 44.0 | 44.6 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
-| loop_tt (dB) | >= 56 | MODTT | | | | extracted core in the modulator |
+| loop_tt (dB) | >= 56 | 59.9 | | | | extracted core in the modulator |
 | sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
-In `signoff/int1.toml` the drawn core passes DRC and LVS, and ota1_ugf on
-its extraction reads 484 to 682 MHz over the corners, but the row stays
-pending there because the loop load (int2 and the bias cell) is not drawn.
+The whole run took 75 minutes on 8 cores that it shared with other runs;
+mod_tt alone took 69 minutes (59.9 dB, against 61.1 dB on the schematic of
+every cell in CI on commit 1df6bdf).
+
+In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
+extraction passes the pex check (it matches the schematic and keeps Magic's
+capacitance), and ota1_ugf on it reads 484 to 682 MHz over the corners, but
+the row stays pending there because the loop load (int2 and the bias cell)
+is not drawn.
 
 loop_function reads a 192-clock record by a sine fit, which spreads by more
 than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
