@@ -505,32 +505,72 @@ side 0.43 % from its array's mean. The differential unit error, the mean of
 a unit's two sides, is therefore about 0.093 % for either DAC. These are the
 kit's draws at the drawn segment size that the model is to use.
 
-Modulator over mismatch. ``make mismatch-loop`` runs loop200 over 10
-fixed-seed samples at tt on the schematic of every cell. In this session it
-was stopped after three samples to free the machine for the sign-off run, on
-commit 66850ca. Every sample found trim code 6.
+Modulator over mismatch. ``make mismatch-loop JOBS=5`` ran loop200 over 10
+fixed-seed samples at tt on the schematic of every cell, on commit 9bb0cd5
+(65 minutes on 5 cores). Every sample found trim code 6. Samples 1 to 3
+read the same figures as the three that an earlier, stopped run had given.
 
-.. list-table:: loop200 over mismatch at tt (three of ten samples)
+.. list-table:: loop200 over mismatch at tt (ten samples)
    :header-rows: 1
 
    * - Sample
      - int1 peak (V)
      - int2 peak (V)
      - SNDR (dB)
+     - Power (mW)
    * - 1
      - 0.345
      - 0.290
      - 50.8
+     - 4.13
    * - 2
      - 0.331
      - 0.300
      - 47.8
+     - 4.16
    * - 3
      - 0.315
      - 0.286
      - 40.3
+     - 4.20
+   * - 4
+     - 0.323
+     - 0.292
+     - 49.5
+     - 4.15
+   * - 5
+     - 0.343
+     - 0.316
+     - 52.5
+     - 4.16
+   * - 6
+     - 0.353
+     - 0.350
+     - 48.0
+     - 4.18
+   * - 7
+     - 0.347
+     - 0.331
+     - 53.9
+     - 4.16
+   * - 8
+     - 0.347
+     - 0.347
+     - 54.2
+     - 4.21
+   * - 9
+     - 0.353
+     - 0.341
+     - 48.7
+     - 4.17
+   * - 10
+     - 0.353
+     - 0.332
+     - 51.2
+     - 4.17
 
-All three hold int1_swing, int2_swing and loop_function. The SNDR of a
-192-clock record spreads by more than 15 dB between records of an ideal
-loop, so the spread above is what the reading gives, not a measure of the
-mismatch.
+All ten hold int1_swing (at most 0.354 V against 0.5 V), int2_swing (at
+most 0.350 V) and loop_function (at least 40.3 dB against 40 dB). The SNDR
+of a 192-clock record spreads by more than 15 dB between records of an
+ideal loop, so the spread above is what the reading gives, not a measure of
+the mismatch; the lowest sample, 40.3 dB, stands 0.3 dB above the row.

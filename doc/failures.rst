@@ -106,15 +106,24 @@ Comparator offset above its budget
   16u/0.6u and the latch NMOS to 5u/0.4u, which keeps 970 ps at ss_cold, and
   the latch PMOS stayed (longer ones broke the 1 ns). Over 30 samples the
   bank's pooled sigma is 5.78 mV, but comparator 6 alone reads 7.82 mV
-  (``doc/corners.rst``).
+  (``doc/corners.rst``). A second draw of 30 gave 5.80 mV pooled and 6.63 mV
+  for comparator 6; over both draws the outer comparators read 6.0 to
+  7.2 mV and the middle ones 4.9 to 5.3 mV, because at the outer thresholds
+  each input pair is unbalanced by 112 mV and the bank's gain ahead of the
+  latch falls. Twice the latch area (NMOS 10u/0.4u, PMOS 5u/0.15u, in a
+  scratch copy over the first draw's 30 seeds) gave 5.59 mV pooled and
+  7.34 mV for comparator 6 at 988 ps of resolution at ss_cold, too little
+  to keep.
 
 Thresholds spread by the larger input pairs
   With the larger pairs and the old dummy clock driver, the bank's outer
   thresholds moved by 44 mV with no mismatch at all, because the kickback
   dummies no longer cancelled the pairs' charge. The dummy clock driver (M34)
   sets that error at about 2 mV per 0.1 um and was widened to 5.7 um, which
-  left the 30-sample means within 1.7 mV of zero at tt. Other corners were not
-  trimmed.
+  left the 30-sample means within 1.7 mV of zero at tt. Without mismatch the
+  other corners scale every threshold by 0.93 (ff_cold) to 1.06 (ss_hot),
+  up to 16.7 mV at the outer ones (``doc/corners.rst``); the driver is not
+  trimmed per corner.
 
 OTA2 phase margin lost to the comparator load
   The larger comparators load each int2 output with 0.82 to 0.95 pF instead
