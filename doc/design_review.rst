@@ -266,6 +266,6 @@ by sample, that the correction leaves exactly NTF E1, that reference power is
 about 60 uW, that the trim covers RC from 0.804 to 1.223 with at most 1.2 %
 residual, that SQNR stays within 62.6 to 65 dB for DAC delays of 0.45 T to
 0.7 T, that the comparator's 3 sigma offset is under a quarter step (on the
-plan's 6 mV sigma; the drawn sizes give 5.8 mV for the bank, but 6.0 to
+plan's 6 mV sigma; the present sizes give 5.8 mV for the bank, but 6.0 to
 7.2 mV for the outer comparators over 60 samples, listed under cmp-offset),
 and that the loop recovers from a +3 dBFS burst.

@@ -193,6 +193,8 @@ code is in `measure/` and is tested in `tests/`.
 | bias_currents | every bias branch in uA | operating point of the bias cell into both OTAs |
 | dac_step | each unit's delay and current step | transient, each DAC unit stepped in turn into held virtual grounds |
 | dac_units | unit current steps and their spread | operating points, each unit toggled alone; used by the mismatch sweep |
+| cmp_offset | each comparator's threshold error | transient, thresholds found by bisection, one comparator a clock, the bank driven through int2's impedance |
+| int2_zout | impedance of int2's outputs | AC, differential test current into int2 without the bank; the source that cmp_offset and ladder_kick use |
 
 Every bench whose figure depends on RC finds its own trim code first, in its
 own deck: `benches/trim.inc` runs six AC runs on a replica of Rin and one C1
