@@ -61,7 +61,7 @@ pex: build/pex/stamp
 build/pex/stamp: build/layout/stamp tools/merge_fingers.py $(foreach c,$(PEX_CELLS),build/netlist/$(c).spice)
 	rm -rf $(@D)
 	mkdir -p $(@D)
-	$(SIGNOFF) extract signoff/int1.toml $(PEX_CELLS)
+	$(SIGNOFF) extract -D merged= signoff/int1.toml $(PEX_CELLS)
 	for cell in $(PEX_CELLS); do python3 tools/merge_fingers.py build/extracted/$$cell.spice $(@D)/$$cell.spice || exit 1; done
 	touch $@
 
@@ -81,7 +81,7 @@ spectrum:
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout-png: layout
-	$(SIGNOFF) extract signoff/int1.toml ota1 capbank1 dac1
+	$(SIGNOFF) extract -D merged= signoff/int1.toml ota1 capbank1 dac1
 	$(PYTHON_KLAYOUT) tools/layout_png.py build/extracted/ota1.gds build/extracted/capbank1.gds \
 		build/extracted/dac1.gds --out doc/int1_layout.png --width 1400
 
