@@ -113,7 +113,10 @@ Comparator offset above its budget
   latch falls. Twice the latch area (NMOS 10u/0.4u, PMOS 5u/0.15u, in a
   scratch copy over the first draw's 30 seeds) gave 5.59 mV pooled and
   7.34 mV for comparator 6 at 988 ps of resolution at ss_cold, too little
-  to keep.
+  to keep. A tail 1.5 times as wide (9 um, same copy and seeds) resolved in
+  946 ps at ss_cold but read 6.32 mV pooled and 8.58 mV for comparator 6,
+  and it moved the thresholds by up to 16 mV at tt, since the dummy clock
+  driver no longer matched the pairs' charge; not kept either.
 
 Thresholds spread by the larger input pairs
   With the larger pairs and the old dummy clock driver, the bank's outer
