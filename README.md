@@ -46,9 +46,9 @@ loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
 | sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
-The whole run took 75 minutes on 8 cores that it shared with other runs;
-mod_tt alone took 69 minutes (59.9 dB, against 61.1 dB on the schematic of
-every cell in CI on commit 1df6bdf).
+The whole run took 80 minutes (216 minutes of CPU) on 8 cores that it shared
+with other runs; mod_tt alone took 69 minutes (59.9 dB, against 61.1 dB on
+the schematic of every cell in CI on commit 1df6bdf).
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
