@@ -48,7 +48,12 @@ loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
 
 The whole run took 80 minutes (216 minutes of CPU) on 8 cores that it shared
 with other runs; mod_tt alone took 69 minutes (59.9 dB, against 61.1 dB on
-the schematic of every cell in CI on commit 1df6bdf).
+the schematic of every cell in CI on commit 1df6bdf). `.ci/run` on a clean
+clone of commit 6a54918 with an empty HOME ended with both configurations
+SIGNOFF OPEN (only pending rows open), loop_tt again 59.9 dB, in 69 minutes
+on 8 cores, over the hour aimed for: mod_tt alone runs about an hour on one
+core, and ngspice's rusage on a 400 ns cut of its deck put 90 % of the time
+in evaluating the devices.
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
