@@ -52,8 +52,9 @@ build/layout/stamp: $(LAYOUT_SCRIPTS)
 	touch $@
 
 # extraction of the drawn core for the modulator's benches: Magic's C-only
-# extraction through signoff extract, its parallel fingers merged into one
-# device each (tools/merge_fingers.py), so that OTA1 is 19 devices, not 312
+# extraction through signoff extract, each set of parallel fingers merged into
+# m copies of one finger (tools/merge_fingers.py), so that OTA1 is 19
+# instances, not 312
 PEX_CELLS := ota1 capbank1 dac1
 
 pex: build/pex/stamp
