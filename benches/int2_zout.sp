@@ -26,14 +26,17 @@ set num_threads=1
 * impedance of one side against the differential drive, at 1 and 5 GHz
 ac lin 1 5e9 5e9
 let z5 = (v(x2p) - v(x2n)) / 2
-let zmag_5g = abs(z5)
-let zdeg_5g = 180 / pi * cph(z5)
+let zm5 = abs(z5)
+let zd5 = 180 / pi * cph(z5)
+* kept as variables, so the next analysis's plot does not hide them
+set zm5 = "$&zm5"
+set zd5 = "$&zd5"
 ac lin 1 1e9 1e9
 let z = (v(x2p) - v(x2n)) / 2
 let zmag_1g = abs(z)
 let zdeg_1g = 180 / pi * cph(z)
-let zmag_5g = ac1.zmag_5g
-let zdeg_5g = ac1.zdeg_5g
+let zmag_5g = $zm5
+let zdeg_5g = $zd5
 * the parallel R and C with the same admittance at 1 GHz
 let y = 1 / z
 let rout_ohm = 1 / real(y)
