@@ -103,3 +103,28 @@ def filtered_sndr(samples, tone_hz, clock_hz, band_hz, taps=129):
     if signal <= 0 or noise <= 0:
         raise ValueError("record gives no signal or no noise")
     return 10 * np.log10(signal / noise), power
+
+
+def tone_figures(spectrum, tone_bin, band_bin, guard=2, low_bin=3):
+    """SNDR and SFDR in dB from the Hann-windowed FFT of a coherent record.
+
+    The tone's bin and guard bins each side are signal.  Noise and
+    distortion are the bins from low_bin to band_bin outside them.  A spur is
+    the power of three adjacent bins, so that a tone between bins counts
+    whole, and the largest spur clear of the tone's lobe sets the SFDR.
+    """
+    power = np.abs(np.asarray(spectrum)) ** 2
+    if power.ndim != 1 or not np.all(np.isfinite(power)):
+        raise ValueError("spectrum must be one finite vector")
+    if not (low_bin + 1 <= tone_bin - guard - 2 and tone_bin + guard + 2 <= band_bin < power.size - 1):
+        raise ValueError("tone and band do not fit this spectrum")
+    signal = np.sum(power[tone_bin - guard:tone_bin + guard + 1])
+    bins = np.arange(low_bin, band_bin + 1)
+    outside = np.abs(bins - tone_bin) > guard
+    noise = np.sum(power[bins[outside]])
+    centres = np.arange(low_bin + 1, band_bin)
+    centres = centres[np.abs(centres - tone_bin) > guard + 1]
+    spurs = power[centres - 1] + power[centres] + power[centres + 1]
+    if signal <= 0 or noise <= 0 or spurs.max() <= 0:
+        raise ValueError("record gives no signal or no noise")
+    return 10 * np.log10(signal / noise), 10 * np.log10(signal / spurs.max())

@@ -347,3 +347,43 @@ def test_mod_tt_figures_default_record_is_512_clocks_at_bin_4():
 def test_mod_tt_figures_refuse_a_short_run():
     with pytest.raises(ValueError):
         post.mod_tt_figures(synthetic_run([1, -1] * 250))
+
+
+def hann_spectrum(samples):
+    return np.fft.rfft(samples * spectrum.periodic_hann(samples.size))
+
+
+def test_tone_figures_read_a_known_spur_and_noise():
+    count, tone, band = 1 << 14, 128, 512
+    n = np.arange(count)
+    rng = np.random.default_rng(4)
+    noise = rng.normal(0, 1e-4, count)
+    clean = np.sin(2 * np.pi * tone * n / count)
+    record = clean + 10 ** (-80 / 20) * np.sin(2 * np.pi * 3 * tone * n / count) + noise
+    sndr, sfdr = spectrum.tone_figures(hann_spectrum(record), tone, band)
+    assert sfdr == pytest.approx(80.0, abs=0.3)
+    # noise of 1e-4 rms over a band of band/(count/2) of Nyquist, and the spur
+    expected = 0.5 / (1e-8 * band / (count / 2) + 0.5 * 1e-8)
+    assert sndr == pytest.approx(10 * np.log10(expected), abs=0.3)
+
+
+def test_tone_figures_take_the_larger_spur_in_either_order():
+    count, tone, band = 1 << 14, 128, 512
+    n = np.arange(count)
+    clean = np.sin(2 * np.pi * tone * n / count)
+    small = 10 ** (-90 / 20) * np.sin(2 * np.pi * 200 * n / count)
+    large = 10 ** (-75 / 20) * np.sin(2 * np.pi * 400 * n / count)
+    _, first = spectrum.tone_figures(hann_spectrum(clean + small + large), tone, band)
+    swapped = 10 ** (-75 / 20) * np.sin(2 * np.pi * 200 * n / count) + 10 ** (-90 / 20) * np.sin(2 * np.pi * 400 * n / count)
+    _, second = spectrum.tone_figures(hann_spectrum(clean + swapped), tone, band)
+    assert first == pytest.approx(75.0, abs=0.2) and second == pytest.approx(75.0, abs=0.2)
+
+
+def test_tone_figures_refuse_a_bad_spectrum():
+    good = hann_spectrum(np.sin(2 * np.pi * 128 * np.arange(4096) / 4096) + 1e-6)
+    with pytest.raises(ValueError):
+        spectrum.tone_figures(np.where(np.arange(good.size) == 7, np.nan, good), 128, 512)
+    with pytest.raises(ValueError):
+        spectrum.tone_figures(good, 3, 512)
+    with pytest.raises(ValueError):
+        spectrum.tone_figures(good[:300], 128, 512)

@@ -1,0 +1,193 @@
+"""Model bench: block simulations at this corner and sample, then the model.
+
+    python3 -m model.bench [--blocks blocks.json] [--capture-clocks N]
+
+Without --blocks it runs model.blocks in $SIGNOFF_DIR first.  It chooses the
+trim code from a -20 dBFS capture taken at TRIM 15, estimates both DACs' unit
+errors from a two-tone capture, and reads a -6 dBFS tone at 1 MHz before and
+after correction, once with the kit's draws alone and once with a planted set
+on top of them.
+"""
+
+import argparse
+import json
+import os
+import sys
+import time
+
+import numpy as np
+
+from measure import spectrum as measure_spectrum
+
+from . import estimator, modulator, trim
+
+UNITS = modulator.UNITS
+TONE_HZ = 1e6
+TONE_DBFS = -6.0
+TONE_CLOCKS = 1 << 18
+CAPTURE_TONES_HZ = (3.2e6, 3.6e6)
+CAPTURE_DBFS = -10.0
+CAPTURE_CLOCKS = 1 << 21
+VOID_HZ = 60e3
+JITTER_S = 3e-12
+PLANTED_FLOOR1 = 0.005
+PLANTED_FLOOR2 = 0.03
+# int2's closed-loop pole: OTA2 sees Rz over Rz plus its input resistors in parallel
+FEEDBACK2 = 2.994 / (2.994 + 2.5)
+
+
+def planted_set(floor, rng):
+    """Zero-mean unit errors, each at least floor and at most about twice it."""
+    while True:
+        values = rng.choice([-1.0, 1.0], UNITS) * rng.uniform(floor, 2 * floor, UNITS)
+        values -= values.mean()
+        if np.all(np.abs(values) >= floor):
+            return values
+
+
+def unit_errors(blocks):
+    errors = []
+    for dac in (1, 2):
+        current = np.asarray(blocks[f"dac{dac}_unit_ua"], float)
+        if current.shape != (UNITS,) or np.any(current <= 0):
+            raise ValueError(f"dac{dac}_unit_ua must hold seven positive currents")
+        errors.append(current / current.mean() - 1)
+    return errors
+
+
+def input_units_per_volt(blocks):
+    """Input units of one differential volt, from Rin against the DAC1 unit."""
+    unit = np.mean(blocks["dac1_unit_ua"])
+    return blocks["rin_ua_per_v"] / (unit / 2)
+
+
+def loop_from_blocks(blocks, code, duty=0.5, error1=None, error2=None):
+    """The model's loop at a trim code, every figure from the block runs."""
+    kit1, kit2 = unit_errors(blocks)
+    per_volt = input_units_per_volt(blocks)
+    noise_hz = np.asarray(blocks["noise_hz"], float)
+    noise_units = np.asarray(blocks["noise_nv"], float) * 1e-9 * per_volt
+    delay1 = duty + np.asarray(blocks["dac1_delay_ps"], float) * 1e-12 * modulator.CLOCK_HZ
+    delay2 = duty + np.asarray(blocks["dac2_delay_ps"], float) * 1e-12 * modulator.CLOCK_HZ
+    clock_s = 1 / modulator.CLOCK_HZ
+    cubic1 = blocks["ota1_vg_poly"][1] * modulator.INT1_VOLTS ** 3 / modulator.INPUT_VOLTS
+    cubic2 = blocks["ota2_vg_poly"][1] * modulator.INT2_VOLTS ** 3 / modulator.INT1_VOLTS
+    return modulator.Loop(
+        rc1=float(blocks["rc1"][code]), rc2=float(blocks["rc2"][code]),
+        delay1=delay1, delay2=delay2,
+        error1=kit1 if error1 is None else error1, error2=kit2 if error2 is None else error2,
+        thresholds=np.asarray(blocks["thresholds_mv"], float) * 1e-3 / modulator.INT2_VOLTS,
+        gain1=float(blocks["ota1_a0"]), gain2=float(blocks["ota2_a0"]),
+        wcl1=2 * np.pi * blocks["ota1_gbw_mhz"] * 1e6 * clock_s,
+        wcl2=2 * np.pi * blocks["ota2_gbw_mhz"] * 1e6 * clock_s * FEEDBACK2,
+        cubic1=cubic1, cubic2=cubic2,
+        jitter=JITTER_S / clock_s,
+        noise_hz=noise_hz, noise_units=noise_units)
+
+
+def correct(run, outer, inner, loop):
+    """Windowed spectra of the output before and after correction.
+
+    y = v + sum d1_j x_j + ETF2 (sum r_j x_j), so that only NTF E1 is left."""
+    bits = run.bits()
+    count = bits.shape[1]
+    window = estimator.periodic_hann(count)
+    raw = np.fft.rfft(window * bits.sum(axis=0))
+    frequency = np.fft.rfftfreq(count, 1 / modulator.CLOCK_HZ)
+    _, _, etf2 = modulator.transfer_functions(loop, frequency)
+    outer_error = np.fft.rfft(window * (outer @ bits))
+    inner_error = np.fft.rfft(window * (inner @ bits))
+    return raw, raw + outer_error + etf2 * inner_error
+
+
+def tone_run(loop, seed):
+    amplitude = UNITS * 10 ** (TONE_DBFS / 20)
+    return modulator.simulate(loop, TONE_CLOCKS, tones=[(amplitude, TONE_HZ, 0.0)], seed=seed)
+
+
+def capture_run(loop, clocks, seed):
+    amplitude = UNITS * 10 ** (CAPTURE_DBFS / 20)
+    tones = [(amplitude, CAPTURE_TONES_HZ[0], 0.0), (amplitude, CAPTURE_TONES_HZ[1], 1.0)]
+    return modulator.simulate(loop, clocks, tones=tones, seed=seed)
+
+
+def tone_figures(spectrum):
+    tone_bin = int(round(TONE_HZ / modulator.CLOCK_HZ * TONE_CLOCKS))
+    band_bin = int(round(modulator.BAND_HZ / modulator.CLOCK_HZ * TONE_CLOCKS))
+    return measure_spectrum.tone_figures(spectrum, tone_bin, band_bin)
+
+
+def calibrate(loop, ideal, clocks, seed):
+    """Estimate from a two-tone capture; the estimator knows only the ideal units."""
+    capture = capture_run(loop, clocks, seed)
+    outer, inner = estimator.estimate(capture.bits(), CAPTURE_TONES_HZ, ideal, void_hz=VOID_HZ)
+    return outer, inner, capture
+
+
+def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, library=None):
+    figures = {}
+    kit1, kit2 = unit_errors(blocks)
+
+    # trim: reset code, low-level capture, chooser
+    reset = loop_from_blocks(blocks, trim.RESET_CODE, duty)
+    choice = trim.choose(trim.capture(reset, seed=100 + sample), library)
+    code = choice.code
+    figures["trim_code"] = code
+    figures["trim_rc_at_reset"] = choice.rc_at_reset
+    figures["rc1_at_code"] = float(blocks["rc1"][code])
+    loop = loop_from_blocks(blocks, code, duty)
+    ideal = loop.copy(error1=np.zeros(UNITS), error2=np.zeros(UNITS))
+
+    # kit draws and the extracted array alone
+    outer, inner, capture = calibrate(loop, ideal, capture_clocks, 200 + sample)
+    figures["capture_int1_peak_v"] = capture.int1_peak * modulator.INT1_VOLTS
+    figures["capture_int2_peak_v"] = capture.int2_peak * modulator.INT2_VOLTS
+    raw, corrected = correct(tone_run(loop, 300 + sample), outer, inner, ideal)
+    _, figures["sfdr_uncal_db"] = tone_figures(raw)
+    figures["sndr_db"], figures["sfdr_cal_db"] = tone_figures(corrected)
+
+    # planted set on top
+    rng = np.random.default_rng([sample, 11])
+    known1 = kit1 + planted_set(PLANTED_FLOOR1, rng)
+    known2 = kit2 + planted_set(PLANTED_FLOOR2, rng)
+    planted = loop.copy(error1=known1, error2=known2)
+    outer, inner, _ = calibrate(planted, ideal, capture_clocks, 400 + sample)
+    ratio1 = estimator.error_ratio(outer, known1)
+    ratio2 = estimator.error_ratio(outer + inner, known2)
+    figures["unit_error_ratio_dac1"] = ratio1
+    figures["unit_error_ratio_dac2"] = ratio2
+    figures["unit_error_ratio"] = max(ratio1, ratio2)
+    raw, corrected = correct(tone_run(planted, 500 + sample), outer, inner, ideal)
+    _, figures["sfdr_planted_uncal_db"] = tone_figures(raw)
+    _, figures["sfdr_planted_cal_db"] = tone_figures(corrected)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.bench")
+    parser.add_argument("--blocks", help="blocks.json of an earlier block run")
+    parser.add_argument("--capture-clocks", type=int, default=CAPTURE_CLOCKS)
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if args.blocks:
+        with open(args.blocks) as handle:
+            blocks = json.load(handle)
+    else:
+        from . import blocks as block_runs
+        blocks = block_runs.simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
+    figures = model_figures(blocks, sample, args.capture_clocks)
+    figures["model_cpu_s"] = time.process_time() - started
+    figures["cpu_s"] = figures["model_cpu_s"] + float(blocks.get("cpu_s", 0.0))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError, RuntimeError) as error:
+        print(f"model.bench: {error!r}", file=sys.stderr)
+        sys.exit(1)

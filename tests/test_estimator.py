@@ -1,0 +1,121 @@
+import os
+
+import numpy as np
+import pytest
+
+from model import estimator, modulator
+
+TONES = (3.2e6, 3.6e6)
+AMPLITUDE = 7 * 10 ** (-10 / 20)
+
+
+def planted(rng, floor):
+    while True:
+        values = rng.choice([-1.0, 1.0], 7) * rng.uniform(floor, 2 * floor, 7)
+        values -= values.mean()
+        if np.all(np.abs(values) >= floor):
+            return values
+
+
+@pytest.fixture(scope="module")
+def capture():
+    rng = np.random.default_rng(21)
+    outer, inner = planted(rng, 0.005), planted(rng, 0.03)
+    # typical OTAs, OTA1's flicker and thermal noise and 3 ps of jitter
+    loop = modulator.Loop(delay1=np.full(7, 0.56), delay2=np.full(7, 0.57), error1=outer, error2=inner,
+                          gain1=275, gain2=300, wcl1=27.5, wcl2=16, jitter=3e-12 * 128e6,
+                          noise_hz=np.array([1e3, 1e4, 1e5, 1e6, 4e6]),
+                          noise_units=np.array([700, 230, 80, 43, 42]) * 1e-9 * 8.75)
+    run = modulator.simulate(loop, 1 << 21, tones=[(AMPLITUDE, TONES[0], 0.0), (AMPLITUDE, TONES[1], 1.0)])
+    ideal = loop.copy(error1=np.zeros(7), error2=np.zeros(7))
+    return run, ideal, outer, inner
+
+
+def test_planted_errors_of_both_dacs_come_back(capture):
+    run, ideal, outer, inner = capture
+    d1, r = estimator.estimate(run.bits(), TONES, ideal)
+    assert abs(d1.sum()) < 1e-12 and abs(r.sum()) < 1e-12
+    assert estimator.error_ratio(d1, outer) < 0.1
+    assert estimator.error_ratio(d1 + r, inner) < 0.1
+    # the sign and the size of the answer matter
+    assert estimator.error_ratio(-d1, outer) > 1
+    assert estimator.error_ratio(2 * (d1 + r), inner) > 0.5
+
+
+def test_unconstrained_solve_loses_the_pattern(capture):
+    run, ideal, outer, _ = capture
+    bins, frequency = estimator.band_bins(run.codes.size, TONES, 60e3)
+    _, etf1, etf2 = modulator.transfer_functions(ideal, frequency[bins])
+    window = estimator.periodic_hann(run.codes.size)
+    units = np.fft.rfft(window * run.bits(), axis=1)[:, bins].T
+    output = np.fft.rfft(window * run.output)[bins]
+    design = -np.hstack([etf1[:, None] * units, etf2[:, None] * units])
+    raw = np.linalg.solve(np.real(design.conj().T @ design), np.real(design.conj().T @ output))
+    # every unit reads about -1, the common error that reproduces the output
+    assert np.all(np.abs(raw[:7] + 1) < 0.05)
+
+
+def test_error_ratio_takes_the_worst_unit_in_either_order():
+    known = np.array([0.01, -0.02, 0.03, -0.01, 0.02, -0.04, 0.01])
+    close = known.copy()
+    close[2] += 0.0035
+    far = known.copy()
+    far[5] += 0.0035
+    # the same slip reads larger on the smaller unit, after both are made zero-mean
+    assert estimator.error_ratio(close, known) == pytest.approx(0.003 / 0.03, rel=1e-9)
+    assert estimator.error_ratio(far, known) == pytest.approx(0.003 / 0.04, rel=1e-9)
+    both = close + far - known
+    assert estimator.error_ratio(both, known) == estimator.error_ratio(both[::-1], known[::-1])
+    with pytest.raises(ValueError):
+        estimator.error_ratio(known, np.zeros(7))
+
+
+def write(path, text):
+    with open(path, "wb") as handle:
+        handle.write(text if isinstance(text, bytes) else text.encode())
+
+
+@pytest.fixture
+def good_capture(tmp_path, capture):
+    run = capture[0]
+    path = tmp_path / "two_tone.txt"
+    estimator.write_capture(path, run.codes, TONES)
+    return path
+
+
+def test_capture_round_trip_and_tables(tmp_path, good_capture, capture):
+    clock, tones, codes = estimator.read_capture(good_capture)
+    assert clock == modulator.CLOCK_HZ and tones == list(TONES)
+    assert np.array_equal(codes, capture[0].codes)
+    out = tmp_path / "tables"
+    assert estimator.main([str(good_capture), "--out", str(out), "--delay", "0.565"]) == 0
+    outer = np.loadtxt(out / "outer.table")
+    assert outer.shape == (7, 2) and estimator.error_ratio(outer[:, 1], capture[2]) < 0.1
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda text: text.replace("\n3\n", "\n3\x00\x9f\n", 1).encode("latin-1"), "not text"),
+    (lambda text: text.replace("\n3\n", "\nx\n", 1), "not a code"),
+    (lambda text: text.replace("\n3\n", "\n8\n", 1), "not a code"),
+    (lambda text: text.replace("\n3\n", "\n-1\n", 1), "not a code"),
+    (lambda text: text.replace("ctdsm capture", "ctdsm captur", 1), "header"),
+    (lambda text: text.replace("length=", "size=", 1), "header"),
+    (lambda text: text.replace("clock_hz=128000000.000000", "clock_hz=fast", 1), "numbers"),
+    (lambda text: text[: len(text) // 2], "truncated"),
+    (lambda text: text + "5\n", "truncated"),
+    (lambda text: "", "header"),
+])
+def test_damaged_captures_fail_and_write_nothing(tmp_path, good_capture, damage, reason):
+    text = good_capture.read_text()
+    bad = tmp_path / "bad.txt"
+    write(bad, damage(text))
+    with pytest.raises(estimator.CaptureError, match=reason):
+        estimator.read_capture(bad)
+    out = tmp_path / "tables"
+    assert estimator.main([str(bad), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_missing_capture_fails(tmp_path):
+    assert estimator.main([str(tmp_path / "none.txt"), "--out", str(tmp_path / "tables")]) == 1
+    assert not (tmp_path / "tables").exists()
