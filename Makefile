@@ -89,13 +89,13 @@ layout-png: layout
 # fixed-seed mismatch sweeps at tt, recorded in doc/corners.rst
 JOBS ?= 4
 
-mismatch-cmp: setup netlist layout
+mismatch-cmp: setup netlist layout pex
 	$(SIGNOFF) sim sweeps/mismatch.toml cmp_offset --samples 30 -j $(JOBS) --out build/mismatch/cmp_offset
 
-mismatch-dac: setup netlist layout
+mismatch-dac: setup netlist layout pex
 	$(SIGNOFF) sim sweeps/mismatch.toml dac_units --samples 30 -j $(JOBS) --out build/mismatch/dac_units
 
-mismatch-loop: setup netlist layout
+mismatch-loop: setup netlist layout pex
 	$(SIGNOFF) sim sweeps/mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
 
 # each block's shortest bench at the crossed corners, recorded in doc/corners.rst

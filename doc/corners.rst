@@ -276,8 +276,9 @@ changed.
      - 20.17
      - 20.23
 
-No block stops working at a crossing and every row of the specification
-holds. The one miss is OTA1's output PMOS at full swing, fast and hot at
+No block stops working at a crossing, and every figure that these benches
+give holds its row. loop200 and mod_tt were not run at the crossings, so the
+swing, loop_function and power rows are not shown there. The one miss is OTA1's output PMOS at full swing, fast and hot at
 1.08 V, which is the same device that stands under headroom in
 ``signoff/pending``. The trim range reaches its end at ss_cold_high and
 tt_wcs (code 0), where the replica sits 0.6 % and 0.1 % fast of its target.
@@ -287,7 +288,11 @@ Mismatch
 
 The sweeps run at tt with fixed seeds (sample n draws with seed n) from
 ``sweeps/mismatch.toml`` by ``make mismatch-cmp``, ``mismatch-dac`` and
-``mismatch-loop``. They use the schematic of every cell.
+``mismatch-loop``. The records below were run on the schematic of every
+cell. The configuration now simulates the drawn core (ota1, capbank1, dac1)
+from its merged extraction, whose merged fingers carry sqrt(m) times the l
+and w mismatch of the fingers as drawn; the sweeps have not been run again
+on it.
 
 Comparator offsets. ``benches/cmp_offset.sp`` finds each of the seven
 thresholds by bisection, one comparator a clock. The 30 samples below were

@@ -10,7 +10,10 @@ length and finger width, and whose drain and source join the same two nets
     as, ps = the same on the second net
 
 m copies carry the fingers' current, junctions and overlaps exactly, and the
-kit scales the mismatch of m copies with m*w*l as for separate fingers.  (One
+kit scales the threshold and mobility mismatch of m copies with m*w*l as for
+separate fingers.  It draws l and w once for all m copies, though, so a
+sampled run of the merged netlist carries sqrt(m) times the l and w mismatch
+of the fingers as drawn (OTA1's loads: 1.1 to 1.4 % current sigma).  (One
 device of ng fingers does not: given ad/as, the model's finger handling drops
 about 17 % of a 20-finger PMOS's drain capacitance.)  Every other line
 (capacitors, resistors, ports) is copied unchanged.
