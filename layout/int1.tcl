@@ -20,9 +20,9 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc stack {x y lo hi} {
+proc stack {x y lo hi {pad 0.4}} {
     for {set m $lo} {$m <= $hi} {incr m} {
-        square metal$m $x $y 0.4
+        square metal$m $x $y $pad
     }
     for {set m $lo} {$m < $hi} {incr m} {
         square via$m $x $y 0.2
@@ -46,11 +46,11 @@ proc hline {layer y x1 x2 {width 0.4}} {
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
-proc mark {text layer x y} {
+proc mark {text layer x y {index ""}} {
     square $layer $x $y 0.2
     label $text c $layer
     select area label
-    port make
+    port make {*}$index
     select clear
 }
 
@@ -467,34 +467,17 @@ proc ota1 {} {
     save ota1
 }
 
-proc draw_box {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc draw_via1 {x1 y1 x2 y2} {
-    draw_box metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    draw_box metal2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    draw_box via1 $x1 $y1 $x2 $y2
-}
-
-proc draw_pin {name index layer x1 y1 x2 y2} {
-    select clear
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 # generated cells are placed by their centre, which is their origin
-proc place_cell {cell x y} {
+proc place_cell {cell x y {id ""}} {
     global cell_size
     lassign $cell_size($cell) width height
-    set llx [expr {$x - $width / 2.0}]
-    set lly [expr {$y - $height / 2.0}]
-    box ${llx}um ${lly}um ${llx}um ${lly}um
+    set llx [ongrid [expr {$x - $width / 2.0}]]
+    set lly [ongrid [expr {$y - $height / 2.0}]]
+    box values ${llx}um ${lly}um ${llx}um ${lly}um
     getcell $cell
+    if {$id ne ""} {
+        identify $id
+    }
 }
 
 proc make_device {generator name args} {
@@ -513,7 +496,6 @@ proc make_device {generator name args} {
 proc dac1 {} {
     global cell_size
     set folder [pwd]
-    file mkdir $folder
     load dac1 -silent
     cellname filepath dac1 $folder
 
@@ -526,21 +508,29 @@ proc dac1 {} {
         cellname filepath $cell $folder
     }
 
-    # segment order, left to right, in units of four and rin strings of three
-    #   d d P6 N5 P4 N3 P2 N1 P0 ip in ip in | ip in ip in N0 P1 N2 P3 N4 P5 N6 d d
+    # segment order, left to right, in units of four, rin strings of three and
+    # grounded strips (s) between the unit groups
+    #   d d P6 s N5 s P4 s N3 s P2 s N1 s P0 s ip in ip in | ip in ip in s N0 s P1 s N2 s P3 s N4 s P5 s N6 d d
     # the right half mirrors the left with p and n exchanged, so every unit pair and
     # both rin are centred on the array
+    # magic extracts no coupling between rppd bodies, about 1 fF between
+    # neighbouring segments, so a switch end must never face the other side's
+    # virtual-ground end; the strips take that coupling to ground, and the units
+    # alternate in direction so that only like ends face each other across a strip
     set groups {
         {dummy - 0 1}
-        {unit P 6 1} {unit N 5 1} {unit P 4 1} {unit N 3 1} {unit P 2 1} {unit N 1 1} {unit P 0 1}
+        {unit P 6 1} {shield} {unit N 5 -1} {shield} {unit P 4 1} {shield} {unit N 3 -1} {shield}
+        {unit P 2 1} {shield} {unit N 1 -1} {shield} {unit P 0 1} {shield}
         {rin P 0 1} {rin N 0 1} {rin P 1 1} {rin N 1 1}
         {rin P 2 -1} {rin N 2 -1} {rin P 3 -1} {rin N 3 -1}
-        {unit N 0 -1} {unit P 1 -1} {unit N 2 -1} {unit P 3 -1} {unit N 4 -1} {unit P 5 -1} {unit N 6 -1}
+        {shield} {unit N 0 -1} {shield} {unit P 1 1} {shield} {unit N 2 -1} {shield} {unit P 3 1}
+        {shield} {unit N 4 -1} {shield} {unit P 5 1} {shield} {unit N 6 -1}
         {dummy - 0 1}
     }
     set pitch 1.5
     set left 2.0
     set head 0.48
+    set centre_y [expr {[lindex $cell_size($segment) 1] / 2.0}]
 
     # segment heads and metal1 levels
     set bottom_low 0.045
@@ -548,75 +538,91 @@ proc dac1 {} {
     set top_low 41.125
     set top_high 41.415
 
-    # buses and rails (metal2)
-    set bus(outp) {-1.1 -0.8}
-    set bus(outn) {-2.6 -2.3}
+    # buses (metal2); the virtual-ground buses are wide and tapped at the centre,
+    # because their drop to a tap at one end was a unit error of up to 0.06 %
+    set bus(outp) {-2.8 -0.8}
+    set bus(outn) {-5.3 -3.3}
     set bus(inp) {42.3 42.8}
     set bus(inn) {43.2 43.7}
-    set rail(vrefp) {-5.0 -4.0}
-    set rail(vdd) {-6.8 -5.8}
-    set rail(vrefn) {-11.0 -9.4}
-    set tap {-14.2 -13.6}
 
-    # switch rows
-    set pmos_y -5.0
-    set nmos_y -10.295
-    set bridge {-7.5 -7.32}
+    # switch rows and rails (metal2)
+    set pmos_y -7.7
+    set nmos_y [expr {$pmos_y - 5.295}]
+    set rail(vrefp) [list $pmos_y [expr {$pmos_y + 1.0}]]
+    set rail(vdd) [list [expr {$pmos_y - 1.8}] [expr {$pmos_y - 0.8}]]
+    set rail(vrefn) [list [expr {$pmos_y - 6.0}] [expr {$pmos_y - 4.4}]]
+    set tap [list [expr {$pmos_y - 9.2}] [expr {$pmos_y - 8.6}]]
 
     set column 0
     set units {}
-    set stubs(outp) {}
-    set stubs(outn) {}
-    set stubs(inp) {}
-    set stubs(inn) {}
+    set grounds {}
+    set count(dummy) 0
+    set count(shield) 0
+    foreach name {outp outn inp inn} {
+        set stubs($name) {}
+    }
     foreach group $groups {
         lassign $group kind side index direction
-        set count [dict get {dummy 2 unit 4 rin 3} $kind]
+        set length [dict get {dummy 2 shield 1 unit 4 rin 3} $kind]
         set columns {}
-        for {set k 0} {$k < $count} {incr k} {
+        for {set k 0} {$k < $length} {incr k} {
             lappend columns [expr {$left + $pitch * ($column + $k)}]
         }
         if {$direction < 0} {
             set columns [lreverse $columns]
         }
-        incr column $count
-        foreach x $columns {
-            place_cell $segment $x [expr {[lindex $cell_size($segment) 1] / 2.0}]
+        incr column $length
+
+        # instances carry the schematic's names, segment a at the switch or input end
+        foreach x $columns letter [lrange {a b c d} 0 [expr {$length - 1}]] {
+            switch $kind {
+                unit {set id R$side$index$letter}
+                rin {set id RI$side$index$letter}
+                dummy {set id D[incr count(dummy)]}
+                shield {set id S[incr count(shield)]}
+            }
+            place_cell $segment $x $centre_y $id
         }
 
+        set first [lindex $columns 0]
+        set last [lindex $columns end]
         if {$kind eq "dummy"} {
-            set first [lindex $columns 0]
-            set last [lindex $columns end]
-            draw_box metal1 [expr {$first - $head}] $bottom_low [expr {$last + $head}] $bottom_high
-            draw_box metal1 [expr {$first - $head}] $top_low [expr {$last + $head}] $top_high
-            lappend dummies [expr {($first + $last) / 2.0}]
+            rect metal1 [expr {$first - $head}] $bottom_low [expr {$last + $head}] $bottom_high
+            rect metal1 [expr {$first - $head}] $top_low [expr {$last + $head}] $top_high
+            lappend grounds [expr {($first + $last) / 2.0}] 0.6
+            continue
+        }
+        if {$kind eq "shield"} {
+            rect metal1 [expr {$first - $head}] $bottom_low [expr {$first + $head}] $bottom_high
+            rect metal1 [expr {$first - $head}] $top_low [expr {$first + $head}] $top_high
+            lappend grounds $first 0.4
             continue
         }
 
         # serpentine joints, alternating top and bottom
         set at_top [expr {$kind eq "unit"}]
-        for {set k 0} {$k < $count - 1} {incr k} {
+        for {set k 0} {$k < $length - 1} {incr k} {
             set xa [lindex $columns $k]
             set xb [lindex $columns [expr {$k + 1}]]
             set x1 [expr {min($xa, $xb) - $head}]
             set x2 [expr {max($xa, $xb) + $head}]
             if {$at_top} {
-                draw_box metal1 $x1 $top_low $x2 $top_high
+                rect metal1 $x1 $top_low $x2 $top_high
             } else {
-                draw_box metal1 $x1 $bottom_low $x2 $bottom_high
+                rect metal1 $x1 $bottom_low $x2 $bottom_high
             }
             set at_top [expr {!$at_top}]
         }
 
-        set output [expr {$side eq "P" ? "outp" : "outn"}]
-        lappend stubs($output) [lindex $columns end]
+        lappend stubs([expr {$side eq "P" ? "outp" : "outn"}]) $last
         if {$kind eq "rin"} {
-            lappend stubs([expr {$side eq "P" ? "inp" : "inn"}]) [lindex $columns 0]
+            lappend stubs([expr {$side eq "P" ? "inp" : "inn"}]) $first
         } else {
-            lappend units [list G$side$index [lindex $columns 0] $direction]
+            lappend units [list G$side$index $first $direction]
         }
     }
     set right [expr {$left + $pitch * ($column - 1)}]
+    set centre_x [expr {($left + $right) / 2.0}]
 
     # magic writes no EXTBlock for rppd, so one block is drawn over the whole array
     set poly_top [lindex $cell_size($segment) 1]
@@ -626,21 +632,22 @@ proc dac1 {} {
     # output stubs down to the virtual-ground buses, input stubs up to the rin buses
     foreach name {outp outn inp inn} {
         lassign $bus($name) y1 y2
+        set middle [expr {($y1 + $y2) / 2.0}]
         foreach x $stubs($name) {
             if {$name in {outp outn}} {
-                draw_box metal1 [expr {$x - 0.2}] [expr {$y1 - 0.05}] [expr {$x + 0.2}] $bottom_high
+                rect metal1 [expr {$x - 0.2}] [expr {$middle - 0.2}] [expr {$x + 0.2}] $bottom_high
             } else {
-                draw_box metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$y2 + 0.05}]
+                rect metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$middle + 0.2}]
             }
-            set middle [expr {($y1 + $y2) / 2.0}]
-            draw_via1 [expr {$x - 0.13}] [expr {$middle - 0.1}] [expr {$x + 0.13}] [expr {$middle + 0.1}]
+            stack $x $middle 1 2
         }
         set xs [lsort -real $stubs($name)]
-        draw_box metal2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
+        rect metal2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
     }
 
     # switches under the first segment of each unit
     set xs {}
+    set pins {}
     foreach unit $units {
         lassign $unit gate x direction
         lappend xs $x
@@ -648,75 +655,87 @@ proc dac1 {} {
         place_cell $nswitch [expr {$x + 0.255}] $nmos_y
 
         # drain from the nmos through the pmos up to the segment
-        draw_box metal1 [expr {$x - 0.13}] -8.3 [expr {$x + 0.13}] $bottom_high
+        rect metal1 [expr {$x - 0.13}] [expr {$pmos_y - 3.3}] [expr {$x + 0.13}] $bottom_high
 
         # both pmos fingers joined below the diffusion and down to the nmos gate
-        lassign $bridge b1 b2
-        draw_box poly [expr {$x - 0.32}] $b1 [expr {$x + 0.32}] $b2
-        draw_box poly [expr {$x - 0.32}] $b1 [expr {$x - 0.19}] -7.18
-        draw_box poly [expr {$x + 0.19}] -8.02 [expr {$x + 0.32}] -7.18
+        set y1 [expr {$pmos_y - 2.5}]
+        rect poly [expr {$x - 0.32}] $y1 [expr {$x + 0.32}] [expr {$pmos_y - 2.32}]
+        rect poly [expr {$x - 0.32}] $y1 [expr {$x - 0.19}] [expr {$pmos_y - 2.18}]
+        rect poly [expr {$x + 0.19}] [expr {$pmos_y - 3.02}] [expr {$x + 0.32}] [expr {$pmos_y - 2.18}]
 
         # sources to the reference rails
         foreach dx {-0.51 0.51} {
-            draw_via1 [expr {$x + $dx - 0.1}] [expr {[lindex $rail(vrefp) 0] + 0.1}] \
-                [expr {$x + $dx + 0.1}] [expr {[lindex $rail(vrefp) 1] - 0.1}]
+            stack [expr {$x + $dx}] [expr {$pmos_y + 0.5}] 1 2 0.3
         }
-        draw_via1 [expr {$x + 0.41}] [expr {[lindex $rail(vrefn) 0] + 0.1}] \
-            [expr {$x + 0.61}] [expr {[lindex $rail(vrefn) 1] - 0.1}]
+        stack [expr {$x + 0.51}] [expr {$pmos_y - 5.2}] 1 2 0.3
 
         # gate down to the bottom edge
-        draw_box metal1 [expr {$x + 0.105}] -13.0 [expr {$x + 0.405}] -12.34
-        draw_via1 [expr {$x + 0.155}] -12.85 [expr {$x + 0.355}] -12.65
-        draw_box metal2 [expr {$x + 0.105}] -14.7 [expr {$x + 0.405}] -12.6
-        lappend pins [list $gate metal2 [expr {$x + 0.105}] -14.7 [expr {$x + 0.405}] -14.4]
+        set gx [expr {$x + 0.255}]
+        rect metal1 [expr {$gx - 0.15}] [expr {$pmos_y - 8.0}] [expr {$gx + 0.15}] [expr {$pmos_y - 7.34}]
+        stack $gx [expr {$pmos_y - 7.75}] 1 2 0.3
+        rect metal2 [expr {$gx - 0.15}] [expr {$pmos_y - 9.7}] [expr {$gx + 0.15}] [expr {$pmos_y - 7.6}]
+        lappend pins [list $gate $gx [expr {$pmos_y - 9.5}]]
 
         # nwell tie beside the pmos, on the side of the unit
         set tx [expr {$x + 2.4 * $direction}]
-        draw_box nsd [expr {$tx - 0.5}] [lindex $rail(vdd) 0] [expr {$tx + 0.5}] [lindex $rail(vdd) 1]
-        draw_box nsc [expr {$tx - 0.3}] [expr {[lindex $rail(vdd) 0] + 0.2}] \
-            [expr {$tx + 0.3}] [expr {[lindex $rail(vdd) 1] - 0.2}]
-        draw_via1 [expr {$tx - 0.3}] [expr {[lindex $rail(vdd) 0] + 0.2}] \
-            [expr {$tx + 0.3}] [expr {[lindex $rail(vdd) 1] - 0.2}]
+        lassign $rail(vdd) y1 y2
+        rect nsd [expr {$tx - 0.5}] $y1 [expr {$tx + 0.5}] $y2
+        rect nsc [expr {$tx - 0.3}] [expr {$y1 + 0.2}] [expr {$tx + 0.3}] [expr {$y2 - 0.2}]
+        stack $tx [expr {($y1 + $y2) / 2.0}] 1 2 0.72
     }
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 2.8}]
     set x2 [expr {[lindex $xs end] + 2.8}]
-    draw_box nwell $x1 -7.31 $x2 -2.69
+    rect nwell $x1 [expr {$pmos_y - 2.31}] $x2 [expr {$pmos_y + 2.31}]
     foreach name {vrefp vdd vrefn} {
-        draw_box metal2 $x1 [lindex $rail($name) 0] $x2 [lindex $rail($name) 1]
+        rect metal2 $x1 [lindex $rail($name) 0] $x2 [lindex $rail($name) 1]
     }
 
-    # substrate tie along the bottom, joined to the dummies at both ends
+    # substrate tie along the bottom, joined to the end dummies and the strips
     lassign $tap y1 y2
     set x1 [expr {$left - 0.6}]
     set x2 [expr {$right + 0.6}]
-    draw_box psd $x1 $y1 $x2 $y2
-    draw_box psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    draw_box metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
-    foreach x $dummies {
-        draw_box metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $bottom_high
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+    foreach {x width} $grounds {
+        rect metal1 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $bottom_high
     }
 
-    # ports in the order of the symbol
-    lassign $rail(vdd) y1 y2
-    draw_pin VDD 1 metal2 [expr {$left + 3}] $y1 [expr {$left + 4}] $y2
-    draw_pin VSS 2 metal1 [expr {$left + 3}] [expr {[lindex $tap 0] - 0.05}] [expr {$left + 4}] [expr {[lindex $tap 1] + 0.05}]
+    # ground rail above the rin buses for the top ends of the strips and dummies,
+    # fed down the end dummies in metal3; lvs drops a strip only when both of its
+    # ends are on vss
+    set ground_y [expr {[lindex $bus(inn) 1] + 0.65}]
+    set ends [list [lindex $grounds 0] [lindex $grounds end-1]]
+    rect metal2 [expr {[lindex $ends 0] - 0.3}] [expr {$ground_y - 0.25}] \
+        [expr {[lindex $ends 1] + 0.3}] [expr {$ground_y + 0.25}]
+    foreach {x width} $grounds {
+        rect metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$ground_y + 0.2}]
+        stack $x $ground_y 1 2
+    }
+    foreach x $ends {
+        stack $x $ground_y 2 3
+        stack $x -0.3 1 3
+        vline metal3 $x -0.5 [expr {$ground_y + 0.2}] 0.6
+    }
+
+    # ports in the order of the symbol, clear of the vias
+    set px [expr {$left + 1.2}]
+    mark VDD metal2 $px [expr {([lindex $rail(vdd) 0] + [lindex $rail(vdd) 1]) / 2.0}] 1
+    mark VSS metal1 [expr {$left + 0.75}] [expr {$y2 + 1.0}] 2
     set index 3
     foreach {name key} {VREFP vrefp VREFN vrefn} {
-        lassign $rail($key) y1 y2
-        draw_pin $name $index metal2 [expr {$left + 3}] $y1 [expr {$left + 4}] $y2
+        mark $name metal2 $px [expr {([lindex $rail($key) 0] + [lindex $rail($key) 1]) / 2.0}] $index
         incr index
     }
     foreach {name key} {INP inp INN inn OUTP outp OUTN outn} {
-        lassign $bus($key) y1 y2
-        set x [lindex [lsort -real $stubs($key)] 0]
-        draw_pin $name $index metal2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        mark $name metal2 $centre_x [expr {([lindex $bus($key) 0] + [lindex $bus($key) 1]) / 2.0}] $index
         incr index
     }
     foreach name {GP0 GP1 GP2 GP3 GP4 GP5 GP6 GN0 GN1 GN2 GN3 GN4 GN5 GN6} {
         foreach pin $pins {
             if {[lindex $pin 0] eq $name} {
-                draw_pin $name $index {*}[lrange $pin 1 end]
+                mark $name metal2 {*}[lrange $pin 1 end] $index
             }
         }
         incr index
@@ -725,7 +744,6 @@ proc dac1 {} {
     select top cell
     writeall force dac1 $segment $pswitch $nswitch
 }
-
 
 proc capbank_grid {value} {
     return [expr {round($value * 200) / 200.0}]
