@@ -108,7 +108,8 @@ crossed: setup netlist layout pex
 	-$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
 	-$(SIGNOFF) sim sweeps/crossed.toml headroom bias_currents --schematic -j $(JOBS) --out build/crossed_schematic
 
-test: setup
+# the placement test reads the drawn DAC1 array
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup netlist layout pex

@@ -236,8 +236,9 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        and the model's DAC errors use the fresh extraction.
      - ``layout/int1.tcl`` draws ota1, capbank1 and dac1 (with Rin).
        ``signoff/int1.toml`` passes DRC and LVS on all three, and a planted
-       fault that exchanges two DAC1 units between the P and N sides is
-       caught by LVS. ``make pex`` merges the parallel fingers of Magic's
+       fault that draws two DAC1 unit groups in each other's places, which
+       DRC and LVS pass, is caught by the centroid test
+       ``tests/test_dac1_layout.py`` in its faults check. ``make pex`` merges the parallel fingers of Magic's
        extraction into m copies of one finger (OTA1: 312 fingers, 19
        devices), which reads the same OTA1 loop as the fingers as drawn
        (563.17 MHz, 68.24 deg at tt). With the three cells' layout keys and

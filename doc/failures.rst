@@ -249,3 +249,46 @@ Merged extraction first lost drain capacitance
   separate ones. ``tools/merge_fingers.py`` now writes m copies of one
   finger with the mean areas, which gives the same 563.17 MHz and 68.24 deg
   as the unmerged netlist.
+
+DAC1 unit errors from the virtual-ground buses
+  The first DAC1 drawing brought each virtual ground out on a 0.3 um metal2
+  bus tapped at its left end. At the kit's 88 mOhm/sq that is 0.29 Ohm/um, and
+  the farthest stub sat 103.5 um from the tap, so its unit had 30 Ohm in
+  series with its 42.3 kOhm (0.072 %). Mirroring cancels the part of this that
+  grows linearly along the row, but not the drop that the units' currents
+  share on the bus. A DC solve of a resistor model of the two buses (units as
+  42.3 kOhm, Rin strings as 31.5 kOhm, the tap held at 0.6 V, run by hand on
+  2026-12-21) gave unit errors of -0.058 to +0.054 % over all thermometer
+  codes, against a random draw of 0.093 % for one unit. The C-only extraction
+  carries no wire resistance, so dac_units cannot show it. Both buses are now
+  2 um wide (0.044 Ohm/um) and tapped at the array centre. The farthest stub
+  is 65.25 um from the tap, which is 2.9 Ohm or at most 0.007 % of a unit, and
+  the same model gives -0.005 to +0.004 %.
+
+Coupling between DAC1 resistor bodies
+  Magic extracts an rppd body as part of its device, not as a net, so the
+  netlist holds no coupling between neighbouring segments. The kit's Magic
+  rules give poly sidewall coupling as 11.722 aF/um divided by the gap less
+  0.023 um, which is 24.6 aF/um at the 0.5 um gap and 1.0 fF along a 40.6 um
+  segment. In the first drawing the switch-end segment of each unit faced the
+  virtual-ground end of a unit of the other side. With y running along that
+  pair from 0 at the bottom, where the switch and the virtual-ground stub
+  join, to 1 at the top, the aggressor moves by (1 - y/4) of the 0.6 V switch
+  step and the victim passes the same fraction of the coupled charge to its
+  virtual ground, so the weight is the integral of (1 - y/4)^2, or 0.77. Each
+  transition therefore put 1.0 fF x 0.6 V x 0.77 = 0.46 fC into the wrong
+  virtual ground, 0.42 % of the 110 fC that a side's 14.1 uA step carries in a
+  clock (about 33 ps of timing), in units 0 to 5 but not in unit 6 at the end
+  of the row.
+
+  Every unit now has a strip (a segment tied to VSS at both ends) on each
+  side, so no unit segment faces a segment of another group, and neighbouring
+  units run in opposite directions, so that across a strip switch ends face
+  switch ends and ground ends face ground ends. The coupling that remains
+  crosses a strip, and Magic's rules (nearest edge only) give none. Without
+  the strip their formula gives 5.9 aF/um at the 2.0 um gap, or 0.24 fF.
+  Between like ends the weight is the integral of (y/4)(1 - y/4), or 0.10, so
+  even unscreened the two crossings of a side would put at most 2 x 0.24 fF x
+  0.6 V x 0.10 = 0.030 fC into the other virtual ground (0.027 %, 2.1 ps), and
+  the grounded strip takes most of that. The strips cost 14 columns and widen
+  the cell from 7359 to 9108 um2.

@@ -83,7 +83,7 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | Command | What it does |
 |---|---|
 | `make tt` | runs the modulator on transistors at the typical corner (mod_tt) and prints its SNDR |
-| `make test` | runs the tests of the measurement code and the loop model |
+| `make test` | draws the layout if needed and runs the tests of the measurement code, the loop model and the placement of the drawn DAC1 array |
 
 | Target | What it does |
 |---|---|
@@ -163,11 +163,16 @@ holds the row ota1_ugf on the extracted core.
 |---|---|---|
 | ota1 | 7578 | input pair as 12 fingers in ABBA order with a dummy at each end; loads and output devices mirrored about the centre line in one n-well; tail and sinks as rows of 5 um fingers with substrate taps between them; CM pair and loads each ABBA with dummies; Miller and sense capacitors in the corners |
 | capbank1 | 4750 | the five MIM capacitors on one shared TOP plate, the switches as stripes under them with a short metal3 line to the virtual ground, drivers beside them |
-| dac1 | 7359 | one row of 84 vertical segments at 1.5 um pitch, two dummies at each end, DAC units and Rin strings in the order `P6 N5 P4 N3 P2 N1 P0 Rin | Rin N0 P1 N2 P3 N4 P5 N6`, switches under each unit's first segment, buses below and above |
+| dac1 | 9108 | one row of 98 vertical segments at 1.5 um pitch, two dummies at each end, DAC units and Rin strings in the order `P6 N5 P4 N3 P2 N1 P0 Rin | Rin N0 P1 N2 P3 N4 P5 N6` with a grounded strip beside every unit, units alternating in direction, switches under each unit's first segment, 2 um virtual-ground buses below tapped at the centre, Rin buses and a ground rail above |
 
 In DAC1 the two sides of every unit sit at mirrored places about the array's
 centre, so a linear gradient adds to one side what it takes from the other,
-and the differential current of each unit is free of it to first order. The
+and the differential current of each unit is free of it to first order.
+Magic extracts no coupling between rppd bodies, so the layout keeps it out of
+the virtual grounds instead: every unit has a strip tied to VSS at both ends
+on each side, and neighbouring units run in opposite directions, so that only
+like ends face each other across a strip. `tests/test_dac1_layout.py` reads
+`build/layout/dac1.mag` and checks both placement rules and the centre taps. The
 routing between the three cells and on to int2 is not drawn, and
 `spice/int1.sp` keeps an estimate of it (10 fF on each virtual ground and
 each output, about 100 um of metal3); the wiring inside the cells is
