@@ -745,27 +745,6 @@ proc dac1 {} {
     writeall force dac1 $segment $pswitch $nswitch
 }
 
-proc capbank_grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc capbank_rect {layer x1 y1 x2 y2} {
-    box [capbank_grid $x1] [capbank_grid $y1] [capbank_grid $x2] [capbank_grid $y2]
-    paint $layer
-}
-
-# square contact of side size centred on x y
-proc capbank_via {layer x y size} {
-    set half [expr {$size / 2.0}]
-    capbank_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc capbank_label {name layer x1 y1 x2 y2} {
-    box [capbank_grid $x1] [capbank_grid $y1] [capbank_grid $x2] [capbank_grid $y2]
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make
-}
-
 # child cell bounding box of a placed device, in its own coordinates
 proc capbank_child_box {top child} {
     load $child -silent
@@ -800,8 +779,8 @@ proc capbank_device {top name type rotate anchor x y args} {
         set x [expr {$x1 + $x - $ox}]
         set y [expr {$y1 + $y - $oy}]
     }
-    set x [capbank_grid $x]
-    set y [capbank_grid $y]
+    set x [ongrid $x]
+    set y [ongrid $y]
     move to $x $y
     set capbank_origin($name) [list [expr {$ox + $x - $x1}] [expr {$oy + $y - $y1}]]
     set capbank_rotate($name) $rotate
@@ -829,19 +808,19 @@ proc capbank_terminal {top name label} {
 
 # from a metal1 row of a stripe up to metal3
 proc capbank_row_via {x y} {
-    capbank_rect metal2 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
-    capbank_via via1 $x $y 0.2
-    capbank_via via2 $x $y 0.2
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+    square via1 $x $y 0.2
+    square via2 $x $y 0.2
 }
 
 # metal stack from a metal3 line end at x y up to a top plate strip
 proc capbank_plate_stack {x y top} {
-    capbank_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    capbank_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.85}]
-    capbank_rect metal6 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x + 1.0}] $top
-    capbank_via via3 $x $y 0.2
-    capbank_via via5 $x [expr {$y + 0.6}] 1.0
-    capbank_via via4 $x [expr {$y + 0.6}] 0.4
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.85}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x + 1.0}] $top
+    square via3 $x $y 0.2
+    square via5 $x [expr {$y + 0.6}] 1.0
+    square via4 $x [expr {$y + 0.6}] 0.4
 }
 
 proc capbank1 {} {
@@ -877,7 +856,7 @@ proc capbank1 {} {
     foreach bit {0 1 2} {
         lassign [capbank_terminal $top MS$bit G] gx gy
         set left [expr {2 * [lindex $capbank_origin(MS$bit) 0] - $gx}]
-        capbank_rect metal2 [expr {$ring_x - 0.26}] [expr {$gy - 0.1}] [expr {$left + 0.1}] [expr {$gy + 0.1}]
+        rect metal2 [expr {$ring_x - 0.26}] [expr {$gy - 0.1}] [expr {$left + 0.1}] [expr {$gy + 0.1}]
     }
 
     # drivers and ties, three columns per bit; the gate contacts are moved
@@ -911,15 +890,15 @@ proc capbank1 {} {
         set cap_x($name) $x
         set x [expr {$x + $side + 1.8}]
     }
-    capbank_rect metal5 0 $cap_y $right [expr {$cap_y + 7.63}]
+    rect metal5 0 $cap_y $right [expr {$cap_y + 7.63}]
 
     # rails and stripe rings
-    capbank_rect metal2 [expr {$ring_x - 0.2}] 0 $right 0.5
-    capbank_rect metal2 [lindex $driver_x 0] [expr {$pmos_y + 0.85}] $right [expr {$pmos_y + 1.35}]
-    capbank_rect metal1 [expr {$ring_x - 0.08}] 0.1 [expr {$ring_x + 0.08}] [expr {$stripe_top - 0.5}]
-    capbank_rect metal1 [expr {$ring_x - 0.2}] 0 [expr {$ring_x + 0.2}] 0.5
-    capbank_via via1 $ring_x 0.25 0.3
-    capbank_rect nwell [expr {[lindex $driver_x 0] - 0.3}] $well_low [expr {$right + 0.3}] $well_high
+    rect metal2 [expr {$ring_x - 0.2}] 0 $right 0.5
+    rect metal2 [lindex $driver_x 0] [expr {$pmos_y + 0.85}] $right [expr {$pmos_y + 1.35}]
+    rect metal1 [expr {$ring_x - 0.08}] 0.1 [expr {$ring_x + 0.08}] [expr {$stripe_top - 0.5}]
+    rect metal1 [expr {$ring_x - 0.2}] 0 [expr {$ring_x + 0.2}] 0.5
+    square via1 $ring_x 0.25 0.3
+    rect nwell [expr {[lindex $driver_x 0] - 0.3}] $well_low [expr {$right + 0.3}] $well_high
 
     # tracks in the driver channel, off below on
     set off_y {2.95 3.55 4.15 4.75}
@@ -930,12 +909,12 @@ proc capbank1 {} {
 
     # virtual ground spine and its plate stack
     set spine 2.0
-    capbank_rect metal3 [expr {$spine - 0.15}] [expr {$drain_y(0) - 0.15}] [expr {$spine + 0.15}] $plate_y
+    rect metal3 [expr {$spine - 0.15}] [expr {$drain_y(0) - 0.15}] [expr {$spine + 0.15}] $plate_y
     foreach bit {0 1 2 3} {
         capbank_row_via $spine $drain_y($bit)
     }
     capbank_plate_stack $spine $plate_y [expr {$cap_y + 2.0}]
-    capbank_label VG metal3 [expr {$spine - 0.15}] 13.0 [expr {$spine + 0.15}] 13.3
+    mark VG metal3 $spine 13.15
 
     # unit plate lines from the stripes
     set unit_x {16.0 28.0 52.5 45.0}
@@ -946,11 +925,11 @@ proc capbank1 {} {
         if {$bit == 3} {
             set high $plate_y
         }
-        capbank_rect metal3 [expr {$x - 0.15}] [expr {[lindex $rows 0] - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+        rect metal3 [expr {$x - 0.15}] [expr {[lindex $rows 0] - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
         foreach row $rows {
             capbank_row_via $x $row
         }
-        capbank_via via3 $x [lindex $unit_track_y $bit] 0.2
+        square via3 $x [lindex $unit_track_y $bit] 0.2
     }
 
     # unit plate stacks
@@ -962,8 +941,8 @@ proc capbank1 {} {
         set x $stack_x($bit)
         set track [lindex $unit_track_y $bit]
         if {$bit != 3} {
-            capbank_rect metal3 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] $plate_y
-            capbank_via via3 $x $track 0.2
+            rect metal3 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] $plate_y
+            square via3 $x $track 0.2
         }
         capbank_plate_stack $x $plate_y [expr {$cap_y + 2.0}]
     }
@@ -973,12 +952,12 @@ proc capbank1 {} {
         lassign $gate($bit) gx gy
         set x [lindex $on_x $bit]
         set y [lindex $on_y $bit]
-        capbank_rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.13}] [expr {$x + 0.15}] [expr {$gy + 0.13}]
+        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.13}] [expr {$x + 0.15}] [expr {$gy + 0.13}]
         set low [expr {min($gy, $y)}]
         set high [expr {max($gy, $y)}]
-        capbank_rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
-        capbank_via via2 $x $gy 0.2
-        capbank_via via3 $x $y 0.2
+        rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+        square via2 $x $gy 0.2
+        square via3 $x $y 0.2
     }
 
     foreach bit {0 1 2 3} {
@@ -988,102 +967,102 @@ proc capbank1 {} {
         set track [lindex $unit_track_y $bit]
 
         # tracks
-        capbank_rect metal4 [expr {$c1 - 0.4}] [expr {$yo - 0.15}] [expr {$c3 + 1.15}] [expr {$yo + 0.15}]
-        capbank_rect metal4 [expr {[lindex $on_x $bit] - 0.15}] [expr {$yn - 0.15}] [expr {$c3 + 1.15}] [expr {$yn + 0.15}]
-        capbank_rect metal4 [expr {[lindex $unit_x $bit] - 0.15}] [expr {$track - 0.15}] \
+        rect metal4 [expr {$c1 - 0.4}] [expr {$yo - 0.15}] [expr {$c3 + 1.15}] [expr {$yo + 0.15}]
+        rect metal4 [expr {[lindex $on_x $bit] - 0.15}] [expr {$yn - 0.15}] [expr {$c3 + 1.15}] [expr {$yn + 0.15}]
+        rect metal4 [expr {[lindex $unit_x $bit] - 0.15}] [expr {$track - 0.15}] \
             [expr {max($stack_x($bit), $c3 - 0.255) + 0.15}] [expr {$track + 0.15}]
 
         # drain and source pads, gate contacts facing the channel
         foreach name [list MIN$bit MBN$bit MTN$bit] c [list $c1 $c2 $c3] {
             foreach x [list [expr {$c - 0.255}] [expr {$c + 0.255}]] {
-                capbank_rect metal2 [expr {$x - 0.13}] [expr {$nmos_y - 0.545}] [expr {$x + 0.13}] [expr {$nmos_y + 0.145}]
-                capbank_rect metal1 [expr {$x - 0.15}] [expr {$nmos_y - 0.19}] [expr {$x + 0.15}] [expr {$nmos_y + 0.19}]
+                rect metal2 [expr {$x - 0.13}] [expr {$nmos_y - 0.545}] [expr {$x + 0.13}] [expr {$nmos_y + 0.145}]
+                rect metal1 [expr {$x - 0.15}] [expr {$nmos_y - 0.19}] [expr {$x + 0.15}] [expr {$nmos_y + 0.19}]
             }
             set gate_y($name) [lindex [capbank_terminal $top $name G] 1]
             foreach y [list $gate_y($name) [expr {2 * $nmos_y - $gate_y($name)}]] {
-                capbank_rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
+                rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
             }
-            capbank_via via1 $c $gate_y($name) 0.2
+            square via1 $c $gate_y($name) 0.2
         }
         foreach name [list MIP$bit MBP$bit MTP$bit] c [list $c1 $c2 $c3] {
             foreach x [list [expr {$c - 0.255}] [expr {$c + 0.255}]] {
-                capbank_rect metal2 [expr {$x - 0.13}] [expr {$pmos_y - 0.145}] [expr {$x + 0.13}] [expr {$pmos_y + 0.545}]
+                rect metal2 [expr {$x - 0.13}] [expr {$pmos_y - 0.145}] [expr {$x + 0.13}] [expr {$pmos_y + 0.545}]
             }
             set gate_y($name) [expr {2 * $pmos_y - [lindex [capbank_terminal $top $name G] 1]}]
             foreach y [list $gate_y($name) [expr {2 * $pmos_y - $gate_y($name)}]] {
-                capbank_rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
+                rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
             }
-            capbank_via via1 $c $gate_y($name) 0.2
+            square via1 $c $gate_y($name) 0.2
         }
 
         # input inverter: gate line, drain line to off, sources to rails
-        capbank_rect metal2 [expr {$c1 - 0.13}] [expr {$gate_y(MIN$bit) - 0.15}] [expr {$c1 + 0.13}] [expr {$gate_y(MIP$bit) + 0.15}]
-        capbank_label T$bit metal2 [expr {$c1 - 0.13}] [expr {$nmos_y + 2.0}] [expr {$c1 + 0.13}] [expr {$nmos_y + 2.3}]
+        rect metal2 [expr {$c1 - 0.13}] [expr {$gate_y(MIN$bit) - 0.15}] [expr {$c1 + 0.13}] [expr {$gate_y(MIP$bit) + 0.15}]
+        mark T$bit metal2 $c1 [expr {$nmos_y + 2.15}]
         set x [expr {$c1 - 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_via via3 $x $yo 0.2
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        square via3 $x $yo 0.2
 
         # buffer: gate line on off, drain line on on
-        capbank_rect metal2 [expr {$c2 - 0.13}] [expr {$gate_y(MBN$bit) - 0.15}] [expr {$c2 + 0.13}] [expr {$gate_y(MBP$bit) + 0.15}]
-        capbank_rect metal2 [expr {$c2 - 0.13}] [expr {$yo - 0.13}] [expr {$c2 + 1.15}] [expr {$yo + 0.13}]
-        capbank_rect metal3 [expr {$c2 + 0.85}] [expr {$yo - 0.25}] [expr {$c2 + 1.15}] [expr {$yo + 0.25}]
-        capbank_via via2 [expr {$c2 + 1.0}] $yo 0.2
-        capbank_via via3 [expr {$c2 + 1.0}] $yo 0.2
+        rect metal2 [expr {$c2 - 0.13}] [expr {$gate_y(MBN$bit) - 0.15}] [expr {$c2 + 0.13}] [expr {$gate_y(MBP$bit) + 0.15}]
+        rect metal2 [expr {$c2 - 0.13}] [expr {$yo - 0.13}] [expr {$c2 + 1.15}] [expr {$yo + 0.13}]
+        rect metal3 [expr {$c2 + 0.85}] [expr {$yo - 0.25}] [expr {$c2 + 1.15}] [expr {$yo + 0.25}]
+        square via2 [expr {$c2 + 1.0}] $yo 0.2
+        square via3 [expr {$c2 + 1.0}] $yo 0.2
         set x [expr {$c2 - 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_via via3 $x $yn 0.2
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        square via3 $x $yn 0.2
 
         # sources to the rails
         foreach c [list $c1 $c2] {
             set x [expr {$c + 0.255}]
-            capbank_rect metal3 [expr {$x - 0.13}] 0.1 [expr {$x + 0.13}] [expr {$nmos_y + 0.15}]
-            capbank_via via2 $x $nmos_y 0.2
-            capbank_via via2 $x 0.25 0.2
-            capbank_rect metal3 [expr {$x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 1.25}]
-            capbank_via via2 $x $pmos_y 0.2
-            capbank_via via2 $x [expr {$pmos_y + 1.1}] 0.2
+            rect metal3 [expr {$x - 0.13}] 0.1 [expr {$x + 0.13}] [expr {$nmos_y + 0.15}]
+            square via2 $x $nmos_y 0.2
+            square via2 $x 0.25 0.2
+            rect metal3 [expr {$x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 1.25}]
+            square via2 $x $pmos_y 0.2
+            square via2 $x [expr {$pmos_y + 1.1}] 0.2
         }
 
         # rings to the rails
         foreach n [list MIN$bit MBN$bit MTN$bit] p [list MIP$bit MBP$bit MTP$bit] c [list $c1 $c2 $c3] {
-            capbank_rect metal1 [expr {$c - 0.455}] 0 [expr {$c + 0.455}] $nmos_ring($n)
-            capbank_via via1 $c 0.25 0.3
-            capbank_rect metal1 [expr {$c - 0.455}] $pmos_ring($p) [expr {$c + 0.455}] [expr {$pmos_y + 1.35}]
-            capbank_via via1 $c [expr {$pmos_y + 1.1}] 0.3
+            rect metal1 [expr {$c - 0.455}] 0 [expr {$c + 0.455}] $nmos_ring($n)
+            square via1 $c 0.25 0.3
+            rect metal1 [expr {$c - 0.455}] $pmos_ring($p) [expr {$c + 0.455}] [expr {$pmos_y + 1.35}]
+            square via1 $c [expr {$pmos_y + 1.1}] 0.3
         }
 
         # ties: gates from off and on, unit plate and top lines
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$gate_y(MTN$bit) - 0.15}] [expr {$c3 + 0.13}] [expr {$yo + 0.13}]
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$yo - 0.13}] [expr {$c3 + 1.15}] [expr {$yo + 0.13}]
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 0.13}] [expr {$gate_y(MTP$bit) + 0.15}]
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 1.15}] [expr {$yn + 0.13}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$gate_y(MTN$bit) - 0.15}] [expr {$c3 + 0.13}] [expr {$yo + 0.13}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$yo - 0.13}] [expr {$c3 + 1.15}] [expr {$yo + 0.13}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 0.13}] [expr {$gate_y(MTP$bit) + 0.15}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 1.15}] [expr {$yn + 0.13}]
         foreach y [list $yo $yn] {
-            capbank_rect metal3 [expr {$c3 + 0.85}] [expr {$y - 0.25}] [expr {$c3 + 1.15}] [expr {$y + 0.25}]
-            capbank_via via2 [expr {$c3 + 1.0}] $y 0.2
-            capbank_via via3 [expr {$c3 + 1.0}] $y 0.2
+            rect metal3 [expr {$c3 + 0.85}] [expr {$y - 0.25}] [expr {$c3 + 1.15}] [expr {$y + 0.25}]
+            square via2 [expr {$c3 + 1.0}] $y 0.2
+            square via3 [expr {$c3 + 1.0}] $y 0.2
         }
         set x [expr {$c3 - 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$track + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_via via3 $x $track 0.2
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$track + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        square via3 $x $track 0.2
         set x [expr {$c3 + 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$plate_y + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_rect metal4 [expr {$x - 0.25}] [expr {$plate_y - 0.15}] [expr {$x + 0.25}] [expr {$plate_y + 0.85}]
-        capbank_rect metal5 [expr {$x - 0.5}] [expr {$plate_y + 0.3}] [expr {$x + 0.5}] $cap_y
-        capbank_via via3 $x $plate_y 0.2
-        capbank_via via4 $x [expr {$plate_y + 0.6}] 0.4
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$plate_y + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        rect metal4 [expr {$x - 0.25}] [expr {$plate_y - 0.15}] [expr {$x + 0.25}] [expr {$plate_y + 0.85}]
+        rect metal5 [expr {$x - 0.5}] [expr {$plate_y + 0.3}] [expr {$x + 0.5}] $cap_y
+        square via3 $x $plate_y 0.2
+        square via4 $x [expr {$plate_y + 0.6}] 0.4
     }
 
-    capbank_label VSS metal2 10.0 0 10.5 0.5
-    capbank_label VDD metal2 [expr {$right - 1.0}] [expr {$pmos_y + 0.85}] [expr {$right - 0.5}] [expr {$pmos_y + 1.35}]
-    capbank_label TOP metal5 [expr {$right - 1.0}] [expr {$cap_y + 1.0}] [expr {$right - 0.5}] [expr {$cap_y + 1.5}]
+    mark VSS metal2 10.25 0.25
+    mark VDD metal2 [expr {$right - 0.75}] [expr {$pmos_y + 1.1}]
+    mark TOP metal5 [expr {$right - 0.75}] [expr {$cap_y + 1.25}]
 
     select top cell
     save $top
