@@ -629,7 +629,13 @@ proc dac1 {} {
     units microns
     property MASKHINTS_EXTBLOCK [expr {$left - 0.68}] -0.18 [expr {$right + 0.68}] [expr {$poly_top + 0.18}]
 
-    # output stubs down to the virtual-ground buses, input stubs up to the rin buses
+    # output stubs down to the virtual-ground buses, input stubs up to the rin buses;
+    # both virtual-ground buses run past the outer switches, so that every
+    # switch drain crosses both and the switch nodes of unit 6 are loaded like the others
+    set switches {}
+    foreach unit $units {
+        lappend switches [lindex $unit 1]
+    }
     foreach name {outp outn inp inn} {
         lassign $bus($name) y1 y2
         set middle [expr {($y1 + $y2) / 2.0}]
@@ -641,7 +647,11 @@ proc dac1 {} {
             }
             stack $x $middle 1 2
         }
-        set xs [lsort -real $stubs($name)]
+        set xs $stubs($name)
+        if {$name in {outp outn}} {
+            lappend xs {*}$switches
+        }
+        set xs [lsort -real $xs]
         rect metal2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
     }
 
