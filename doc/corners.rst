@@ -174,6 +174,17 @@ extraction has no wire resistance. The delay grows by about 0.9 ps a unit
 on the schematic too, so that trend comes from the bench's drive, and the
 layout adds about 5.5 ps to every unit at tt.
 
+The redrawn array (``signoff sim`` of dac_step at tt on commit 8aefea0,
+2026-12-21) reads 180.5, 181.4, 182.3, 183.2, 184.1, 185.0 and 185.9 ps for
+units 0 to 6, with the same 14.115 uA steps. A copy of the deck with the
+stepping order reversed (unit 6 first, run with ngspice in a scratch folder
+on the same netlists, 200 s of CPU) reads the same delays slot by slot, so
+the 0.9 ps a unit belongs to the time at which a unit is stepped, not to the
+unit. The mean of both orders is 183.21 to 183.22 ps for every unit of DAC1
+and 203.09 to 203.11 ps for every unit of DAC2. On the first drawing that
+mean put unit 6 0.8 ps ahead of the other units (Design failures, "DAC1 unit 6
+switched early").
+
 Crossed corners
 ---------------
 

@@ -292,3 +292,12 @@ Coupling between DAC1 resistor bodies
   0.6 V x 0.10 = 0.030 fC into the other virtual ground (0.027 %, 2.1 ps), and
   the grounded strip takes most of that. The strips cost 14 columns and widen
   the cell from 7359 to 9108 um2.
+
+DAC1 unit 6 switched early
+  In the first drawing the virtual-ground buses ended at the outermost
+  stubs, so the drains of unit 6's switches, at both ends of the row, crossed
+  neither bus while every other unit's crossed both. With less capacitance on
+  its switch nodes, unit 6 reached half its step 0.8 ps before the others
+  (dac_step at tt, mean of the forward and the reversed stepping order). The
+  buses now run past the outer switches, and the same measure reads 183.21
+  to 183.22 ps for every unit.
