@@ -57,9 +57,13 @@ in evaluating the devices.
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
-capacitance), and ota1_ugf on it reads 484 to 682 MHz over the corners, but
-the row stays pending there because the loop load (int2 and the bias cell)
-is not drawn.
+capacitance), and its planted fault is caught. With DAC1 redrawn (wider
+virtual-ground buses and grounded strips), ota1_ugf on the extracted core
+reads 474 MHz at ss_hot to 668 MHz at ss_cold (553 MHz and 68.3 deg at tt,
+`signoff run signoff/int1.toml -j 2` on commit 6ae4fba, 2026-12-21), about 2 %
+under the 484 to 682 MHz of the first drawing. The row stays pending there
+because the loop load (int2 and the bias cell) is not drawn. The modulator
+rows in the table above were not run again on the redrawn DAC1.
 
 loop_function reads a 192-clock record by a sine fit, which spreads by more
 than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
