@@ -20,9 +20,9 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc stack {x y lo hi} {
+proc stack {x y lo hi {pad 0.4}} {
     for {set m $lo} {$m <= $hi} {incr m} {
-        square metal$m $x $y 0.4
+        square metal$m $x $y $pad
     }
     for {set m $lo} {$m < $hi} {incr m} {
         square via$m $x $y 0.2
@@ -46,11 +46,11 @@ proc hline {layer y x1 x2 {width 0.4}} {
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
-proc mark {text layer x y} {
+proc mark {text layer x y {index ""}} {
     square $layer $x $y 0.2
     label $text c $layer
     select area label
-    port make
+    port make {*}$index
     select clear
 }
 
@@ -467,34 +467,17 @@ proc ota1 {} {
     save ota1
 }
 
-proc draw_box {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc draw_via1 {x1 y1 x2 y2} {
-    draw_box metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    draw_box metal2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    draw_box via1 $x1 $y1 $x2 $y2
-}
-
-proc draw_pin {name index layer x1 y1 x2 y2} {
-    select clear
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 # generated cells are placed by their centre, which is their origin
-proc place_cell {cell x y} {
+proc place_cell {cell x y {id ""}} {
     global cell_size
     lassign $cell_size($cell) width height
-    set llx [expr {$x - $width / 2.0}]
-    set lly [expr {$y - $height / 2.0}]
-    box ${llx}um ${lly}um ${llx}um ${lly}um
+    set llx [ongrid [expr {$x - $width / 2.0}]]
+    set lly [ongrid [expr {$y - $height / 2.0}]]
+    box values ${llx}um ${lly}um ${llx}um ${lly}um
     getcell $cell
+    if {$id ne ""} {
+        identify $id
+    }
 }
 
 proc make_device {generator name args} {
@@ -513,7 +496,6 @@ proc make_device {generator name args} {
 proc dac1 {} {
     global cell_size
     set folder [pwd]
-    file mkdir $folder
     load dac1 -silent
     cellname filepath dac1 $folder
 
@@ -526,21 +508,29 @@ proc dac1 {} {
         cellname filepath $cell $folder
     }
 
-    # segment order, left to right, in units of four and rin strings of three
-    #   d d P6 N5 P4 N3 P2 N1 P0 ip in ip in | ip in ip in N0 P1 N2 P3 N4 P5 N6 d d
+    # segment order, left to right, in units of four, rin strings of three and
+    # grounded strips (s) between the unit groups
+    #   d d P6 s N5 s P4 s N3 s P2 s N1 s P0 s ip in ip in | ip in ip in s N0 s P1 s N2 s P3 s N4 s P5 s N6 d d
     # the right half mirrors the left with p and n exchanged, so every unit pair and
     # both rin are centred on the array
+    # magic extracts no coupling between rppd bodies, about 1 fF between
+    # neighbouring segments, so a switch end must never face the other side's
+    # virtual-ground end; the strips take that coupling to ground, and the units
+    # alternate in direction so that only like ends face each other across a strip
     set groups {
         {dummy - 0 1}
-        {unit P 6 1} {unit N 5 1} {unit P 4 1} {unit N 3 1} {unit P 2 1} {unit N 1 1} {unit P 0 1}
+        {unit P 6 1} {shield} {unit N 5 -1} {shield} {unit P 4 1} {shield} {unit N 3 -1} {shield}
+        {unit P 2 1} {shield} {unit N 1 -1} {shield} {unit P 0 1} {shield}
         {rin P 0 1} {rin N 0 1} {rin P 1 1} {rin N 1 1}
         {rin P 2 -1} {rin N 2 -1} {rin P 3 -1} {rin N 3 -1}
-        {unit N 0 -1} {unit P 1 -1} {unit N 2 -1} {unit P 3 -1} {unit N 4 -1} {unit P 5 -1} {unit N 6 -1}
+        {shield} {unit N 0 -1} {shield} {unit P 1 1} {shield} {unit N 2 -1} {shield} {unit P 3 1}
+        {shield} {unit N 4 -1} {shield} {unit P 5 1} {shield} {unit N 6 -1}
         {dummy - 0 1}
     }
     set pitch 1.5
     set left 2.0
     set head 0.48
+    set centre_y [expr {[lindex $cell_size($segment) 1] / 2.0}]
 
     # segment heads and metal1 levels
     set bottom_low 0.045
@@ -548,99 +538,126 @@ proc dac1 {} {
     set top_low 41.125
     set top_high 41.415
 
-    # buses and rails (metal2)
-    set bus(outp) {-1.1 -0.8}
-    set bus(outn) {-2.6 -2.3}
+    # buses (metal2); the virtual-ground buses are wide and tapped at the centre,
+    # because their drop to a tap at one end was a unit error of up to 0.06 %
+    set bus(outp) {-2.8 -0.8}
+    set bus(outn) {-5.3 -3.3}
     set bus(inp) {42.3 42.8}
     set bus(inn) {43.2 43.7}
-    set rail(vrefp) {-5.0 -4.0}
-    set rail(vdd) {-6.8 -5.8}
-    set rail(vrefn) {-11.0 -9.4}
-    set tap {-14.2 -13.6}
 
-    # switch rows
-    set pmos_y -5.0
-    set nmos_y -10.295
-    set bridge {-7.5 -7.32}
+    # switch rows and rails (metal2)
+    set pmos_y -7.7
+    set nmos_y [expr {$pmos_y - 5.295}]
+    set rail(vrefp) [list $pmos_y [expr {$pmos_y + 1.0}]]
+    set rail(vdd) [list [expr {$pmos_y - 1.8}] [expr {$pmos_y - 0.8}]]
+    set rail(vrefn) [list [expr {$pmos_y - 6.0}] [expr {$pmos_y - 4.4}]]
+    set tap [list [expr {$pmos_y - 9.2}] [expr {$pmos_y - 8.6}]]
 
     set column 0
     set units {}
-    set stubs(outp) {}
-    set stubs(outn) {}
-    set stubs(inp) {}
-    set stubs(inn) {}
+    set grounds {}
+    set count(dummy) 0
+    set count(shield) 0
+    foreach name {outp outn inp inn} {
+        set stubs($name) {}
+    }
     foreach group $groups {
         lassign $group kind side index direction
-        set count [dict get {dummy 2 unit 4 rin 3} $kind]
+        set length [dict get {dummy 2 shield 1 unit 4 rin 3} $kind]
         set columns {}
-        for {set k 0} {$k < $count} {incr k} {
+        for {set k 0} {$k < $length} {incr k} {
             lappend columns [expr {$left + $pitch * ($column + $k)}]
         }
         if {$direction < 0} {
             set columns [lreverse $columns]
         }
-        incr column $count
-        foreach x $columns {
-            place_cell $segment $x [expr {[lindex $cell_size($segment) 1] / 2.0}]
+        incr column $length
+
+        # instances carry the schematic's names, segment a at the switch or input end
+        foreach x $columns letter [lrange {a b c d} 0 [expr {$length - 1}]] {
+            switch $kind {
+                unit {set id R$side$index$letter}
+                rin {set id RI$side$index$letter}
+                dummy {set id D[incr count(dummy)]}
+                shield {set id S[incr count(shield)]}
+            }
+            place_cell $segment $x $centre_y $id
         }
 
+        set first [lindex $columns 0]
+        set last [lindex $columns end]
         if {$kind eq "dummy"} {
-            set first [lindex $columns 0]
-            set last [lindex $columns end]
-            draw_box metal1 [expr {$first - $head}] $bottom_low [expr {$last + $head}] $bottom_high
-            draw_box metal1 [expr {$first - $head}] $top_low [expr {$last + $head}] $top_high
-            lappend dummies [expr {($first + $last) / 2.0}]
+            rect metal1 [expr {$first - $head}] $bottom_low [expr {$last + $head}] $bottom_high
+            rect metal1 [expr {$first - $head}] $top_low [expr {$last + $head}] $top_high
+            lappend grounds [expr {($first + $last) / 2.0}] 0.6
+            continue
+        }
+        if {$kind eq "shield"} {
+            rect metal1 [expr {$first - $head}] $bottom_low [expr {$first + $head}] $bottom_high
+            rect metal1 [expr {$first - $head}] $top_low [expr {$first + $head}] $top_high
+            lappend grounds $first 0.4
             continue
         }
 
         # serpentine joints, alternating top and bottom
         set at_top [expr {$kind eq "unit"}]
-        for {set k 0} {$k < $count - 1} {incr k} {
+        for {set k 0} {$k < $length - 1} {incr k} {
             set xa [lindex $columns $k]
             set xb [lindex $columns [expr {$k + 1}]]
             set x1 [expr {min($xa, $xb) - $head}]
             set x2 [expr {max($xa, $xb) + $head}]
             if {$at_top} {
-                draw_box metal1 $x1 $top_low $x2 $top_high
+                rect metal1 $x1 $top_low $x2 $top_high
             } else {
-                draw_box metal1 $x1 $bottom_low $x2 $bottom_high
+                rect metal1 $x1 $bottom_low $x2 $bottom_high
             }
             set at_top [expr {!$at_top}]
         }
 
-        set output [expr {$side eq "P" ? "outp" : "outn"}]
-        lappend stubs($output) [lindex $columns end]
+        lappend stubs([expr {$side eq "P" ? "outp" : "outn"}]) $last
         if {$kind eq "rin"} {
-            lappend stubs([expr {$side eq "P" ? "inp" : "inn"}]) [lindex $columns 0]
+            lappend stubs([expr {$side eq "P" ? "inp" : "inn"}]) $first
         } else {
-            lappend units [list G$side$index [lindex $columns 0] $direction]
+            lappend units [list G$side$index $first $direction]
         }
     }
     set right [expr {$left + $pitch * ($column - 1)}]
+    set centre_x [expr {($left + $right) / 2.0}]
 
     # magic writes no EXTBlock for rppd, so one block is drawn over the whole array
     set poly_top [lindex $cell_size($segment) 1]
     units microns
     property MASKHINTS_EXTBLOCK [expr {$left - 0.68}] -0.18 [expr {$right + 0.68}] [expr {$poly_top + 0.18}]
 
-    # output stubs down to the virtual-ground buses, input stubs up to the rin buses
+    # output stubs down to the virtual-ground buses, input stubs up to the rin buses;
+    # both virtual-ground buses run past the outer switches, so that every
+    # switch drain crosses both and the switch nodes of unit 6 are loaded like the others
+    set switches {}
+    foreach unit $units {
+        lappend switches [lindex $unit 1]
+    }
     foreach name {outp outn inp inn} {
         lassign $bus($name) y1 y2
+        set middle [expr {($y1 + $y2) / 2.0}]
         foreach x $stubs($name) {
             if {$name in {outp outn}} {
-                draw_box metal1 [expr {$x - 0.2}] [expr {$y1 - 0.05}] [expr {$x + 0.2}] $bottom_high
+                rect metal1 [expr {$x - 0.2}] [expr {$middle - 0.2}] [expr {$x + 0.2}] $bottom_high
             } else {
-                draw_box metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$y2 + 0.05}]
+                rect metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$middle + 0.2}]
             }
-            set middle [expr {($y1 + $y2) / 2.0}]
-            draw_via1 [expr {$x - 0.13}] [expr {$middle - 0.1}] [expr {$x + 0.13}] [expr {$middle + 0.1}]
+            stack $x $middle 1 2
         }
-        set xs [lsort -real $stubs($name)]
-        draw_box metal2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
+        set xs $stubs($name)
+        if {$name in {outp outn}} {
+            lappend xs {*}$switches
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.3}] $y1 [expr {[lindex $xs end] + 0.3}] $y2
     }
 
     # switches under the first segment of each unit
     set xs {}
+    set pins {}
     foreach unit $units {
         lassign $unit gate x direction
         lappend xs $x
@@ -648,75 +665,87 @@ proc dac1 {} {
         place_cell $nswitch [expr {$x + 0.255}] $nmos_y
 
         # drain from the nmos through the pmos up to the segment
-        draw_box metal1 [expr {$x - 0.13}] -8.3 [expr {$x + 0.13}] $bottom_high
+        rect metal1 [expr {$x - 0.13}] [expr {$pmos_y - 3.3}] [expr {$x + 0.13}] $bottom_high
 
         # both pmos fingers joined below the diffusion and down to the nmos gate
-        lassign $bridge b1 b2
-        draw_box poly [expr {$x - 0.32}] $b1 [expr {$x + 0.32}] $b2
-        draw_box poly [expr {$x - 0.32}] $b1 [expr {$x - 0.19}] -7.18
-        draw_box poly [expr {$x + 0.19}] -8.02 [expr {$x + 0.32}] -7.18
+        set y1 [expr {$pmos_y - 2.5}]
+        rect poly [expr {$x - 0.32}] $y1 [expr {$x + 0.32}] [expr {$pmos_y - 2.32}]
+        rect poly [expr {$x - 0.32}] $y1 [expr {$x - 0.19}] [expr {$pmos_y - 2.18}]
+        rect poly [expr {$x + 0.19}] [expr {$pmos_y - 3.02}] [expr {$x + 0.32}] [expr {$pmos_y - 2.18}]
 
         # sources to the reference rails
         foreach dx {-0.51 0.51} {
-            draw_via1 [expr {$x + $dx - 0.1}] [expr {[lindex $rail(vrefp) 0] + 0.1}] \
-                [expr {$x + $dx + 0.1}] [expr {[lindex $rail(vrefp) 1] - 0.1}]
+            stack [expr {$x + $dx}] [expr {$pmos_y + 0.5}] 1 2 0.3
         }
-        draw_via1 [expr {$x + 0.41}] [expr {[lindex $rail(vrefn) 0] + 0.1}] \
-            [expr {$x + 0.61}] [expr {[lindex $rail(vrefn) 1] - 0.1}]
+        stack [expr {$x + 0.51}] [expr {$pmos_y - 5.2}] 1 2 0.3
 
         # gate down to the bottom edge
-        draw_box metal1 [expr {$x + 0.105}] -13.0 [expr {$x + 0.405}] -12.34
-        draw_via1 [expr {$x + 0.155}] -12.85 [expr {$x + 0.355}] -12.65
-        draw_box metal2 [expr {$x + 0.105}] -14.7 [expr {$x + 0.405}] -12.6
-        lappend pins [list $gate metal2 [expr {$x + 0.105}] -14.7 [expr {$x + 0.405}] -14.4]
+        set gx [expr {$x + 0.255}]
+        rect metal1 [expr {$gx - 0.15}] [expr {$pmos_y - 8.0}] [expr {$gx + 0.15}] [expr {$pmos_y - 7.34}]
+        stack $gx [expr {$pmos_y - 7.75}] 1 2 0.3
+        rect metal2 [expr {$gx - 0.15}] [expr {$pmos_y - 9.7}] [expr {$gx + 0.15}] [expr {$pmos_y - 7.6}]
+        lappend pins [list $gate $gx [expr {$pmos_y - 9.5}]]
 
         # nwell tie beside the pmos, on the side of the unit
         set tx [expr {$x + 2.4 * $direction}]
-        draw_box nsd [expr {$tx - 0.5}] [lindex $rail(vdd) 0] [expr {$tx + 0.5}] [lindex $rail(vdd) 1]
-        draw_box nsc [expr {$tx - 0.3}] [expr {[lindex $rail(vdd) 0] + 0.2}] \
-            [expr {$tx + 0.3}] [expr {[lindex $rail(vdd) 1] - 0.2}]
-        draw_via1 [expr {$tx - 0.3}] [expr {[lindex $rail(vdd) 0] + 0.2}] \
-            [expr {$tx + 0.3}] [expr {[lindex $rail(vdd) 1] - 0.2}]
+        lassign $rail(vdd) y1 y2
+        rect nsd [expr {$tx - 0.5}] $y1 [expr {$tx + 0.5}] $y2
+        rect nsc [expr {$tx - 0.3}] [expr {$y1 + 0.2}] [expr {$tx + 0.3}] [expr {$y2 - 0.2}]
+        stack $tx [expr {($y1 + $y2) / 2.0}] 1 2 0.72
     }
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 2.8}]
     set x2 [expr {[lindex $xs end] + 2.8}]
-    draw_box nwell $x1 -7.31 $x2 -2.69
+    rect nwell $x1 [expr {$pmos_y - 2.31}] $x2 [expr {$pmos_y + 2.31}]
     foreach name {vrefp vdd vrefn} {
-        draw_box metal2 $x1 [lindex $rail($name) 0] $x2 [lindex $rail($name) 1]
+        rect metal2 $x1 [lindex $rail($name) 0] $x2 [lindex $rail($name) 1]
     }
 
-    # substrate tie along the bottom, joined to the dummies at both ends
+    # substrate tie along the bottom, joined to the end dummies and the strips
     lassign $tap y1 y2
     set x1 [expr {$left - 0.6}]
     set x2 [expr {$right + 0.6}]
-    draw_box psd $x1 $y1 $x2 $y2
-    draw_box psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    draw_box metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
-    foreach x $dummies {
-        draw_box metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $bottom_high
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+    foreach {x width} $grounds {
+        rect metal1 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $bottom_high
     }
 
-    # ports in the order of the symbol
-    lassign $rail(vdd) y1 y2
-    draw_pin VDD 1 metal2 [expr {$left + 3}] $y1 [expr {$left + 4}] $y2
-    draw_pin VSS 2 metal1 [expr {$left + 3}] [expr {[lindex $tap 0] - 0.05}] [expr {$left + 4}] [expr {[lindex $tap 1] + 0.05}]
+    # ground rail above the rin buses for the top ends of the strips and dummies,
+    # fed down the end dummies in metal3; lvs drops a strip only when both of its
+    # ends are on vss
+    set ground_y [expr {[lindex $bus(inn) 1] + 0.65}]
+    set ends [list [lindex $grounds 0] [lindex $grounds end-1]]
+    rect metal2 [expr {[lindex $ends 0] - 0.3}] [expr {$ground_y - 0.25}] \
+        [expr {[lindex $ends 1] + 0.3}] [expr {$ground_y + 0.25}]
+    foreach {x width} $grounds {
+        rect metal1 [expr {$x - 0.2}] $top_low [expr {$x + 0.2}] [expr {$ground_y + 0.2}]
+        stack $x $ground_y 1 2
+    }
+    foreach x $ends {
+        stack $x $ground_y 2 3
+        stack $x -0.3 1 3
+        vline metal3 $x -0.5 [expr {$ground_y + 0.2}] 0.6
+    }
+
+    # ports in the order of the symbol, clear of the vias
+    set px [expr {$left + 1.2}]
+    mark VDD metal2 $px [expr {([lindex $rail(vdd) 0] + [lindex $rail(vdd) 1]) / 2.0}] 1
+    mark VSS metal1 [expr {$left + 0.75}] [expr {$y2 + 1.0}] 2
     set index 3
     foreach {name key} {VREFP vrefp VREFN vrefn} {
-        lassign $rail($key) y1 y2
-        draw_pin $name $index metal2 [expr {$left + 3}] $y1 [expr {$left + 4}] $y2
+        mark $name metal2 $px [expr {([lindex $rail($key) 0] + [lindex $rail($key) 1]) / 2.0}] $index
         incr index
     }
     foreach {name key} {INP inp INN inn OUTP outp OUTN outn} {
-        lassign $bus($key) y1 y2
-        set x [lindex [lsort -real $stubs($key)] 0]
-        draw_pin $name $index metal2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        mark $name metal2 $centre_x [expr {([lindex $bus($key) 0] + [lindex $bus($key) 1]) / 2.0}] $index
         incr index
     }
     foreach name {GP0 GP1 GP2 GP3 GP4 GP5 GP6 GN0 GN1 GN2 GN3 GN4 GN5 GN6} {
         foreach pin $pins {
             if {[lindex $pin 0] eq $name} {
-                draw_pin $name $index {*}[lrange $pin 1 end]
+                mark $name metal2 {*}[lrange $pin 1 end] $index
             }
         }
         incr index
@@ -724,28 +753,6 @@ proc dac1 {} {
 
     select top cell
     writeall force dac1 $segment $pswitch $nswitch
-}
-
-
-proc capbank_grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc capbank_rect {layer x1 y1 x2 y2} {
-    box [capbank_grid $x1] [capbank_grid $y1] [capbank_grid $x2] [capbank_grid $y2]
-    paint $layer
-}
-
-# square contact of side size centred on x y
-proc capbank_via {layer x y size} {
-    set half [expr {$size / 2.0}]
-    capbank_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc capbank_label {name layer x1 y1 x2 y2} {
-    box [capbank_grid $x1] [capbank_grid $y1] [capbank_grid $x2] [capbank_grid $y2]
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make
 }
 
 # child cell bounding box of a placed device, in its own coordinates
@@ -782,8 +789,8 @@ proc capbank_device {top name type rotate anchor x y args} {
         set x [expr {$x1 + $x - $ox}]
         set y [expr {$y1 + $y - $oy}]
     }
-    set x [capbank_grid $x]
-    set y [capbank_grid $y]
+    set x [ongrid $x]
+    set y [ongrid $y]
     move to $x $y
     set capbank_origin($name) [list [expr {$ox + $x - $x1}] [expr {$oy + $y - $y1}]]
     set capbank_rotate($name) $rotate
@@ -811,19 +818,19 @@ proc capbank_terminal {top name label} {
 
 # from a metal1 row of a stripe up to metal3
 proc capbank_row_via {x y} {
-    capbank_rect metal2 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
-    capbank_via via1 $x $y 0.2
-    capbank_via via2 $x $y 0.2
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+    square via1 $x $y 0.2
+    square via2 $x $y 0.2
 }
 
 # metal stack from a metal3 line end at x y up to a top plate strip
 proc capbank_plate_stack {x y top} {
-    capbank_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    capbank_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.85}]
-    capbank_rect metal6 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x + 1.0}] $top
-    capbank_via via3 $x $y 0.2
-    capbank_via via5 $x [expr {$y + 0.6}] 1.0
-    capbank_via via4 $x [expr {$y + 0.6}] 0.4
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.85}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x + 1.0}] $top
+    square via3 $x $y 0.2
+    square via5 $x [expr {$y + 0.6}] 1.0
+    square via4 $x [expr {$y + 0.6}] 0.4
 }
 
 proc capbank1 {} {
@@ -859,7 +866,7 @@ proc capbank1 {} {
     foreach bit {0 1 2} {
         lassign [capbank_terminal $top MS$bit G] gx gy
         set left [expr {2 * [lindex $capbank_origin(MS$bit) 0] - $gx}]
-        capbank_rect metal2 [expr {$ring_x - 0.26}] [expr {$gy - 0.1}] [expr {$left + 0.1}] [expr {$gy + 0.1}]
+        rect metal2 [expr {$ring_x - 0.26}] [expr {$gy - 0.1}] [expr {$left + 0.1}] [expr {$gy + 0.1}]
     }
 
     # drivers and ties, three columns per bit; the gate contacts are moved
@@ -893,15 +900,15 @@ proc capbank1 {} {
         set cap_x($name) $x
         set x [expr {$x + $side + 1.8}]
     }
-    capbank_rect metal5 0 $cap_y $right [expr {$cap_y + 7.63}]
+    rect metal5 0 $cap_y $right [expr {$cap_y + 7.63}]
 
     # rails and stripe rings
-    capbank_rect metal2 [expr {$ring_x - 0.2}] 0 $right 0.5
-    capbank_rect metal2 [lindex $driver_x 0] [expr {$pmos_y + 0.85}] $right [expr {$pmos_y + 1.35}]
-    capbank_rect metal1 [expr {$ring_x - 0.08}] 0.1 [expr {$ring_x + 0.08}] [expr {$stripe_top - 0.5}]
-    capbank_rect metal1 [expr {$ring_x - 0.2}] 0 [expr {$ring_x + 0.2}] 0.5
-    capbank_via via1 $ring_x 0.25 0.3
-    capbank_rect nwell [expr {[lindex $driver_x 0] - 0.3}] $well_low [expr {$right + 0.3}] $well_high
+    rect metal2 [expr {$ring_x - 0.2}] 0 $right 0.5
+    rect metal2 [lindex $driver_x 0] [expr {$pmos_y + 0.85}] $right [expr {$pmos_y + 1.35}]
+    rect metal1 [expr {$ring_x - 0.08}] 0.1 [expr {$ring_x + 0.08}] [expr {$stripe_top - 0.5}]
+    rect metal1 [expr {$ring_x - 0.2}] 0 [expr {$ring_x + 0.2}] 0.5
+    square via1 $ring_x 0.25 0.3
+    rect nwell [expr {[lindex $driver_x 0] - 0.3}] $well_low [expr {$right + 0.3}] $well_high
 
     # tracks in the driver channel, off below on
     set off_y {2.95 3.55 4.15 4.75}
@@ -912,12 +919,12 @@ proc capbank1 {} {
 
     # virtual ground spine and its plate stack
     set spine 2.0
-    capbank_rect metal3 [expr {$spine - 0.15}] [expr {$drain_y(0) - 0.15}] [expr {$spine + 0.15}] $plate_y
+    rect metal3 [expr {$spine - 0.15}] [expr {$drain_y(0) - 0.15}] [expr {$spine + 0.15}] $plate_y
     foreach bit {0 1 2 3} {
         capbank_row_via $spine $drain_y($bit)
     }
     capbank_plate_stack $spine $plate_y [expr {$cap_y + 2.0}]
-    capbank_label VG metal3 [expr {$spine - 0.15}] 13.0 [expr {$spine + 0.15}] 13.3
+    mark VG metal3 $spine 13.15
 
     # unit plate lines from the stripes
     set unit_x {16.0 28.0 52.5 45.0}
@@ -928,11 +935,11 @@ proc capbank1 {} {
         if {$bit == 3} {
             set high $plate_y
         }
-        capbank_rect metal3 [expr {$x - 0.15}] [expr {[lindex $rows 0] - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+        rect metal3 [expr {$x - 0.15}] [expr {[lindex $rows 0] - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
         foreach row $rows {
             capbank_row_via $x $row
         }
-        capbank_via via3 $x [lindex $unit_track_y $bit] 0.2
+        square via3 $x [lindex $unit_track_y $bit] 0.2
     }
 
     # unit plate stacks
@@ -944,8 +951,8 @@ proc capbank1 {} {
         set x $stack_x($bit)
         set track [lindex $unit_track_y $bit]
         if {$bit != 3} {
-            capbank_rect metal3 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] $plate_y
-            capbank_via via3 $x $track 0.2
+            rect metal3 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] $plate_y
+            square via3 $x $track 0.2
         }
         capbank_plate_stack $x $plate_y [expr {$cap_y + 2.0}]
     }
@@ -955,12 +962,12 @@ proc capbank1 {} {
         lassign $gate($bit) gx gy
         set x [lindex $on_x $bit]
         set y [lindex $on_y $bit]
-        capbank_rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.13}] [expr {$x + 0.15}] [expr {$gy + 0.13}]
+        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.13}] [expr {$x + 0.15}] [expr {$gy + 0.13}]
         set low [expr {min($gy, $y)}]
         set high [expr {max($gy, $y)}]
-        capbank_rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
-        capbank_via via2 $x $gy 0.2
-        capbank_via via3 $x $y 0.2
+        rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+        square via2 $x $gy 0.2
+        square via3 $x $y 0.2
     }
 
     foreach bit {0 1 2 3} {
@@ -970,102 +977,102 @@ proc capbank1 {} {
         set track [lindex $unit_track_y $bit]
 
         # tracks
-        capbank_rect metal4 [expr {$c1 - 0.4}] [expr {$yo - 0.15}] [expr {$c3 + 1.15}] [expr {$yo + 0.15}]
-        capbank_rect metal4 [expr {[lindex $on_x $bit] - 0.15}] [expr {$yn - 0.15}] [expr {$c3 + 1.15}] [expr {$yn + 0.15}]
-        capbank_rect metal4 [expr {[lindex $unit_x $bit] - 0.15}] [expr {$track - 0.15}] \
+        rect metal4 [expr {$c1 - 0.4}] [expr {$yo - 0.15}] [expr {$c3 + 1.15}] [expr {$yo + 0.15}]
+        rect metal4 [expr {[lindex $on_x $bit] - 0.15}] [expr {$yn - 0.15}] [expr {$c3 + 1.15}] [expr {$yn + 0.15}]
+        rect metal4 [expr {[lindex $unit_x $bit] - 0.15}] [expr {$track - 0.15}] \
             [expr {max($stack_x($bit), $c3 - 0.255) + 0.15}] [expr {$track + 0.15}]
 
         # drain and source pads, gate contacts facing the channel
         foreach name [list MIN$bit MBN$bit MTN$bit] c [list $c1 $c2 $c3] {
             foreach x [list [expr {$c - 0.255}] [expr {$c + 0.255}]] {
-                capbank_rect metal2 [expr {$x - 0.13}] [expr {$nmos_y - 0.545}] [expr {$x + 0.13}] [expr {$nmos_y + 0.145}]
-                capbank_rect metal1 [expr {$x - 0.15}] [expr {$nmos_y - 0.19}] [expr {$x + 0.15}] [expr {$nmos_y + 0.19}]
+                rect metal2 [expr {$x - 0.13}] [expr {$nmos_y - 0.545}] [expr {$x + 0.13}] [expr {$nmos_y + 0.145}]
+                rect metal1 [expr {$x - 0.15}] [expr {$nmos_y - 0.19}] [expr {$x + 0.15}] [expr {$nmos_y + 0.19}]
             }
             set gate_y($name) [lindex [capbank_terminal $top $name G] 1]
             foreach y [list $gate_y($name) [expr {2 * $nmos_y - $gate_y($name)}]] {
-                capbank_rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
+                rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
             }
-            capbank_via via1 $c $gate_y($name) 0.2
+            square via1 $c $gate_y($name) 0.2
         }
         foreach name [list MIP$bit MBP$bit MTP$bit] c [list $c1 $c2 $c3] {
             foreach x [list [expr {$c - 0.255}] [expr {$c + 0.255}]] {
-                capbank_rect metal2 [expr {$x - 0.13}] [expr {$pmos_y - 0.145}] [expr {$x + 0.13}] [expr {$pmos_y + 0.545}]
+                rect metal2 [expr {$x - 0.13}] [expr {$pmos_y - 0.145}] [expr {$x + 0.13}] [expr {$pmos_y + 0.545}]
             }
             set gate_y($name) [expr {2 * $pmos_y - [lindex [capbank_terminal $top $name G] 1]}]
             foreach y [list $gate_y($name) [expr {2 * $pmos_y - $gate_y($name)}]] {
-                capbank_rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
+                rect metal1 [expr {$c - 0.25}] [expr {$y - 0.105}] [expr {$c + 0.25}] [expr {$y + 0.105}]
             }
-            capbank_via via1 $c $gate_y($name) 0.2
+            square via1 $c $gate_y($name) 0.2
         }
 
         # input inverter: gate line, drain line to off, sources to rails
-        capbank_rect metal2 [expr {$c1 - 0.13}] [expr {$gate_y(MIN$bit) - 0.15}] [expr {$c1 + 0.13}] [expr {$gate_y(MIP$bit) + 0.15}]
-        capbank_label T$bit metal2 [expr {$c1 - 0.13}] [expr {$nmos_y + 2.0}] [expr {$c1 + 0.13}] [expr {$nmos_y + 2.3}]
+        rect metal2 [expr {$c1 - 0.13}] [expr {$gate_y(MIN$bit) - 0.15}] [expr {$c1 + 0.13}] [expr {$gate_y(MIP$bit) + 0.15}]
+        mark T$bit metal2 $c1 [expr {$nmos_y + 2.15}]
         set x [expr {$c1 - 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_via via3 $x $yo 0.2
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        square via3 $x $yo 0.2
 
         # buffer: gate line on off, drain line on on
-        capbank_rect metal2 [expr {$c2 - 0.13}] [expr {$gate_y(MBN$bit) - 0.15}] [expr {$c2 + 0.13}] [expr {$gate_y(MBP$bit) + 0.15}]
-        capbank_rect metal2 [expr {$c2 - 0.13}] [expr {$yo - 0.13}] [expr {$c2 + 1.15}] [expr {$yo + 0.13}]
-        capbank_rect metal3 [expr {$c2 + 0.85}] [expr {$yo - 0.25}] [expr {$c2 + 1.15}] [expr {$yo + 0.25}]
-        capbank_via via2 [expr {$c2 + 1.0}] $yo 0.2
-        capbank_via via3 [expr {$c2 + 1.0}] $yo 0.2
+        rect metal2 [expr {$c2 - 0.13}] [expr {$gate_y(MBN$bit) - 0.15}] [expr {$c2 + 0.13}] [expr {$gate_y(MBP$bit) + 0.15}]
+        rect metal2 [expr {$c2 - 0.13}] [expr {$yo - 0.13}] [expr {$c2 + 1.15}] [expr {$yo + 0.13}]
+        rect metal3 [expr {$c2 + 0.85}] [expr {$yo - 0.25}] [expr {$c2 + 1.15}] [expr {$yo + 0.25}]
+        square via2 [expr {$c2 + 1.0}] $yo 0.2
+        square via3 [expr {$c2 + 1.0}] $yo 0.2
         set x [expr {$c2 - 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_via via3 $x $yn 0.2
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        square via3 $x $yn 0.2
 
         # sources to the rails
         foreach c [list $c1 $c2] {
             set x [expr {$c + 0.255}]
-            capbank_rect metal3 [expr {$x - 0.13}] 0.1 [expr {$x + 0.13}] [expr {$nmos_y + 0.15}]
-            capbank_via via2 $x $nmos_y 0.2
-            capbank_via via2 $x 0.25 0.2
-            capbank_rect metal3 [expr {$x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 1.25}]
-            capbank_via via2 $x $pmos_y 0.2
-            capbank_via via2 $x [expr {$pmos_y + 1.1}] 0.2
+            rect metal3 [expr {$x - 0.13}] 0.1 [expr {$x + 0.13}] [expr {$nmos_y + 0.15}]
+            square via2 $x $nmos_y 0.2
+            square via2 $x 0.25 0.2
+            rect metal3 [expr {$x - 0.13}] [expr {$pmos_y - 0.15}] [expr {$x + 0.13}] [expr {$pmos_y + 1.25}]
+            square via2 $x $pmos_y 0.2
+            square via2 $x [expr {$pmos_y + 1.1}] 0.2
         }
 
         # rings to the rails
         foreach n [list MIN$bit MBN$bit MTN$bit] p [list MIP$bit MBP$bit MTP$bit] c [list $c1 $c2 $c3] {
-            capbank_rect metal1 [expr {$c - 0.455}] 0 [expr {$c + 0.455}] $nmos_ring($n)
-            capbank_via via1 $c 0.25 0.3
-            capbank_rect metal1 [expr {$c - 0.455}] $pmos_ring($p) [expr {$c + 0.455}] [expr {$pmos_y + 1.35}]
-            capbank_via via1 $c [expr {$pmos_y + 1.1}] 0.3
+            rect metal1 [expr {$c - 0.455}] 0 [expr {$c + 0.455}] $nmos_ring($n)
+            square via1 $c 0.25 0.3
+            rect metal1 [expr {$c - 0.455}] $pmos_ring($p) [expr {$c + 0.455}] [expr {$pmos_y + 1.35}]
+            square via1 $c [expr {$pmos_y + 1.1}] 0.3
         }
 
         # ties: gates from off and on, unit plate and top lines
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$gate_y(MTN$bit) - 0.15}] [expr {$c3 + 0.13}] [expr {$yo + 0.13}]
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$yo - 0.13}] [expr {$c3 + 1.15}] [expr {$yo + 0.13}]
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 0.13}] [expr {$gate_y(MTP$bit) + 0.15}]
-        capbank_rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 1.15}] [expr {$yn + 0.13}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$gate_y(MTN$bit) - 0.15}] [expr {$c3 + 0.13}] [expr {$yo + 0.13}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$yo - 0.13}] [expr {$c3 + 1.15}] [expr {$yo + 0.13}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 0.13}] [expr {$gate_y(MTP$bit) + 0.15}]
+        rect metal2 [expr {$c3 - 0.13}] [expr {$yn - 0.13}] [expr {$c3 + 1.15}] [expr {$yn + 0.13}]
         foreach y [list $yo $yn] {
-            capbank_rect metal3 [expr {$c3 + 0.85}] [expr {$y - 0.25}] [expr {$c3 + 1.15}] [expr {$y + 0.25}]
-            capbank_via via2 [expr {$c3 + 1.0}] $y 0.2
-            capbank_via via3 [expr {$c3 + 1.0}] $y 0.2
+            rect metal3 [expr {$c3 + 0.85}] [expr {$y - 0.25}] [expr {$c3 + 1.15}] [expr {$y + 0.25}]
+            square via2 [expr {$c3 + 1.0}] $y 0.2
+            square via3 [expr {$c3 + 1.0}] $y 0.2
         }
         set x [expr {$c3 - 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$track + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_via via3 $x $track 0.2
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$track + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        square via3 $x $track 0.2
         set x [expr {$c3 + 0.255}]
-        capbank_rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$plate_y + 0.15}]
-        capbank_via via2 $x $nmos_y 0.2
-        capbank_via via2 $x $pmos_y 0.2
-        capbank_rect metal4 [expr {$x - 0.25}] [expr {$plate_y - 0.15}] [expr {$x + 0.25}] [expr {$plate_y + 0.85}]
-        capbank_rect metal5 [expr {$x - 0.5}] [expr {$plate_y + 0.3}] [expr {$x + 0.5}] $cap_y
-        capbank_via via3 $x $plate_y 0.2
-        capbank_via via4 $x [expr {$plate_y + 0.6}] 0.4
+        rect metal3 [expr {$x - 0.13}] [expr {$nmos_y - 0.15}] [expr {$x + 0.13}] [expr {$plate_y + 0.15}]
+        square via2 $x $nmos_y 0.2
+        square via2 $x $pmos_y 0.2
+        rect metal4 [expr {$x - 0.25}] [expr {$plate_y - 0.15}] [expr {$x + 0.25}] [expr {$plate_y + 0.85}]
+        rect metal5 [expr {$x - 0.5}] [expr {$plate_y + 0.3}] [expr {$x + 0.5}] $cap_y
+        square via3 $x $plate_y 0.2
+        square via4 $x [expr {$plate_y + 0.6}] 0.4
     }
 
-    capbank_label VSS metal2 10.0 0 10.5 0.5
-    capbank_label VDD metal2 [expr {$right - 1.0}] [expr {$pmos_y + 0.85}] [expr {$right - 0.5}] [expr {$pmos_y + 1.35}]
-    capbank_label TOP metal5 [expr {$right - 1.0}] [expr {$cap_y + 1.0}] [expr {$right - 0.5}] [expr {$cap_y + 1.5}]
+    mark VSS metal2 10.25 0.25
+    mark VDD metal2 [expr {$right - 0.75}] [expr {$pmos_y + 1.1}]
+    mark TOP metal5 [expr {$right - 0.75}] [expr {$cap_y + 1.25}]
 
     select top cell
     save $top
