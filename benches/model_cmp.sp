@@ -1,5 +1,7 @@
-model_cmp: thresholds of the seven comparators on their ladder, each on its own input, by parallel bisection
+model_cmp: thresholds of the seven comparators on their ladder, driven through int2's output impedance, by bisection
+.include $ROOT/spice/quant.sp
 .param cm=0.6 rout=350 cout=0.45p
+.param c0=-0.225 c1=-0.15 c2=-0.075 c3=0 c4=0.075 c5=0.15 c6=0.225
 
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.5
@@ -9,130 +11,76 @@ vvrefn vrefn_s 0 0.3
 rvrefn vrefn_s vrefn 10
 xwrp vrefp 0 cparasitic c=60f
 xwrn vrefn 0 cparasitic c=60f
-vcmref cmref 0 {cm}
 
-xlad vrefp vrefn 0 tm3 tm2 tm1 t0 tp1 tp2 tp3 ladder
-xwt0 tm3 0 cparasitic c=10f
-xwt1 tm2 0 cparasitic c=10f
-xwt2 tm1 0 cparasitic c=10f
-xwt3 t0 0 cparasitic c=10f
-xwt4 tp1 0 cparasitic c=10f
-xwt5 tp2 0 cparasitic c=10f
-xwt6 tp3 0 cparasitic c=10f
-
-* clock from a 50 Ohm source with 60 ps edges into the bank's clock wire,
-* first rising edge at 0.5 ns
+* Clock from the pin through a copy of the retime cell's comparator clock
+* buffer (cells/retime.sch, CC1 and CLKC), rising edges at 0.5 ns + m T. The
+* whole retime cell would cost 5 s of CPU a clock, and its flip-flops do not
+* load this path.
 vclk clk_s 0 pulse(0 {vdd} 0.5n 60p 60p 3.846n 7.8125n)
-rclk clk_s clkc 50
-xwclk clkc 0 cparasitic c=40f
+rclk clk_s clk 50
+xwck clk 0 cparasitic c=30f
+xmpcc1 cc1 clk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+xmncc1 cc1 clk 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xmpcc2 clkc cc1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+xmncc2 clkc cc1 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 
-* Each comparator has its own input source with seven times int2's output
-* resistance and a seventh of its capacitance and wire, so that its node moves
-* under its own kickback as the shared node moves when all seven kick alike.
-vsp0 sp0 0 {cm + (-0.225)/2}
-vsn0 sn0 0 {cm - (-0.225)/2}
-rsp0 sp0 xp0 {7*rout}
-rsn0 sn0 xn0 {7*rout}
-csp0 xp0 0 {cout/7}
-csn0 xn0 0 {cout/7}
-xwp0 xp0 0 cparasitic c=5.7f
-xwn0 xn0 0 cparasitic c=5.7f
-xc0 vdd 0 clkc xp0 xn0 tm3 tp3 q0 qb0 cmp
-xwq0 q0 0 cparasitic c=8f
-vsp1 sp1 0 {cm + (-0.15)/2}
-vsn1 sn1 0 {cm - (-0.15)/2}
-rsp1 sp1 xp1 {7*rout}
-rsn1 sn1 xn1 {7*rout}
-csp1 xp1 0 {cout/7}
-csn1 xn1 0 {cout/7}
-xwp1 xp1 0 cparasitic c=5.7f
-xwn1 xn1 0 cparasitic c=5.7f
-xc1 vdd 0 clkc xp1 xn1 tm2 tp2 q1 qb1 cmp
-xwq1 q1 0 cparasitic c=8f
-vsp2 sp2 0 {cm + (-0.075)/2}
-vsn2 sn2 0 {cm - (-0.075)/2}
-rsp2 sp2 xp2 {7*rout}
-rsn2 sn2 xn2 {7*rout}
-csp2 xp2 0 {cout/7}
-csn2 xn2 0 {cout/7}
-xwp2 xp2 0 cparasitic c=5.7f
-xwn2 xn2 0 cparasitic c=5.7f
-xc2 vdd 0 clkc xp2 xn2 tm1 tp1 q2 qb2 cmp
-xwq2 q2 0 cparasitic c=8f
-vsp3 sp3 0 {cm + (-0)/2}
-vsn3 sn3 0 {cm - (-0)/2}
-rsp3 sp3 xp3 {7*rout}
-rsn3 sn3 xn3 {7*rout}
-csp3 xp3 0 {cout/7}
-csn3 xn3 0 {cout/7}
-xwp3 xp3 0 cparasitic c=5.7f
-xwn3 xn3 0 cparasitic c=5.7f
-xc3 vdd 0 clkc xp3 xn3 t0 t0 q3 qb3 cmp
-xwq3 q3 0 cparasitic c=8f
-vsp4 sp4 0 {cm + (0.075)/2}
-vsn4 sn4 0 {cm - (0.075)/2}
-rsp4 sp4 xp4 {7*rout}
-rsn4 sn4 xn4 {7*rout}
-csp4 xp4 0 {cout/7}
-csn4 xn4 0 {cout/7}
-xwp4 xp4 0 cparasitic c=5.7f
-xwn4 xn4 0 cparasitic c=5.7f
-xc4 vdd 0 clkc xp4 xn4 tp1 tm1 q4 qb4 cmp
-xwq4 q4 0 cparasitic c=8f
-vsp5 sp5 0 {cm + (0.15)/2}
-vsn5 sn5 0 {cm - (0.15)/2}
-rsp5 sp5 xp5 {7*rout}
-rsn5 sn5 xn5 {7*rout}
-csp5 xp5 0 {cout/7}
-csn5 xn5 0 {cout/7}
-xwp5 xp5 0 cparasitic c=5.7f
-xwn5 xn5 0 cparasitic c=5.7f
-xc5 vdd 0 clkc xp5 xn5 tp2 tm2 q5 qb5 cmp
-xwq5 q5 0 cparasitic c=8f
-vsp6 sp6 0 {cm + (0.225)/2}
-vsn6 sn6 0 {cm - (0.225)/2}
-rsp6 sp6 xp6 {7*rout}
-rsn6 sn6 xn6 {7*rout}
-csp6 xp6 0 {cout/7}
-csn6 xn6 0 {cout/7}
-xwp6 xp6 0 cparasitic c=5.7f
-xwn6 xn6 0 cparasitic c=5.7f
-xc6 vdd 0 clkc xp6 xn6 tp3 tm3 q6 qb6 cmp
-xwq6 q6 0 cparasitic c=8f
+* Clock m = k + 1 tests comparator k at its candidate ck, the input changing
+* 1 ns after the falling edge before it. One node drives the whole bank, so
+* the comparators that decide firmly kick the input of the one under test as
+* they do in the loop.
+.func slot(t) {floor((t + 2.40625n)/7.8125n)}
+bstep vd 0 v = slot(time) == 1 ? {c0} : slot(time) == 2 ? {c1} : slot(time) == 3 ? {c2} : slot(time) == 4 ? {c3}
++ : slot(time) == 5 ? {c4} : slot(time) == 6 ? {c5} : slot(time) == 7 ? {c6} : -0.3
+bsp sp 0 v = {cm} + v(vd)/2
+bsn sn 0 v = {cm} - v(vd)/2
+
+* int2's outputs as the bank sees them
+rop sp xp {rout}
+ron sn xn {rout}
+cop xp 0 {cout}
+con xn 0 {cout}
+xcwxp xp 0 cparasitic c=40f
+xcwxn xn 0 cparasitic c=40f
+
+xq vdd 0 vrefp vrefn xp xn clkc q0 q1 q2 q3 q4 q5 q6 quant
+
+* decision wires (8 fF) and the retime cell's inputs (about 10 fF, estimated)
+xwq0 q0 0 cparasitic c=18f
+xwq1 q1 0 cparasitic c=18f
+xwq2 q2 0 cparasitic c=18f
+xwq3 q3 0 cparasitic c=18f
+xwq4 q4 0 cparasitic c=18f
+xwq5 q5 0 cparasitic c=18f
+xwq6 q6 0 cparasitic c=18f
 
 * every SR latch starts with its decision low
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0
-+ v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd} v(qb6)={vdd}
++ v(xq.qb0)={vdd} v(xq.qb1)={vdd} v(xq.qb2)={vdd} v(xq.qb3)={vdd} v(xq.qb4)={vdd} v(xq.qb5)={vdd} v(xq.qb6)={vdd}
 
 .control
 set num_threads=1
 option klu
-op
-let cm = v(cmref)
-let supply = v(vdd)
-set cm = "$&cm"
-set supply = "$&supply"
-destroy all
-
-* eight halvings of 64 mV about each nominal threshold
 let nominal = -0.225 + 0.075*vector(7)
-let low = nominal - 0.032
-let high = nominal + 0.032
-repeat 8
+let low = nominal - 0.016
+let high = nominal + 0.016
+
+* six halvings of 32 mV about each nominal threshold
+repeat 6
   let middle = (low + high)/2
   let k = 0
   repeat 7
-    let vp = $cm + middle[k]/2
-    let vn = $cm - middle[k]/2
-    alter vsp$&k dc = $&vp
-    alter vsn$&k dc = $&vn
+    let value = middle[k]
+    alterparam c$&k = $&value
     let k = k + 1
   end
-  tran 10p 3n
+  reset
+  option reltol=3e-4
+  tran 20p 58n 0 100p
   let k = 0
   repeat 7
-    let decision = v(q$&k)[length(time) - 1]
-    if decision > $supply/2
+    let at = 0.5e-9 + (k + 1)*7.8125e-9 + 2.5e-9
+    meas tran decision find v(q$&k) at=$&at > /dev/null
+    if decision > 0.5*v(vdd)[0]
       let high[k] = middle[k]
     else
       let low[k] = middle[k]
@@ -147,8 +95,7 @@ let threshold = (low + high)/2*1e3
 let k = 0
 repeat 7
   let value = threshold[k]
-  let edge = abs(threshold[k] - nominal[k]*1e3)
-  if edge > 31.5
+  if abs(threshold[k] - nominal[k]*1e3) > 15.5
     echo "threshold $&k is at the edge of the search"
     let value = 1e9
   end

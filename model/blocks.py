@@ -111,17 +111,17 @@ def prepare(deck, folder, header, netlist, parameters=None, variables=None, name
     """Copy benches/DECK.sp into the folder with the includes, parameters and control variables."""
     lines = (BENCHES / f"{deck}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     parameters = dict(parameters or {})
+    unset = set(parameters)
     for index, line in enumerate(lines):
         if not line.lower().startswith(".param"):
             continue
         for key, value in parameters.items():
             line, count = re.subn(rf"(\s{key}\s*=\s*)[^\s]+", rf"\g<1>{value:.10g}", line)
             if count:
-                parameters[key] = None
+                unset.discard(key)
         lines[index] = line
-    unset = [key for key, value in parameters.items() if value is not None]
     if unset:
-        raise ValueError(f"{deck} has no .param line for {', '.join(unset)}")
+        raise ValueError(f"{deck} has no .param line for {', '.join(sorted(unset))}")
     control = [f"set {key} = {value}" for key, value in (variables or {}).items()]
     body = []
     for line in lines[1:]:
