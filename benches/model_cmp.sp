@@ -61,11 +61,14 @@ xwq6 q6 0 cparasitic c=18f
 set num_threads=1
 option klu
 let nominal = -0.225 + 0.075*vector(7)
-let low = nominal - 0.016
-let high = nominal + 0.016
 
-* six halvings of 32 mV about each nominal threshold
-repeat 6
+* Seven halvings of 48 mV about each threshold: the centre is 0.95 of the tap
+* voltage, because the bank reads 5 % small on the loop's clock buffer at
+* int2's output common mode (tt).
+let centre = 0.95*nominal
+let low = centre - 0.024
+let high = centre + 0.024
+repeat 7
   let middle = (low + high)/2
   let k = 0
   repeat 7
@@ -95,7 +98,7 @@ let threshold = (low + high)/2*1e3
 let k = 0
 repeat 7
   let value = threshold[k]
-  if abs(threshold[k] - nominal[k]*1e3) > 15.5
+  if abs(threshold[k] - centre[k]*1e3) > 23.5
     echo "threshold $&k is at the edge of the search"
     let value = 1e9
   end

@@ -255,10 +255,14 @@ def simulate(folder, header, netlist, checks=False):
     thresholds = run("model_cmp", {"cm": blocks["int2_cm_v"]})
     blocks["thresholds_mv"] = series(thresholds, "thresholds_mv", UNITS)
 
-    # unit delays through the retime cell
-    delays = run("model_retime")
-    blocks["dac1_delay_ps"] = series(delays, "dac1_delay_ps", UNITS)
-    blocks["dac2_delay_ps"] = series(delays, "dac2_delay_ps", UNITS)
+    # unit delays through the retime cell; the delay grows by about 0.8 ps with
+    # every clock of the run whichever unit steps in it, so the units are
+    # stepped in both orders and each unit's two delays are averaged
+    forward = run("model_retime")
+    backward = run("model_retime", {"order": 1}, name="model_retime_reversed")
+    for dac in ("dac1", "dac2"):
+        pairs = zip(series(forward, f"{dac}_delay_ps", UNITS), series(backward, f"{dac}_delay_ps", UNITS))
+        blocks[f"{dac}_delay_ps"] = [(first + second) / 2 for first, second in pairs]
 
     blocks["cpu_s"] = sum(cpu.values())
     blocks["deck_cpu_s"] = cpu
@@ -270,14 +274,9 @@ def simulate(folder, header, netlist, checks=False):
 
 
 def run_checks(run):
-    """Once-off checks of the retime deck: reversed unit order and a 2 ps step."""
-    checks = {}
-    reversed_order = run("model_retime", {"order": 1}, name="model_retime_reversed")
+    """Once-off check of the retime deck's step: a 2 ps step at reltol 1e-4."""
     fine = run("model_retime", variables={"fine": 1}, name="model_retime_fine")
-    for label, figures in (("reversed", reversed_order), ("fine", fine)):
-        for dac in ("dac1", "dac2"):
-            checks[f"{dac}_delay_ps_{label}"] = series(figures, f"{dac}_delay_ps", UNITS)
-    return checks
+    return {f"{dac}_delay_ps_fine": series(fine, f"{dac}_delay_ps", UNITS) for dac in ("dac1", "dac2")}
 
 
 def scalars(blocks):
