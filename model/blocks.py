@@ -1,12 +1,4 @@
-"""Block simulations that parameterise the loop model.
-
-Each deck in benches/model_*.sp runs once per corner and sample, with the
-corner's header and the cells' netlist included, and prints its figures as
-``name = number``. Figures of one array are printed as ``name_0`` to
-``name_N``. simulate() runs the decks in order, because later decks take the
-trim code, the balancing input and int2's output common mode from earlier
-ones, and collects the figures into one dictionary.
-"""
+"""Block simulations that parameterise the loop model, and their driver."""
 
 import json
 import math

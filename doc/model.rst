@@ -1,0 +1,230 @@
+Loop model
+==========
+
+Block simulations
+-----------------
+
+The loop model takes every parameter from block simulations run at the same
+corner and mismatch sample. The command bench ``model_blocks`` in
+``signoff/ctdsm.toml`` runs ``python3 -m model.blocks`` once per corner and
+sample. The driver copies each deck of ``benches/model_*.sp`` into the run
+folder with the corner's header and the cells' netlist included, runs it in
+ngspice on one thread, and writes ``blocks.json`` there. It exits non-zero
+when a deck ends with an error, when a figure is missing or not a number, or
+when a search ends at the edge of its range, and it prints every scalar as
+``name = number``. The decks run in order, because later decks take the trim
+code, the inputs that balance the static DAC code and int2's output common
+mode from earlier ones.
+
+Every current is differential: half of I(P) - I(N), with I the current into
+the virtual ground. Every voltage is differential, P minus N.
+
+.. list-table:: Contents of blocks.json
+   :header-rows: 1
+
+   * - Key
+     - Deck
+     - Definition
+   * - rc1[16], rc2[16]
+     - model_rc
+     - Rin C1(code) over 7.876 kOhm 2.1 pF, and R21 C2(code) over 5.5 kOhm
+       2.0 pF, for codes 0 to 15, from replicas (rppd as drawn, capbank1 and
+       capbank2 with their switches) at 2 MHz into held nodes
+   * - trim_code
+     - model_rc
+     - the code whose rc1 lies nearest 1, which every later deck uses
+   * - dac1_unit_ua[7], dac2_unit_ua[7]
+     - model_dac
+     - current that unit j draws out of the virtual grounds when it alone goes
+       from low to high, virtual grounds held at 0.6 V, VREFP 0.9 V and VREFN
+       0.3 V through 10 Ohm
+   * - rin_ua_per_v
+     - model_dac
+     - current of the Rin strings into the held virtual grounds per volt at
+       dac1's INP and INN
+   * - int2_cm_v
+     - model_int2
+     - int2's output common mode at the operating point of both integrators
+       in the resonator loop, both DACs at code +1 with the input that
+       balances it, the bias cell feeding both OTAs
+   * - ota1_a0, ota2_a0
+     - model_ota
+     - gain from the OTA's input pins to its output pins at 1 kHz
+   * - ota1_gbw_mhz, ota2_gbw_mhz
+     - model_ota
+     - a0 times the -3 dB frequency
+   * - ota1_ugf_mhz, ota2_ugf_mhz
+     - model_ota
+     - frequency where the gain falls through 1
+   * - ota1_p2_mhz, ota2_p2_mhz
+     - model_ota
+     - second pole of a two-pole fit, A(s) = a0 / ((1 + s/w1)(1 + s/w2)) with
+       w1 = 2 pi gbw / a0, that gives the measured phase at the unity-gain
+       frequency; it stands for every pole and zero above the first
+   * - ota1_vg_poly[2], ota2_vg_poly[2]
+     - model_vg
+     - c1 and c3 of the virtual-ground error e = c0 + c1 v + c2 v^2 + c3 v^3
+       (V, V/V^3) against the output v, fitted over -0.45 to +0.45 V
+   * - noise_hz[19], noise_nv[19]
+     - model_noise
+     - input-referred noise density (nV/rtHz) of the first integrator, 1 kHz
+       to 4 MHz at 5 points a decade
+   * - noise_check_ratio
+     - model_noise
+     - method check, an amplifier of known gain and noise, 1 when right
+   * - thresholds_mv[7]
+     - model_cmp
+     - input at which each decision flips, D0 first
+   * - dac1_delay_ps[7], dac2_delay_ps[7]
+     - model_retime
+     - falling clock edge (half supply at CLK) to half of each unit's
+       differential current step
+   * - cpu_s, deck_cpu_s
+     - all
+     - CPU seconds of the decks together and of each deck
+
+The OTA decks load each OTA as in its integrator. In model_ota OTA1 has Rin
+and DAC1 at code +1, Rg, a C1 bank and 10 fF of wire on each input, and a C1
+bank, R21 and 10 fF on each output, every far end held at 0.6 V. OTA2 has R21,
+DAC2 at code +1, Rz with a C2 bank and 15 fF on each input, and Rz with a C2
+bank, Rg, the comparator bank in reset and 40 fF on each output. The
+operating point is held by 1 MH from each output to the opposite input. A
+feedback resistor large enough not to load the outputs would multiply the
+input offset of a mismatch sample by some hundred, and the inductor is open
+from a few Hz. In model_vg each OTA is an inverting stage of gain 1 with the
+loop's resistors (Rin in and a Rin replica back for OTA1 with R21 as load, R21
+in and an R21 replica back for OTA2 with Rg as load), swept from -0.6 to
++0.6 V.
+
+model_noise holds int1 as in the loop with R21 on its outputs, and 1 MH beside
+each C1 bank for the operating point. Only VINP is driven, because ngspice
+refers the output noise to the named source at unit amplitude, which is then
+the differential input. It runs without KLU, which breaks .noise.
+
+model_cmp drives the whole bank from one node through int2's output impedance
+(350 Ohm with 0.45 pF, from int2_zout), at int2_cm_v, and clocks it through a
+copy of the retime cell's comparator clock buffer. Each transient tests
+comparator k in clock k + 1, and seven halvings of 48 mV about 0.95 of each
+tap voltage leave a bin of 0.375 mV. One node is needed because the
+comparators that decide firmly kick the input of the one at its threshold:
+seven comparators on seven nodes of scaled impedance read the outer
+thresholds 9 mV smaller.
+
+model_retime drives both DACs, with 8 fF on each drive line, from the retime
+cell, whose latch data come through 1 kOhm with 8 fF of wire. Unit j steps
+high alone in clock j + 1, and the first edge after the operating point is
+left unused, because it runs 8 ps late. The delay grows by about 0.8 ps with
+every clock of the run whichever unit steps in it, so the driver runs the deck
+in both orders and averages each unit's two delays. It runs at reltol 3e-4
+with steps up to 100 ps.
+
+Checks
+~~~~~~
+
+These were run once at tt on 2026-12-21, each deck on its own, with the
+commit 3d3f915 decks or their variants named below.
+
+.. list-table:: Checks of the cheaper methods at tt
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - model_retime at reltol 3e-4 and 100 ps against reltol 1e-4 and 20 ps
+     - every delay 0.5 to 1.2 ps later
+   * - model_retime at reltol 1e-4 and 2 ps (the fine check)
+     - FINE_RESULT
+   * - model_retime in reverse order
+     - unit 0 355.8 ps forward and 360.7 ps reversed, unit 6 360.6 and
+       355.4 ps; the mean of both orders spreads by 0.9 ps over the units of
+       DAC1 and 0.35 ps over those of DAC2
+   * - model_cmp with the kit inverter as clock driver, input common mode
+       0.6 V, against cmp_offset (offsets -0.88 0.49 0.68 0.10 -0.49 -0.10
+       2.05 mV, ``signoff sim`` at tt on 2026-12-21)
+     - offsets -0.25 1.25 0.75 0.25 -0.75 -0.75 1.25 mV, within 0.8 mV,
+       at a 0.5 mV bin; cost 18 s a run against 27 s
+   * - model_cmp with the loop's clock buffer at 0.6 V
+     - every threshold reads smaller than on the kit inverter, about 2 %
+       (first halving only)
+
+The bank on its own clock buffer at int2's output common mode reads 5.2 %
+smaller than its ladder at tt. Of that, about 3.6 % comes from the common mode
+(0.38 % a mV, 9.6 mV above 0.6 V), and the rest from the faster clock edge.
+
+OTA1's a0 of 175 is its gain into R21 on a held node. ota1_loop reads 274 at
+10 kHz in the modulator because there int2's virtual ground follows OTA1's
+output at low frequencies (OTA2's gain falls short of int2's integrator gain),
+so R21 hardly loads it. Without R21 model_ota reads 271.
+
+Figures at tt
+~~~~~~~~~~~~~
+
+``signoff sim signoff/ctdsm.toml model_blocks --corner tt`` on commit 3d3f915,
+2026-12-21, with the extracted ota1, capbank1 and dac1. The trim code found
+was 5.
+
+.. list-table:: Scalar figures at tt
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - rin_ua_per_v
+     - 63.49
+   * - dac1_unit_ua (each unit)
+     - 14.115
+   * - dac2_unit_ua (each unit)
+     - 12.898
+   * - int2_cm_v
+     - 0.6096
+   * - ota1_a0, ota1_gbw_mhz, ota1_ugf_mhz, ota1_p2_mhz
+     - 175.5, 624, 442, 398
+   * - ota2_a0, ota2_gbw_mhz, ota2_ugf_mhz, ota2_p2_mhz
+     - 236.5, 427, 639, 642
+   * - ota1_vg_poly
+     - 7.05e-3, 8.6e-4
+   * - ota2_vg_poly
+     - 5.78e-3, 6.6e-4
+   * - thresholds_mv
+     - -213.19 -141.19 -70.31 0.19 70.69 141.56 213.94
+   * - dac1_delay_ps
+     - 358.24 358.92 358.59 358.65 358.70 358.87 357.98
+   * - dac2_delay_ps
+     - 382.31 382.66 382.33 382.31 382.46 382.45 382.45
+   * - noise_nv at 1 kHz, 10 kHz, 100 kHz, 1 MHz, 3.98 MHz
+     - 715, 228, 76.5, 35.3, 29.6
+   * - rc1 at codes 0, 5, 6, 15
+     - 0.8287, 0.9881, 1.0161, 1.2797
+   * - rc2 at codes 0, 6, 15
+     - 0.8200, 1.0000, 1.2700
+
+Without mismatch every unit of a DAC carries the same current to five digits,
+because the extraction has no wire resistance.
+
+.. list-table:: CPU seconds of each deck at tt (same run)
+   :header-rows: 1
+
+   * - Deck
+     - CPU (s)
+   * - model_rc
+     - 2.4
+   * - model_dac
+     - 0.6
+   * - model_int2
+     - 10.7
+   * - model_ota
+     - 15.6
+   * - model_vg
+     - 3.6
+   * - model_noise
+     - 10.4
+   * - model_cmp
+     - 109.9
+   * - model_retime, both orders
+     - 59.9
+   * - all
+     - 213.0
+
+The decks together take 213 s of CPU at tt, over the 120 s allowed to them.
+The comparator search costs 110 s, seven transients of 58 ns at 16 s each,
+and the retime deck 30 s an order. The single-node search and both orders
+are kept because the cheaper ways read the outer thresholds 9 mV small and
+put a 5 ps slope across the unit delays.

@@ -200,6 +200,7 @@ code is in `measure/` and is tested in `tests/`.
 | dac_units | unit current steps and their spread | operating points, each unit toggled alone; used by the mismatch sweep |
 | cmp_offset | each comparator's threshold error | transient, thresholds found by bisection, one comparator a clock, the bank driven through int2's impedance |
 | int2_zout | impedance of int2's outputs | AC, differential test current into int2 without the bank; the source that cmp_offset and ladder_kick use |
+| model_blocks | the loop model's parameters in blocks.json | command bench, `python3 -m model.blocks` runs the decks `benches/model_*.sp` once per corner and sample (`doc/model.rst`) |
 
 Every bench whose figure depends on RC finds its own trim code first, in its
 own deck: `benches/trim.inc` runs six AC runs on a replica of Rin and one C1
