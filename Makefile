@@ -16,7 +16,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlist layout pex tt mod-tt-1024 test signoff spectrum clean \
-	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png
+	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png recovery-sweep
 
 all: netlist
 
@@ -97,6 +97,16 @@ mismatch-dac: setup netlist layout pex
 
 mismatch-loop: setup netlist layout pex
 	$(SIGNOFF) sim sweeps/mismatch.toml loop200 --samples 10 -j $(JOBS) --out build/mismatch/loop200
+
+# estimator recovery over capture length, tones and DAC delay, on the block
+# runs of every corner and mismatch sample; recorded in doc/model.rst
+CORNERS := tt ss_cold ss_hot ff_cold
+
+recovery-sweep: setup netlist layout pex
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model_blocks --corner $$corner --samples 3 -j $(JOBS) --out build/blocks/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.sweep build/blocks/*/spec/model_blocks/*_sample_*/blocks.json | tee build/recovery_sweep.txt
 
 # each block's shortest bench at the crossed corners, recorded in doc/corners.rst
 CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 capbank_ac dac_units dac_step cmp_resolve \

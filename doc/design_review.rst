@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
 the specification and the plan and worked concrete cases through it (findings 1
 to 10). The first transistor landing was then read and simulated at the four
 corners (findings 11 to 19), and a second reading of the plan and the
-specification added findings 20 and 21. Each finding below gives the failing
+specification added findings 20 and 21. A review of the corners, the drawn
+core and a numerical copy of the calibration added findings 22 to 37. Each finding below gives the failing
 case, its severity, the fix, and the test or run that covers it. A finding whose
 part is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -26,7 +27,10 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Solve inside the zero-sum subspace of each DAC, with d1_j and
        r_j = d2_j - d1_j as unknowns.
-     - Not built yet (estimator and its unit tests).
+     - ``model/estimator.py``. ``tests/test_estimator.py`` recovers a planted
+       pattern within a tenth of each unit, fails a flipped sign and a factor
+       of 2, and shows the unconstrained solve returning about -1 for every
+       unit.
    * - 2
      - The kit's mismatch draws are about 0.1 % per unit, and a mean-removed
        set always holds a unit near zero, so a tenth of it cannot be
@@ -34,28 +38,34 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Prove the estimator on planted zero-mean sets (every DAC1 unit at least
        0.5 %, every DAC2 unit at least 3 %).
-     - Not built yet (estimator row of the model).
+     - The estimator row of the model bench, on planted sets drawn for each
+       sample on top of that sample's kit draws.
    * - 3
      - DAC2 is seen only through ETF2 (-24 dB at 1 MHz), and 65536 clocks
        leave DAC2 errors recovered to 0.28 to 0.35 of their size.
      - high
      - Capture length (2^18 to 2^20 clocks) and tone placement (3 to 3.8 MHz)
        set by a recovery sweep in the model.
-     - Not built yet (model recovery sweep).
+     - ``make recovery-sweep`` (``model/sweep.py``), recorded in
+       ``doc/model.rst``. Finding 22 takes it further.
    * - 4
      - Two tones at -8 dBFS drive int1 to 0.5 V and the quantizer past its
        range, and OTA1 compression puts IM3 inside the mask.
      - high
      - Tones at -10 dBFS each, integrator distortion measured at the capture's
        swing, headroom of 0.6 V +- 0.25 V per side.
-     - Not built yet (the model prints the peak swing during the capture).
+     - The model bench prints capture_int1_peak_v and capture_int2_peak_v, and
+       the model carries each OTA's cubic virtual-ground error from its DC
+       transfer (``benches/model_vg.sp``).
    * - 5
      - At ff_cold a mid TRIM code over-drives int2 during the two-tone capture,
        and TRIM 0 makes the loop unstable. TRIM had no reset value.
      - medium
      - TRIM resets to 15. The code is chosen from a -20 dBFS capture before
        the two-tone capture is taken.
-     - Not built yet (model run over all codes, reset test of the logic).
+     - The model bench chooses its code from a -20 dBFS capture taken at
+       TRIM 15 (``model/trim.py``, finding 25). The reset test of the logic is
+       not built yet.
    * - 6
      - A 200-clock record with a 2 MHz tone puts the tone at bin 3.125, and an
        FFT reads the window rather than the loop (21 to 29 dB on an ideal
@@ -100,7 +110,8 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        gives 80 dB in band, not 85 dB.
      - low
      - Budget corrected. It does not move the SNDR row.
-     - Not built yet (model run with jitter).
+     - The model carries 3 ps rms of clock jitter on every DAC edge in each
+       of its rows.
    * - 11
      - The leaf cells were written by a program and joined every pin by a
        label, with no wire and no symbol, so no topology could be read in
@@ -258,9 +269,139 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - The trim chooser fits RC and DAC delay together. It is tested on model
        captures at both RC extremes and at 45 % and 55 % duty, and its code is
        the one used by the model's SNDR, SFDR and estimator rows.
-     - Not built yet (model). The NTF figures come from ``model/ntf.py``
-       (``python3 -m model.ntf``). The rule stands in ``signoff/pending`` under
-       trim-chooser.
+     - ``model/trim.py`` fits RC, DAC delay and threshold gain together
+       against the model's own captures (finding 25), and its code is the one
+       the model's rows use. ``tests/test_trim.py`` runs it at both RC
+       extremes, 45 % and 55 % duty and threshold gains of 0.93 and 1.06.
+   * - 22
+     - Tones at 3.2 and 3.6 MHz, -10 dBFS each, on planted sets: plain least
+       squares fails the estimator row at 2^18 clocks, and a solve weighted
+       by 1/abs(NTF) at 2^20 clocks fails 4 of 12 sets at 0.6 T of DAC
+       delay, because the outer units switch only at codes +-7.
+     - high
+     - The solve is whitened by 1/abs(NTF), the signal void is applied to the
+       regressors too and sized in Hz, and capture length and tones come from
+       a recovery sweep judged by the row's own statistic at the measured
+       delay.
+     - Estimator row; ``make recovery-sweep``, recorded in ``doc/model.rst``
+       with its failures.
+   * - 23
+     - With the kit's draws alone the uncalibrated SFDR is already above
+       70 dB in most draws, so the calibrated SFDR row cannot tell a working
+       calibration from none.
+     - high
+     - The model bench prints the SFDR before and after calibration with the
+       estimator's planted sets, and a row of the project's own holds the
+       calibrated figure to 70 dB at every corner and sample, with a stretch
+       row at 78 dB.
+     - Rows sfdr_planted_cal and sfdr_planted_cal_stretch in
+       ``signoff/ctdsm.toml``. The logic fault aimed at that row is not built
+       yet.
+   * - 24
+     - The old loop model read the integrators only at the sampling edges
+       (int1 20 % and int2 66 % low at -6 dBFS and 2 MHz) and summed both
+       DACs into one input.
+     - medium
+     - ``model/modulator.py`` has a column for every unit of each DAC with its
+       own delay and current, the direct term on DAC2 only, and takes the
+       peaks at every switching instant.
+     - ``tests/test_modulator.py`` against a fine-step integration; the row
+       swing_agreement (bench agree).
+   * - 25
+     - A trim chooser that fits the linear NTF to -20 dBFS captures is one to
+       two codes off, and the corner threshold gains add about 5 % of RC.
+     - medium
+     - ``model/trim.py`` matches the capture against the model's own captures
+       at the same level over RC, DAC delay and threshold gain.
+     - ``tests/test_trim.py`` at both RC extremes, 45 % and 55 % duty and
+       threshold gains of 0.93 and 1.06: within one code of the best in 9 of
+       10 cases. The case of nominal RC at 45 % duty chooses two codes low and
+       stays in as a listed miss.
+   * - 26
+     - Truncating ETF2's impulse response in logic loses its zero at DC.
+     - medium
+     - H2 with the differentiator explicit, coefficients and word lengths
+       from the model's planted-set SFDR.
+     - Not built yet (correction logic).
+   * - 27
+     - DAC1's 0.3 um virtual-ground buses tapped at one end give unit errors
+       of -0.060 to +0.056 %, and each switch-end segment faced the other
+       side's virtual-ground end through about 1 fF.
+     - medium
+     - 2 um buses tapped at the array centre, units in alternating directions
+       with grounded strips between them.
+     - Hand estimate in ``doc/failures.rst`` (at most 0.007 % from the bus,
+       at most 0.027 % from the coupling); dac_units and dac_step on the
+       redrawn array (``doc/corners.rst``).
+   * - 28
+     - Nothing checked the array's symmetry, and the layout fault was caught
+       only because two pins vanished.
+     - medium
+     - A test of every unit's centroid and mirrored sides on the drawn
+       array, and a placement-only layout fault.
+     - ``tests/test_dac1_layout.py``; the fault dac1_groups_exchanged in
+       ``signoff/int1.toml``.
+   * - 29
+     - The mismatch sweeps simulated the drawn core from its schematic, and
+       merged fingers carry sqrt(m) times the l and w mismatch.
+     - low
+     - The sweeps take the cell keys of the drawn core, and the merge tool
+       says what its sampled runs overstate.
+     - ``sweeps/mismatch.toml`` and ``tools/merge_fingers.py``. The sweeps
+       have not been run again on the extracted core.
+   * - 30
+     - OTA1's input-pair dummies sit on their own diffusion and INP owns both
+       end fingers.
+     - low
+     - ABBA BAAB with the sources outside and the dummies on the same
+       diffusion.
+     - Not built yet (OTA1 layout).
+   * - 31
+     - Both CMFB loops are only conditionally stable.
+     - high
+     - A common-mode path that is stable open loop, and a loop measurement
+       that prints the gain margin below the crossover.
+     - Not built yet (common-mode repair).
+   * - 32
+     - The comparator thresholds follow int2's output common mode, and
+       cmp_offset reads them at exactly 0.600 V.
+     - medium
+     - The model takes its thresholds from the bank at int2's real output
+       common mode, through int2's output impedance (``benches/model_cmp.sp``).
+     - The model bench. Referencing CMFB2 to the ladder is not built yet.
+   * - 33
+     - OTA1's noise is flicker across the band, and one average misstated it.
+     - low
+     - The model takes the input-referred spectrum from 1 kHz to 4 MHz.
+     - ``benches/model_noise.sp`` with its check on an amplifier of known gain
+       and noise.
+   * - 34
+     - The trim replica is not the loop's RC, and the slow corners have no
+       code to spare.
+     - medium
+     - A replica with a DAC1 unit and its switch, a smaller fixed capacitor,
+       trim at 27 C.
+     - Not built yet. The model takes its RC per code from replicas of both
+       banks (``benches/model_rc.sp``).
+   * - 35
+     - The crossed-corner record claimed every row, but loop200 was not run
+       there.
+     - low
+     - The record says which benches ran.
+     - ``doc/corners.rst``.
+   * - 36
+     - reltol 1e-4, the convergence reference, stops at 199 ns on the
+       extracted core.
+     - medium
+     - A tighter reference that runs, and chgtol 1e-13 only if it passes the
+       check at tt and a slow corner.
+     - ``doc/convergence.rst``.
+   * - 37
+     - The trim search ran its six AC runs on the slow solver.
+     - low
+     - KLU after each reset inside the trim loop; vntol and abstol ten times
+       looser.
+     - ``benches/trim.inc``; CPU of each bench in ``doc/convergence.rst``.
 
 The reviewers also confirmed that the loop filter matches (1 - z^-1)^2 sample
 by sample, that the correction leaves exactly NTF E1, that reference power is

@@ -32,7 +32,9 @@ VOID_HZ = 60e3
 JITTER_S = 3e-12
 PLANTED_FLOOR1 = 0.005
 PLANTED_FLOOR2 = 0.03
-# int2's closed-loop pole: OTA2 sees Rz over Rz plus its input resistors in parallel
+# each integrator's closed-loop pole sits where the OTA's loaded gain crosses
+# its high-frequency feedback: C1 alone for int1, Rz over Rz plus the input
+# resistors in parallel for int2
 FEEDBACK2 = 2.994 / (2.994 + 2.5)
 
 
@@ -78,8 +80,8 @@ def loop_from_blocks(blocks, code, duty=0.5, error1=None, error2=None):
         error1=kit1 if error1 is None else error1, error2=kit2 if error2 is None else error2,
         thresholds=np.asarray(blocks["thresholds_mv"], float) * 1e-3 / modulator.INT2_VOLTS,
         gain1=float(blocks["ota1_a0"]), gain2=float(blocks["ota2_a0"]),
-        wcl1=2 * np.pi * blocks["ota1_gbw_mhz"] * 1e6 * clock_s,
-        wcl2=2 * np.pi * blocks["ota2_gbw_mhz"] * 1e6 * clock_s * FEEDBACK2,
+        wcl1=2 * np.pi * blocks["ota1_ugf_mhz"] * 1e6 * clock_s,
+        wcl2=2 * np.pi * blocks["ota2_ugf_mhz"] * 1e6 * clock_s * FEEDBACK2,
         cubic1=cubic1, cubic2=cubic2,
         jitter=JITTER_S / clock_s,
         noise_hz=noise_hz, noise_units=noise_units)

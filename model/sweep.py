@@ -46,9 +46,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.process_time()
     samples = []
-    for number, path in enumerate(args.blocks):
+    for path in args.blocks:
         with open(path) as handle:
-            samples.append((path, json.load(handle), number + 1))
+            blocks = json.load(handle)
+        samples.append((path, blocks, int(blocks.get("seed") or 0)))
     library = trim.build_library()
     print("log2_clocks tones_mhz delay_offset worst_dac1 worst_dac2 worst failing_samples")
     for length in args.lengths:

@@ -21,13 +21,13 @@ LIBRARY_CLOCKS = 1 << 16
 SEGMENT = 512
 BANDS = np.geomspace(4e6, 60e6, 17)
 RC_GRID = np.arange(0.90, 1.72, 0.03)
-GAINS = (0.93, 1.0, 1.06)
+GAINS = (0.90, 0.95, 1.0, 1.05)
 DELAYS = (0.49, 0.54, 0.59, 0.64)
 RESET_CODE = 15
 
-# typical OTAs of the design, closed-loop poles in rad per clock
-OTA1_GAIN, OTA1_POLE = 275.0, 27.5
-OTA2_GAIN, OTA2_POLE = 300.0, 16.0
+# the design's OTAs at tt (model_blocks), closed-loop poles in rad per clock
+OTA1_GAIN, OTA1_POLE = 175.5, 21.7
+OTA2_GAIN, OTA2_POLE = 236.5, 17.1
 
 
 def capacitance(code):
