@@ -122,7 +122,8 @@ Checks
 ~~~~~~
 
 These were run once at tt on 2026-12-21, each deck on its own, with the
-commit 3d3f915 decks or their variants named below.
+decks of commit 3d3f915 or the variants named below. The fine retime run is
+what ``python3 -m model.blocks --checks`` adds.
 
 .. list-table:: Checks of the cheaper methods at tt
    :header-rows: 1
@@ -131,8 +132,8 @@ commit 3d3f915 decks or their variants named below.
      - Result
    * - model_retime at reltol 3e-4 and 100 ps against reltol 1e-4 and 20 ps
      - every delay 0.5 to 1.2 ps later
-   * - model_retime at reltol 1e-4 and 2 ps (the fine check)
-     - FINE_RESULT
+   * - model_retime at reltol 1e-4 and 2 ps (``--checks``, 433 s of CPU)
+     - every delay 0.0 to 1.3 ps later at reltol 3e-4 and 100 ps
    * - model_retime in reverse order
      - unit 0 355.8 ps forward and 360.7 ps reversed, unit 6 360.6 and
        355.4 ps; the mean of both orders spreads by 0.9 ps over the units of
@@ -228,3 +229,35 @@ The comparator search costs 110 s, seven transients of 58 ns at 16 s each,
 and the retime deck 30 s an order. The single-node search and both orders
 are kept because the cheaper ways read the outer thresholds 9 mV small and
 put a 5 ps slope across the unit delays.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/ctdsm.toml model_blocks --corner tt --samples 3 -j 1``
+on commit 3d3f915, 2026-12-21, ran all three samples (seeds 1 to 3) to the
+end in 226 to 273 s of CPU each, with the machine shared. Every sample kept
+trim code 5.
+
+.. list-table:: Figures of the mismatch samples at tt
+   :header-rows: 1
+
+   * - Figure
+     - Seed 1
+     - Seed 2
+     - Seed 3
+   * - thresholds_mv
+     - -215.06 -143.44 -68.81 -5.44 68.44 137.81 213.19
+     - -218.44 -144.19 -71.81 0.19 79.69 147.56 229.31
+     - -219.56 -142.69 -70.31 3.19 72.94 155.06 227.44
+   * - dac1_unit_ua, smallest to largest
+     - 14.083 to 14.104
+     - 14.084 to 14.119
+     - 14.083 to 14.108
+   * - dac1_delay_ps, smallest to largest
+     - 356.3 to 363.6
+     - 356.1 to 360.2
+     - 355.3 to 361.3
+   * - int2_cm_v
+     - 0.6102
+     - 0.6019
+     - 0.6039
