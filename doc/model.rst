@@ -156,75 +156,101 @@ OTA1's a0 of 175 is its gain into R21 on a held node. ota1_loop reads 274 at
 output at low frequencies (OTA2's gain falls short of int2's integrator gain),
 so R21 hardly loads it. Without R21 model_ota reads 271.
 
-Figures at tt
-~~~~~~~~~~~~~
+Figures at tt and ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/ctdsm.toml model_blocks --corner tt`` on commit 3d3f915,
-2026-12-21, with the extracted ota1, capbank1 and dac1. The trim code found
-was 5.
+``signoff sim signoff/ctdsm.toml model_blocks --corner tt`` and ``--corner
+ss_hot`` on commit 3d3f915, 2026-12-21, with the extracted ota1, capbank1 and
+dac1. The trim code found was 5 at tt and 0 at ss_hot.
 
-.. list-table:: Scalar figures at tt
+.. list-table:: Figures at tt and ss_hot
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
    * - rin_ua_per_v
      - 63.49
+     - 57.13
    * - dac1_unit_ua (each unit)
      - 14.115
+     - 12.670
    * - dac2_unit_ua (each unit)
      - 12.898
+     - 11.580
    * - int2_cm_v
      - 0.6096
+     - 0.6128
    * - ota1_a0, ota1_gbw_mhz, ota1_ugf_mhz, ota1_p2_mhz
      - 175.5, 624, 442, 398
+     - 133.3, 486, 377, 397
    * - ota2_a0, ota2_gbw_mhz, ota2_ugf_mhz, ota2_p2_mhz
      - 236.5, 427, 639, 642
+     - 183.6, 336, 552, 638
    * - ota1_vg_poly
      - 7.05e-3, 8.6e-4
+     - 9.2e-3, 2.2e-3
    * - ota2_vg_poly
      - 5.78e-3, 6.6e-4
+     - 7.3e-3, 1.5e-3
    * - thresholds_mv
      - -213.19 -141.19 -70.31 0.19 70.69 141.56 213.94
+     - -220.69 -146.81 -73.31 0.19 73.31 147.19 221.81
    * - dac1_delay_ps
      - 358.24 358.92 358.59 358.65 358.70 358.87 357.98
+     - 498.93 499.40 499.59 499.23 499.19 500.07 498.63
    * - dac2_delay_ps
      - 382.31 382.66 382.33 382.31 382.46 382.45 382.45
+     - 527.14 527.46 527.42 527.14 527.15 527.72 527.26
    * - noise_nv at 1 kHz, 10 kHz, 100 kHz, 1 MHz, 3.98 MHz
      - 715, 228, 76.5, 35.3, 29.6
+     - 857, 273, 91.2, 41.5, 34.4
    * - rc1 at codes 0, 5, 6, 15
      - 0.8287, 0.9881, 1.0161, 1.2797
+     - 1.0118, 1.2054, 1.2399, 1.5628
    * - rc2 at codes 0, 6, 15
      - 0.8200, 1.0000, 1.2700
+     - 1.0023, 1.2221, 1.5520
 
 Without mismatch every unit of a DAC carries the same current to five digits,
 because the extraction has no wire resistance.
 
-.. list-table:: CPU seconds of each deck at tt (same run)
+.. list-table:: CPU seconds of each deck (same runs)
    :header-rows: 1
 
    * - Deck
-     - CPU (s)
+     - tt
+     - ss_hot
    * - model_rc
      - 2.4
+     - 2.2
    * - model_dac
      - 0.6
+     - 0.9
    * - model_int2
      - 10.7
+     - 10.3
    * - model_ota
      - 15.6
+     - 24.5
    * - model_vg
      - 3.6
+     - 2.6
    * - model_noise
      - 10.4
+     - 15.5
    * - model_cmp
      - 109.9
+     - 141.4
    * - model_retime, both orders
      - 59.9
+     - 82.5
    * - all
      - 213.0
+     - 280.0
 
-The decks together take 213 s of CPU at tt, over the 120 s allowed to them.
+The decks together take 213 s of CPU at tt, over the 120 s allowed to them
+(ss_hot ran on a busier machine).
 The comparator search costs 110 s, seven transients of 58 ns at 16 s each,
 and the retime deck 30 s an order. The single-node search and both orders
 are kept because the cheaper ways read the outer thresholds 9 mV small and
