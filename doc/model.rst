@@ -95,24 +95,8 @@ correction over 262144 clocks.
 Capture files
 -------------
 
-``python3 -m model.estimator CAPTURE --out FOLDER`` reads a capture and writes
-``outer.table`` and ``inner.table`` into FOLDER, one line per unit (unit
-number, then its error in units of one DAC unit). The first line of a capture
-is its header, and every following line holds one code:
-
-.. code-block:: text
-
-   ctdsm capture clock_hz=128000000.000000 tones_hz=3200000.000000,3600000.000000 length=2097152
-   4
-   3
-   ...
-
-A code is the number of decisions D0 to D6 that are high, from 0 to 7, on a
-line of its own. A header that differs from this form, a line that is not
-one code, a code outside the eight levels, or a number of lines other than
-the header's length (a truncated file) stops the command with an error that
-names the file and line, and it writes no table. ``--rc`` and ``--delay``
-give the loop's RC and DAC delay when they differ from nominal.
+The capture format and the estimator's command are given in the README,
+under Calibration.
 
 Block simulations
 -----------------

@@ -39,7 +39,8 @@ def transistor_run(folder, header, netlist):
         handle.write("\n".join(deck))
     log = os.path.join(folder, "loop200.log")
     started = os.times()
-    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder)
+    # the bench's own includes name $ROOT
+    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder, env={**os.environ, "ROOT": ROOT})
     finished = os.times()
     with open(log, errors="replace") as handle:
         text = handle.read()

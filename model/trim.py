@@ -21,7 +21,7 @@ LIBRARY_CLOCKS = 1 << 16
 SEGMENT = 512
 BANDS = np.geomspace(4e6, 60e6, 17)
 RC_GRID = np.arange(0.90, 1.72, 0.03)
-GAINS = (0.90, 0.95, 1.0, 1.05)
+GAINS = (0.90, 0.95, 1.0, 1.05, 1.10)
 DELAYS = (0.49, 0.54, 0.59, 0.64)
 RESET_CODE = 15
 

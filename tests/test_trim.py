@@ -21,9 +21,7 @@ def chip(rc_at_nominal_code, gain=1.0, duty=0.5):
 
 @pytest.mark.parametrize("rc, gain, duty", [
     (0.80, 1.0, 0.5), (1.23, 1.0, 0.5),
-    (0.80, 1.0, 0.45), (1.23, 1.0, 0.55), (1.0, 1.0, 0.55),
-    # listed miss: code 4 for a best of 6, the fit trades delay for threshold gain
-    pytest.param(1.0, 1.0, 0.45, marks=pytest.mark.xfail(reason="listed miss, two codes off", strict=False)),
+    (0.80, 1.0, 0.45), (1.23, 1.0, 0.55), (1.0, 1.0, 0.45), (1.0, 1.0, 0.55),
     (1.0, 0.93, 0.5), (1.0, 1.06, 0.5), (0.80, 1.06, 0.5), (1.23, 0.93, 0.5),
 ])
 def test_chosen_code_is_within_one_step_of_the_best(library, rc, gain, duty):

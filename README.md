@@ -97,6 +97,7 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | `make crossed` | runs each block's shortest bench at the crossed corners (`doc/corners.rst`) |
 | `make mismatch-cmp`, `mismatch-dac`, `mismatch-loop` | fixed-seed mismatch sweeps at tt (`doc/corners.rst`) |
 | `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
+| `make recovery-sweep` | runs the model's block simulations at the four corners with three mismatch samples each, then the estimator's recovery over capture length, tones and DAC delay (`doc/model.rst`) |
 
 CI (`.ci/run`) runs `signoff run` on both configurations in `signoff/`. `make
 mod-tt-1024` runs a 1024-clock record of the modulator at tt, which takes
@@ -106,6 +107,32 @@ run to `doc/mod_tt_spectrum.png`.
 Tools: ngspice 45, xschem 3.4, Magic 8.3, KLayout (its Python module for
 `make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make
 and Python 3.11 with the packages of `requirements.txt`.
+
+## Calibration
+
+Both DACs are calibrated offline from captures of D[6:0], as `doc/model.rst`
+describes: a -20 dBFS tone at TRIM 15 for the trim code, then two tones of
+-10 dBFS each at 3.2 and 3.6 MHz for the unit errors. `python3 -m
+model.estimator CAPTURE --out FOLDER` reads a two-tone capture and writes the
+outer table (`outer.table`, d1_j) and the inner table (`inner.table`,
+r_j = d2_j - d1_j) into FOLDER, one line a unit with the unit's number and its
+error in units of one DAC unit. `--rc` and `--delay` give the loop's RC over
+nominal and its DAC delay in clocks where they differ from 1 and 0.54.
+
+A capture file is ASCII. Its first line is the header, and each following
+line holds one code, the number of decisions D0 to D6 that are high (0 to 7):
+
+```
+ctdsm capture clock_hz=128000000.000000 tones_hz=3200000.000000,3600000.000000 length=2097152
+4
+3
+...
+```
+
+A header of another form, a line that is not one code, a code outside the
+eight levels, or a number of code lines other than the header's length (a
+truncated capture) stops the command with an error that names the file and
+the line, and no table is written.
 
 ## Ports
 
@@ -210,6 +237,8 @@ code is in `measure/` and is tested in `tests/`.
 | cmp_offset | each comparator's threshold error | transient, thresholds found by bisection, one comparator a clock, the bank driven through int2's impedance |
 | int2_zout | impedance of int2's outputs | AC, differential test current into int2 without the bank; the source that cmp_offset and ladder_kick use |
 | model_blocks | the loop model's parameters in blocks.json | command bench, `python3 -m model.blocks` runs the decks `benches/model_*.sp` once per corner and sample (`doc/model.rst`) |
+| model | sndr_db, sfdr_uncal_db, sfdr_cal_db, unit_error_ratio, sfdr_planted_uncal_db, sfdr_planted_cal_db | command bench, `python3 -m model.bench`: the block simulations, then the trim chooser, the estimator and the corrected output in the model (`doc/model.rst`) |
+| agree | int1_swing_error_pct | command bench, `python3 -m model.agree`: `benches/loop200.sp` on transistors, the block simulations, and the model on loop200's stimulus and trim code over 20 noise seeds |
 
 Every bench whose figure depends on RC finds its own trim code first, in its
 own deck: `benches/trim.inc` runs six AC runs on a replica of Rin and one C1
