@@ -25,6 +25,13 @@ GAINS = (0.90, 0.95, 1.0, 1.05, 1.10)
 DELAYS = (0.49, 0.54, 0.59, 0.64)
 RESET_CODE = 15
 
+# misfit scale of repeated captures at tt; priors on threshold gain (0.95 at
+# tt in the loop, 0.88 to 1.0 over the corners) and on DAC delay (0.49 to
+# 0.62 over the duty range)
+MISFIT_SCALE = 0.01
+GAIN_PRIOR = (0.97, 0.08)
+DELAY_PRIOR = (0.56, 0.04)
+
 # the design's OTAs at tt (model_blocks), closed-loop poles in rad per clock
 OTA1_GAIN, OTA1_POLE = 175.5, 21.7
 OTA2_GAIN, OTA2_POLE = 236.5, 17.1
@@ -77,11 +84,16 @@ class Choice:
 
 
 def choose(codes, library=None):
-    """Code for a capture taken at TRIM 15."""
+    """Code for a capture taken at TRIM 15.
+
+    RC, threshold gain and delay trade against each other along a shallow
+    valley of the misfit, so RC is taken as the mean over every cell of the
+    gain and delay grid, weighted by its misfit and by how likely the design
+    makes that gain and delay."""
     measured = signature(codes)
     if library is None:
         library = build_library()
-    best = None
+    cells = []
     for (gain, delay), table in library.items():
         misfit = np.array([np.sum((measured - row) ** 2) for row in table])
         k = int(np.argmin(misfit))
@@ -91,13 +103,15 @@ def choose(codes, library=None):
             curvature = left - 2 * middle + right
             if curvature > 0:
                 rc = RC_GRID[k] + 0.5 * (left - right) / curvature * (RC_GRID[1] - RC_GRID[0])
-        if best is None or misfit[k] < best[0]:
-            best = (misfit[k], rc, gain, delay)
-    _, rc_reset, gain, delay = best
-    codes_all = np.arange(16)
-    rc_codes = rc_reset * capacitance(codes_all) / capacitance(RESET_CODE)
-    code = int(codes_all[np.argmin(np.abs(np.log(rc_codes)))])
-    return Choice(code, float(rc_reset), gain, delay)
+        score = misfit[k] / MISFIT_SCALE + ((gain - GAIN_PRIOR[0]) / GAIN_PRIOR[1]) ** 2 \
+            + ((delay - DELAY_PRIOR[0]) / DELAY_PRIOR[1]) ** 2
+        cells.append((score, rc, gain, delay))
+    scores = np.array([cell[0] for cell in cells])
+    weights = np.exp(-(scores - scores.min()) / 2)
+    rc_reset = float(np.sum(weights * [cell[1] for cell in cells]) / weights.sum())
+    _, _, gain, delay = cells[int(np.argmin(scores))]
+    code = best_code(rc_reset)
+    return Choice(code, rc_reset, gain, delay)
 
 
 def build_library(seed=7):
