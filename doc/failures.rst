@@ -301,3 +301,43 @@ DAC1 unit 6 switched early
   (dac_step at tt, mean of the forward and the reversed stepping order). The
   buses now run past the outer switches, and the same measure reads 183.21
   to 183.22 ps for every unit.
+
+Trim chooser blind to RC
+  The first trim chooser matched the capture against its own loop run with
+  3e-4 units/rtHz of dither, which is several hundred times the loop's real
+  input noise. The dither set the whole out-of-band spectrum, so every
+  capture matched the largest RC of the grid and every chip was given code 0.
+  The reference loop now carries 1e-6 units/rtHz and the design's OTAs at tt
+  (gain and closed-loop pole from model_blocks), since an ideal OTA left the
+  chooser one to three codes off.
+
+Trim chooser two codes slow at ss_hot
+  Fitted by its best cell alone, the chooser gave ss_hot codes 1 and 2 where
+  code 0 brings RC nearest nominal (RC 1.056 and 1.094 against 1.013). The
+  misfit has a shallow valley along which threshold gain, DAC delay and RC
+  trade against each other (at ss_hot 0.0089 at gain 1.05 and delay 0.49,
+  0.0127 at 1.0 and 0.54, 0.0148 at 0.9 and 0.59, with RC 1.44, 1.50 and
+  1.56), and a bit of noise picks the wrong end of it. RC is now the mean
+  over the cells, weighted by the misfit and by priors on gain (0.97 +- 0.08)
+  and delay (0.56 +- 0.04). ss_hot then reads code 0 in five captures of six
+  and code 1 in the sixth, tt code 6 in five of six and 7 in one. In
+  ``tests/test_trim.py`` the case of RC 0.80 with a threshold gain of 1.06
+  still chooses two codes high and stays in as a listed miss.
+
+Estimator error that does not fall with capture length
+  On captures with no unit error at all, the estimator returns DAC2 errors of
+  0.1 to 0.4 % of a unit and DAC1 errors of 0.01 to 0.05 % at tt, and they do
+  not fall from 2^20 to 2^22 clocks. Without the model's noise and jitter the
+  loop locks onto the tones' common period (320 clocks for 3.2 and 3.6 MHz)
+  and the same floor reaches 1.5 to 15 % of a unit. The quantization error
+  is correlated with the unit bits, so least squares is biased, and only the
+  loop's own noise breaks the correlation up. At ss_hot DAC1 reads a pattern
+  that repeats over seeds and samples (units 1 to 3 about -0.05 %, unit 6
+  +0.06 to +0.12 %), which the OTAs' cubic error does not explain (setting it
+  to zero leaves unit 6 at +0.07 %). Three ways were tried against it on the
+  model at tt and ss_hot: weighting the solve by the shaped quantization
+  error plus the loop's input noise instead of 1/abs(NTF) (no better, DAC2
+  floor 0.14 to 0.30 % at 2^21), averaging four or eight captures with new
+  tone phases at the same total length (0.06 to 0.30 %), and tones off the
+  clock's grid (3.21731 and 3.58913 MHz, no better). The recovery sweep
+  (``doc/model.rst``) gives the row's statistic at each length and tone pair.

@@ -13,7 +13,6 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 import time
 
 import numpy as np
@@ -94,14 +93,9 @@ def main(argv=None):
         "transistor_cpu_s": transistors["cpu_s"],
         "cpu_s": time.process_time() - started + transistors["cpu_s"] + float(blocks.get("cpu_s", 0.0)),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, KeyError, ValueError, RuntimeError) as error:
-        print(f"model.agree: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "model.agree")

@@ -182,14 +182,23 @@ def main(argv=None):
     figures = model_figures(blocks, sample, args.capture_clocks)
     figures["model_cpu_s"] = time.process_time() - started
     figures["cpu_s"] = figures["model_cpu_s"] + float(blocks.get("cpu_s", 0.0))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
-if __name__ == "__main__":
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(main, prog):
+    """Exit non-zero with the reason when a simulation or a figure fails."""
     try:
         sys.exit(main())
     except (OSError, KeyError, ValueError, RuntimeError) as error:
-        print(f"model.bench: {error!r}", file=sys.stderr)
+        print(f"{prog}: {error!r}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main, "model.bench")
