@@ -62,13 +62,13 @@ set num_threads=1
 option klu
 let nominal = -0.225 + 0.075*vector(7)
 
-* Seven halvings of 48 mV about each threshold: the centre is 0.95 of the tap
+* Six halvings of 48 mV about each threshold: the centre is 0.95 of the tap
 * voltage, because the bank reads 5 % small on the loop's clock buffer at
 * int2's output common mode (tt).
 let centre = 0.95*nominal
 let low = centre - 0.024
 let high = centre + 0.024
-repeat 7
+repeat 6
   let middle = (low + high)/2
   let k = 0
   repeat 7

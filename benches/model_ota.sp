@@ -90,11 +90,29 @@ lf1n o1p g1n 1e6
 lf2p o2n g2p 1e6
 lf2n o2p g2n 1e6
 
+* Without a start near the loop's point the DC search at ss_cold and ff_cold
+* fails over to the transient op, which stops long before 1 MH settles and
+* leaves the outputs at the rails.
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(g1p)=0.6 v(g1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(g2p)=0.6 v(g2n)=0.6
+
 .option rshunt=1e12
 
 .control
 set num_threads=1
 option klu
+op
+let out1_cm = (v(o1p) + v(o1n))/2
+let out1_dm = v(o1p) - v(o1n)
+let hold1_v = max(abs(v(o1n) - v(g1p)), abs(v(o1p) - v(g1n)))
+let out2_cm = (v(o2p) + v(o2n))/2
+let out2_dm = v(o2p) - v(o2n)
+let hold2_v = max(abs(v(o2n) - v(g2p)), abs(v(o2p) - v(g2n)))
+echo "ota1_out_cm_v = $&out1_cm"
+echo "ota1_out_dm_v = $&out1_dm"
+echo "ota1_hold_v = $&hold1_v"
+echo "ota2_out_cm_v = $&out2_cm"
+echo "ota2_out_dm_v = $&out2_dm"
+echo "ota2_hold_v = $&hold2_v"
 ac dec 10 1e3 1e10
 let gain1 = (v(o1p) - v(o1n))/(v(g1p) - v(g1n))
 let gain2 = (v(o2p) - v(o2n))/(v(g2p) - v(g2n))

@@ -1,7 +1,4 @@
 model_retime: delay of every DAC unit from the falling clock edge, through the retime cell, into held virtual grounds
-.param order=0
-vorder order 0 {order}
-
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.5
 vvrefp vrefp_s 0 0.9
@@ -15,29 +12,29 @@ xwrn vrefn 0 cparasitic c=60f
 vclk clk_s 0 pulse({vdd} 0 1n 60p 60p 3.846n 7.8125n)
 rclk clk_s clk 50
 
-* Decision j rises 0.7 ns before falling edge s + 1, s = j, or 6 - j in
-* reverse order, while the clock is high. Edge 0 is left unused, because the
-* first edge after the operating point runs 8 ps late. 1 kOhm stands for the
-* SR latch.
-vq0 q0_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 0) + (1 - order)*0)*7.8125n} 80p 80p 1 2)
+* Decision j rises 0.7 ns before falling edge j + 1 and falls 0.7 ns before
+* edge 14 - j, while the clock is high, so the units step up in order and
+* down in reverse order. Edge 0 is left unused, because the first edge after
+* the operating point runs 8 ps late. 1 kOhm stands for the SR latch.
+vq0 q0_s 0 pulse(0 {vdd} {0.3n + 1*7.8125n} 80p 80p {13*7.8125n - 80p} 1)
 rq0 q0_s q0 1k
 xwq0 q0 0 cparasitic c=8f
-vq1 q1_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 1) + (1 - order)*1)*7.8125n} 80p 80p 1 2)
+vq1 q1_s 0 pulse(0 {vdd} {0.3n + 2*7.8125n} 80p 80p {11*7.8125n - 80p} 1)
 rq1 q1_s q1 1k
 xwq1 q1 0 cparasitic c=8f
-vq2 q2_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 2) + (1 - order)*2)*7.8125n} 80p 80p 1 2)
+vq2 q2_s 0 pulse(0 {vdd} {0.3n + 3*7.8125n} 80p 80p {9*7.8125n - 80p} 1)
 rq2 q2_s q2 1k
 xwq2 q2 0 cparasitic c=8f
-vq3 q3_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 3) + (1 - order)*3)*7.8125n} 80p 80p 1 2)
+vq3 q3_s 0 pulse(0 {vdd} {0.3n + 4*7.8125n} 80p 80p {7*7.8125n - 80p} 1)
 rq3 q3_s q3 1k
 xwq3 q3 0 cparasitic c=8f
-vq4 q4_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 4) + (1 - order)*4)*7.8125n} 80p 80p 1 2)
+vq4 q4_s 0 pulse(0 {vdd} {0.3n + 5*7.8125n} 80p 80p {5*7.8125n - 80p} 1)
 rq4 q4_s q4 1k
 xwq4 q4 0 cparasitic c=8f
-vq5 q5_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 5) + (1 - order)*5)*7.8125n} 80p 80p 1 2)
+vq5 q5_s 0 pulse(0 {vdd} {0.3n + 6*7.8125n} 80p 80p {3*7.8125n - 80p} 1)
 rq5 q5_s q5 1k
 xwq5 q5 0 cparasitic c=8f
-vq6 q6_s 0 pulse(0 {vdd} {0.3n + (1 + order*(6 - 6) + (1 - order)*6)*7.8125n} 80p 80p 1 2)
+vq6 q6_s 0 pulse(0 {vdd} {0.3n + 7*7.8125n} 80p 80p {1*7.8125n - 80p} 1)
 rq6 q6_s q6 1k
 xwq6 q6 0 cparasitic c=8f
 
@@ -103,31 +100,33 @@ else
   option reltol=3e-4
   set maxstep = 100p
 end
-save v(clk) v(order) i(vg1p) i(vg1n) i(vg2p) i(vg2n)
-tran 10p 59.4n 0 $maxstep
+save v(clk) i(vg1p) i(vg1n) i(vg2p) i(vg2n)
+tran 10p 114.4n 0 $maxstep
 let half = v(clk)[0]/2
-let order = v(order)[0]
 let period = 7.8125e-9
 let idiff1 = (i(vg1p) - i(vg1n))/2
 let idiff2 = (i(vg2p) - i(vg2n))/2
 
-* falling edge to half of each unit's differential current step
+* falling edge to half of each unit's differential current step, up and down
 foreach j 0 1 2 3 4 5 6
-  let slot = $j
-  if order = 1
-    let slot = 6 - $j
-  end
-  let tedge = 1e-9 + (slot + 1)*period
-  let tfrom = tedge - 0.3e-9
-  let tafter = tedge + 3.6e-9
-  meas tran tclock when v(clk)=$&half fall=1 td=$&tfrom
-  foreach d 1 2
-    meas tran before find idiff$d at=$&tedge
-    meas tran after find idiff$d at=$&tafter
-    let level = (before + after)/2
-    meas tran tcurrent when idiff$d=$&level cross=1 td=$&tedge
-    let delay = (tcurrent - tclock)*1e12
-    echo "dac{$d}_delay_ps_$j = $&delay"
+  foreach down 0 1
+    let slot = 1 + $j + $down*(13 - 2*$j)
+    set edge = rise
+    if $down = 1
+      set edge = fall
+    end
+    let tedge = 1e-9 + slot*period
+    let tfrom = tedge - 0.3e-9
+    let tafter = tedge + 3.6e-9
+    meas tran tclock when v(clk)=$&half fall=1 td=$&tfrom
+    foreach d 1 2
+      meas tran before find idiff$d at=$&tedge
+      meas tran after find idiff$d at=$&tafter
+      let level = (before + after)/2
+      meas tran tcurrent when idiff$d=$&level cross=1 td=$&tedge
+      let delay = (tcurrent - tclock)*1e12
+      echo "dac{$d}_{$edge}_ps_$j = $&delay"
+    end
   end
 end
 .endc

@@ -39,11 +39,13 @@ EXPECTED = {
     "model_dac": indexed("dac1_unit_ua", UNITS) + indexed("dac2_unit_ua", UNITS)
     + ["dac1_code1_ua", "dac2_code1_ua", "rin_ua_per_v", "r21_ohm"],
     "model_int2": ["int2_cm_v", "int2_dm_v", "int1_cm_v", "int1_dm_v"],
-    "model_ota": ["ota_ac_points"],
+    "model_ota": ["ota_ac_points"] + [f"{ota}_{figure}" for ota in ("ota1", "ota2")
+                                      for figure in ("out_cm_v", "out_dm_v", "hold_v")],
     "model_vg": ["vg_points"],
     "model_noise": ["noise_check_ratio", "noise_points"],
     "model_cmp": indexed("thresholds_mv", UNITS),
-    "model_retime": indexed("dac1_delay_ps", UNITS) + indexed("dac2_delay_ps", UNITS),
+    "model_retime": [name for dac in ("dac1", "dac2") for edge in ("rise", "fall")
+                     for name in indexed(f"{dac}_{edge}_ps", UNITS)],
 }
 
 
@@ -223,7 +225,9 @@ def simulate(folder, header, netlist, checks=False):
     blocks["int2_cm_v"] = loop["int2_cm_v"]
 
     # open-loop gain of both OTAs
-    run("model_ota", dict(balance, v1_balance=v1_balance))
+    ota = run("model_ota", dict(balance, v1_balance=v1_balance))
+    for key in EXPECTED["model_ota"][1:]:
+        blocks[key] = ota[key]
     table = parse_table(folder / "model_ota.dat", 5)
     for ota, column in (("ota1", 1), ("ota2", 3)):
         figures = ota_figures(table[:, 0], table[:, column] + 1j * table[:, column + 1])
@@ -248,27 +252,76 @@ def simulate(folder, header, netlist, checks=False):
     blocks["thresholds_mv"] = series(thresholds, "thresholds_mv", UNITS)
 
     # unit delays through the retime cell; the delay grows by about 0.8 ps with
-    # every clock of the run whichever unit steps in it, so the units are
-    # stepped in both orders and each unit's two delays are averaged
-    forward = run("model_retime")
-    backward = run("model_retime", {"order": 1}, name="model_retime_reversed")
-    for dac in ("dac1", "dac2"):
-        pairs = zip(series(forward, f"{dac}_delay_ps", UNITS), series(backward, f"{dac}_delay_ps", UNITS))
-        blocks[f"{dac}_delay_ps"] = [(first + second) / 2 for first, second in pairs]
+    # every clock of the run whichever unit steps in it, so each unit's step up
+    # and its step down, taken in reverse order, are averaged
+    retime = run("model_retime")
+    blocks.update(unit_delays(retime))
 
     blocks["cpu_s"] = sum(cpu.values())
     blocks["deck_cpu_s"] = cpu
     blocks["wall_s"] = time.time() - started
+
+    reasons = implausible(blocks)
+    if reasons:
+        Path(folder, "blocks.rejected.json").write_text(json.dumps(blocks, indent=1) + "\n")
+        raise SimulationError("figures out of range, so the decks are not at the loop's "
+                              "operating point: " + "; ".join(reasons))
 
     if checks:
         blocks["checks"] = run_checks(run)
     return blocks
 
 
+def unit_delays(figures):
+    delays = {}
+    for dac in ("dac1", "dac2"):
+        pairs = zip(series(figures, f"{dac}_rise_ps", UNITS), series(figures, f"{dac}_fall_ps", UNITS))
+        delays[f"{dac}_delay_ps"] = [(rise + fall) / 2 for rise, fall in pairs]
+    return delays
+
+
 def run_checks(run):
     """Once-off check of the retime deck's step: a 2 ps step at reltol 1e-4."""
     fine = run("model_retime", variables={"fine": 1}, name="model_retime_fine")
-    return {f"{dac}_delay_ps_fine": series(fine, f"{dac}_delay_ps", UNITS) for dac in ("dac1", "dac2")}
+    return {f"{key}_fine": value for key, value in unit_delays(fine).items()}
+
+
+# figures that cannot come from the loop's operating point
+
+TAPS_MV = [75.0 * (index - 3) for index in range(UNITS)]
+
+
+def implausible(blocks):
+    """Reasons why the figures cannot be those of the blocks in the loop; empty when none."""
+    reasons = []
+
+    def outside(key, value, low, high):
+        if not low <= value <= high:
+            reasons.append(f"{key} = {value:.4g}, outside {low:g} to {high:g}")
+
+    for ota in ("ota1", "ota2"):
+        outside(f"{ota}_out_cm_v", blocks[f"{ota}_out_cm_v"], 0.5, 0.7)
+        outside(f"{ota}_out_dm_v", blocks[f"{ota}_out_dm_v"], -0.02, 0.02)
+        outside(f"{ota}_hold_v", blocks[f"{ota}_hold_v"], 0, 1e-3)
+        outside(f"{ota}_a0", blocks[f"{ota}_a0"], 20, 1e4)
+        outside(f"{ota}_gbw_mhz", blocks[f"{ota}_gbw_mhz"], 50, 5e3)
+        outside(f"{ota}_ugf_mhz", blocks[f"{ota}_ugf_mhz"], 50, 5e3)
+    outside("int2_cm_v", blocks["int2_cm_v"], 0.5, 0.7)
+    outside("noise_check_ratio", blocks["noise_check_ratio"], 0.95, 1.05)
+
+    for index, (threshold, tap) in enumerate(zip(blocks["thresholds_mv"], TAPS_MV)):
+        outside(f"thresholds_mv[{index}]", threshold, tap - 40, tap + 40)
+
+    # each unit against the median of its DAC
+    for key, spread in (("dac1_unit_ua", 0.05), ("dac2_unit_ua", 0.05)):
+        median = float(np.median(blocks[key]))
+        for index, value in enumerate(blocks[key]):
+            outside(f"{key}[{index}]", value, median * (1 - spread), median * (1 + spread))
+    for key in ("dac1_delay_ps", "dac2_delay_ps"):
+        median = float(np.median(blocks[key]))
+        for index, value in enumerate(blocks[key]):
+            outside(f"{key}[{index}]", value, median - 20, median + 20)
+    return reasons
 
 
 def scalars(blocks):

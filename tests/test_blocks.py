@@ -50,3 +50,54 @@ def test_short_table_raises(tmp_path):
     path.write_text(" frequency gain gain\n 1e3 175.5\n 1e4 175.4 -0.5\n")
     with pytest.raises(blocks.SimulationError):
         blocks.parse_table(path, 3)
+
+
+def loop_figures():
+    figures = {
+        "ota1_out_cm_v": 0.626, "ota1_out_dm_v": 1e-6, "ota1_hold_v": 0.0,
+        "ota1_a0": 176.4, "ota1_gbw_mhz": 615.0, "ota1_ugf_mhz": 434.0,
+        "ota2_out_cm_v": 0.615, "ota2_out_dm_v": -1e-6, "ota2_hold_v": 0.0,
+        "ota2_a0": 230.4, "ota2_gbw_mhz": 427.0, "ota2_ugf_mhz": 636.0,
+        "int2_cm_v": 0.615, "noise_check_ratio": 1.0,
+        "thresholds_mv": [-197.8, -130.7, -62.8, -5.8, 61.7, 129.6, 200.4],
+        "dac1_unit_ua": [12.88, 12.87, 12.88, 12.87, 12.88, 12.86, 12.90],
+        "dac2_unit_ua": [11.76, 11.77, 11.78, 11.74, 11.76, 11.76, 11.77],
+        "dac1_delay_ps": [510.0, 507.8, 521.5, 514.6, 513.4, 509.3, 515.2],
+        "dac2_delay_ps": [537.7, 538.3, 544.3, 541.7, 544.6, 540.3, 544.5],
+    }
+    return figures
+
+
+def test_loop_figures_pass():
+    assert blocks.implausible(loop_figures()) == []
+
+
+def test_transient_operating_point_is_caught():
+    # model_ota at ss_cold when its DC search fell back on the transient op
+    figures = loop_figures()
+    figures.update(ota1_out_dm_v=-0.858, ota1_hold_v=0.435, ota1_a0=5.87, ota2_a0=353.3,
+                   ota2_gbw_mhz=6.17, ota2_ugf_mhz=6.18)
+    reasons = " ".join(blocks.implausible(figures))
+    for key in ("ota1_out_dm_v", "ota1_hold_v", "ota1_a0", "ota2_gbw_mhz", "ota2_ugf_mhz"):
+        assert key in reasons
+    assert "ota2_a0" not in reasons
+
+
+@pytest.mark.parametrize("key, index, value", [
+    ("thresholds_mv", 6, 270.0),
+    ("dac1_unit_ua", 3, 10.5),
+    ("dac2_delay_ps", 0, 600.0),
+])
+def test_stray_unit_is_caught(key, index, value):
+    figures = loop_figures()
+    figures[key][index] = value
+    reasons = blocks.implausible(figures)
+    assert len(reasons) == 1
+    assert reasons[0].startswith(f"{key}[{index}] = ")
+
+
+def test_unit_delays_average_both_steps():
+    figures = {f"{dac}_{edge}_ps_{index}": 350.0 + index + (4.0 if edge == "fall" else 0.0)
+               for dac in ("dac1", "dac2") for edge in ("rise", "fall") for index in range(blocks.UNITS)}
+    delays = blocks.unit_delays(figures)
+    assert delays["dac1_delay_ps"] == [352.0 + index for index in range(blocks.UNITS)]
