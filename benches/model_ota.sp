@@ -90,16 +90,14 @@ lf1n o1p g1n 1e6
 lf2p o2n g2p 1e6
 lf2n o2p g2n 1e6
 
-* Without a start near the loop's point the DC search at ss_cold and ff_cold
-* fails over to the transient op, which stops long before 1 MH settles and
-* leaves the outputs at the rails.
-.nodeset v(o1p)=0.6 v(o1n)=0.6 v(g1p)=0.6 v(g1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(g2p)=0.6 v(g2n)=0.6
 
 .option rshunt=1e12
 
 .control
 set num_threads=1
-option klu
+* No KLU: with it the DC search at ss_cold and ff_cold falls back on the
+* transient op, which stops long before 1 MH settles and leaves the outputs
+* at the rails.
 op
 let out1_cm = (v(o1p) + v(o1n))/2
 let out1_dm = v(o1p) - v(o1n)
