@@ -90,7 +90,6 @@ lf1n o1p g1n 1e6
 lf2p o2n g2p 1e6
 lf2n o2p g2n 1e6
 
-
 .option rshunt=1e12
 
 .control

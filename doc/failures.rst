@@ -301,3 +301,19 @@ DAC1 unit 6 switched early
   (dac_step at tt, mean of the forward and the reversed stepping order). The
   buses now run past the outer switches, and the same measure reads 183.21
   to 183.22 ps for every unit.
+
+Block simulations of the OTAs off the loop's operating point at ss_cold
+  model_ota holds each OTA's operating point with 1 MH from each output to the
+  opposite input. At ss_cold and ff_cold ngspice's DC search with KLU failed
+  in Newton, gmin stepping and source stepping, and fell back on the
+  transient op, which stops long before the 1 MH inductors settle. The
+  outputs were left near the rails (OTA1 at 0.19 and 1.05 V with its inputs
+  at 0.62 V), so the AC sweep read OTA1 as a flat gain of 5.9 at ss_cold and
+  OTA2 as a gain of 2.5 at ff_cold, with no error in the log. Start values
+  (.nodeset at 0.6 V on every OTA pin and near the loop's values inside the
+  OTAs) did not cure it. Without KLU the same search converges in Newton, so
+  the deck now runs without KLU, and it prints each OTA's output common mode,
+  output difference and the voltage across the inductors at the operating
+  point. The driver rejects a run whose operating point or figures lie
+  outside the ranges that a loop at its operating point can give (Modulator
+  model and calibration, section Block simulations).

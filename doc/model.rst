@@ -107,9 +107,11 @@ corner and mismatch sample. The command bench ``model_blocks`` in
 sample. The driver copies each deck of ``benches/model_*.sp`` into the run
 folder with the corner's header and the cells' netlist included, runs it in
 ngspice on one thread, and writes ``blocks.json`` there. It exits non-zero
-when a deck ends with an error, when a figure is missing or not a number, or
-when a search ends at the edge of its range, and it prints every scalar as
-``name = number``. The decks run in order, because later decks take the trim
+when a deck ends with an error, when a figure is missing or not a number,
+when a search ends at the edge of its range, or when a figure lies outside the
+range that the blocks at the loop's operating point can give (table below),
+and it prints every scalar as ``name = number``. A rejected run leaves its
+figures in ``blocks.rejected.json`` and no ``blocks.json``. The decks run in order, because later decks take the trim
 code, the inputs that balance the static DAC code and int2's output common
 mode from earlier ones.
 
@@ -144,6 +146,14 @@ the virtual ground. Every voltage is differential, P minus N.
      - int2's output common mode at the operating point of both integrators
        in the resonator loop, both DACs at code +1 with the input that
        balances it, the bias cell feeding both OTAs
+   * - ota1_out_cm_v, ota2_out_cm_v, ota1_out_dm_v, ota2_out_dm_v
+     - model_ota
+     - each OTA's output common mode and output difference at the operating
+       point of the AC sweep
+   * - ota1_hold_v, ota2_hold_v
+     - model_ota
+     - largest voltage across the 1 MH inductors at that operating point, 0
+       at a true DC solution
    * - ota1_a0, ota2_a0
      - model_ota
      - gain from the OTA's input pins to its output pins at 1 kHz
@@ -175,7 +185,7 @@ the virtual ground. Every voltage is differential, P minus N.
    * - dac1_delay_ps[7], dac2_delay_ps[7]
      - model_retime
      - falling clock edge (half supply at CLK) to half of each unit's
-       differential current step
+       differential current step, the mean of its step up and its step down
    * - cpu_s, deck_cpu_s
      - all
      - CPU seconds of the decks together and of each deck
@@ -188,7 +198,9 @@ bank, Rg, the comparator bank in reset and 40 fF on each output. The
 operating point is held by 1 MH from each output to the opposite input. A
 feedback resistor large enough not to load the outputs would multiply the
 input offset of a mismatch sample by some hundred, and the inductor is open
-from a few Hz. In model_vg each OTA is an inverting stage of gain 1 with the
+from a few Hz. The deck runs without KLU, because with KLU the DC search at
+ss_cold and ff_cold falls back on the transient op, which leaves the
+inductors unsettled and the outputs near the rails. In model_vg each OTA is an inverting stage of gain 1 with the
 loop's resistors (Rin in and a Rin replica back for OTA1 with R21 as load, R21
 in and an R21 replica back for OTA2 with Rg as load), swept from -0.6 to
 +0.6 V.
@@ -201,19 +213,45 @@ the differential input. It runs without KLU, which breaks .noise.
 model_cmp drives the whole bank from one node through int2's output impedance
 (350 Ohm with 0.45 pF, from int2_zout), at int2_cm_v, and clocks it through a
 copy of the retime cell's comparator clock buffer. Each transient tests
-comparator k in clock k + 1, and seven halvings of 48 mV about 0.95 of each
-tap voltage leave a bin of 0.375 mV. One node is needed because the
+comparator k in clock k + 1, and six halvings of 48 mV about 0.95 of each tap
+voltage leave a bin of 0.75 mV, so the reported centre lies within 0.375 mV
+of the threshold. One node is needed because the
 comparators that decide firmly kick the input of the one at its threshold:
 seven comparators on seven nodes of scaled impedance read the outer
 thresholds 9 mV smaller.
 
 model_retime drives both DACs, with 8 fF on each drive line, from the retime
 cell, whose latch data come through 1 kOhm with 8 fF of wire. Unit j steps
-high alone in clock j + 1, and the first edge after the operating point is
-left unused, because it runs 8 ps late. The delay grows by about 0.8 ps with
-every clock of the run whichever unit steps in it, so the driver runs the deck
-in both orders and averages each unit's two delays. It runs at reltol 3e-4
-with steps up to 100 ps.
+high alone in clock j + 1 and low alone in clock 14 - j, and the first edge
+after the operating point is left unused, because it runs 8 ps late. The
+delay grows by about 0.8 ps with every clock of the run whichever unit steps
+in it, and each unit's delay is the mean of its two steps, which lie 7.5
+clocks apart on average for every unit. It runs at reltol 3e-4 with steps up
+to 100 ps.
+
+.. list-table:: Ranges outside which the driver rejects a run
+   :header-rows: 1
+
+   * - Figure
+     - Accepted
+   * - ota1_out_cm_v, ota2_out_cm_v, int2_cm_v
+     - 0.5 to 0.7 V
+   * - ota1_out_dm_v, ota2_out_dm_v
+     - within 20 mV of 0
+   * - ota1_hold_v, ota2_hold_v
+     - under 1 mV
+   * - ota1_a0, ota2_a0
+     - 20 to 10000
+   * - gbw_mhz, ugf_mhz of both OTAs
+     - 50 to 5000 MHz
+   * - noise_check_ratio
+     - 0.95 to 1.05
+   * - thresholds_mv[k]
+     - within 40 mV of the tap, 75 (k - 3) mV
+   * - dac1_unit_ua, dac2_unit_ua
+     - each unit within 5 % of its DAC's median
+   * - dac1_delay_ps, dac2_delay_ps
+     - each unit within 20 ps of its DAC's median
 
 Checks
 ~~~~~~
