@@ -311,8 +311,9 @@ Block simulations of the OTAs off the loop's operating point at ss_cold
   at 0.62 V), so the AC sweep read OTA1 as a flat gain of 5.9 at ss_cold and
   OTA2 as a gain of 2.5 at ff_cold, with no error in the log. Start values
   (.nodeset at 0.6 V on every OTA pin and near the loop's values inside the
-  OTAs) did not cure it. Without KLU the same search converges in Newton, so
-  the deck now runs without KLU, and it prints each OTA's output common mode,
+  OTAs) did not cure it. Without KLU the search fails in Newton and gmin
+  stepping too but completes in source stepping, which ends at a true DC
+  solution, so the deck now runs without KLU, and it prints each OTA's output common mode,
   output difference and the voltage across the inductors at the operating
   point. The driver rejects a run whose operating point or figures lie
   outside the ranges that a loop at its operating point can give (Modulator
