@@ -292,105 +292,179 @@ OTA1's a0 of 175 is its gain into R21 on a held node. ota1_loop reads 274 at
 output at low frequencies (OTA2's gain falls short of int2's integrator gain),
 so R21 hardly loads it. Without R21 model_ota reads 271.
 
-Figures at tt and ss_hot
-~~~~~~~~~~~~~~~~~~~~~~~~
+Figures at the four corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/ctdsm.toml model_blocks --corner tt`` and ``--corner
-ss_hot`` on commit 3d3f915, 2026-12-21, with the extracted ota1, capbank1 and
-dac1. The trim code found was 5 at tt and 0 at ss_hot.
+``signoff sim signoff/ctdsm.toml model_blocks --corner C`` for each corner,
+without mismatch, on the decks and driver of commit db3d1bb, 2026-12-21, with
+the extracted ota1, capbank1 and dac1. Every run passed the range check. At
+tt and ss_hot the figures are those of commit 3d3f915 within 0.2 mV for the
+thresholds and 0.5 ps for the delays, and the OTA figures are unchanged. At
+ss_cold and ff_cold the OTA figures replace those of the runs whose
+operating point came from the transient op (Design failures).
 
-.. list-table:: Figures at tt and ss_hot
+.. list-table:: Figures at the four corners
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
      - ss_hot
+     - ff_cold
+   * - trim_code
+     - 5
+     - 0
+     - 0
+     - 14
+   * - rc1, rc2 at the trim code
+     - 0.9881, 0.9700
+     - 0.9934, 0.9844
+     - 1.0118, 1.0023
+     - 1.0104, 0.9987
    * - rin_ua_per_v
      - 63.49
+     - 58.15
      - 57.13
-   * - dac1_unit_ua (each unit)
-     - 14.115
-     - 12.670
-   * - dac2_unit_ua (each unit)
-     - 12.898
-     - 11.580
+     - 70.97
+   * - dac1_unit_ua, dac2_unit_ua (each unit)
+     - 14.115, 12.898
+     - 12.888, 11.780
+     - 12.670, 11.580
+     - 15.795, 14.433
    * - int2_cm_v
      - 0.6096
+     - 0.6148
      - 0.6128
+     - 0.6069
+   * - ota1_out_cm_v, ota2_out_cm_v
+     - 0.6149, 0.6098
+     - 0.6262, 0.6149
+     - 0.6203, 0.6130
+     - 0.6100, 0.6071
    * - ota1_a0, ota1_gbw_mhz, ota1_ugf_mhz, ota1_p2_mhz
      - 175.5, 624, 442, 398
+     - 176.4, 623, 501, 470
      - 133.3, 486, 377, 397
+     - 224.6, 799, 500, 376
    * - ota2_a0, ota2_gbw_mhz, ota2_ugf_mhz, ota2_p2_mhz
      - 236.5, 427, 639, 642
+     - 230.4, 411, 685, 615
      - 183.6, 336, 552, 638
+     - 295.5, 541, 722, 661
    * - ota1_vg_poly
-     - 7.05e-3, 8.6e-4
-     - 9.2e-3, 2.2e-3
+     - 7.05e-03, 8.6e-04
+     - 6.74e-03, 1.4e-03
+     - 9.16e-03, 2.2e-03
+     - 5.56e-03, 5.7e-04
    * - ota2_vg_poly
-     - 5.78e-3, 6.6e-4
-     - 7.3e-3, 1.5e-3
+     - 5.78e-03, 6.6e-04
+     - 5.61e-03, 1.0e-03
+     - 7.32e-03, 1.5e-03
+     - 4.70e-03, 4.4e-04
+   * - noise_nv at 1 kHz, 1 MHz, 3.98 MHz
+     - 715, 35.3, 29.6
+     - 651, 32.9, 27.8
+     - 857, 41.5, 34.4
+     - 597, 30.1, 25.6
    * - thresholds_mv
-     - -213.19 -141.19 -70.31 0.19 70.69 141.56 213.94
-     - -220.69 -146.81 -73.31 0.19 73.31 147.19 221.81
+     - -213.38 -141.38 -70.12 0.38 70.88 141.38 214.12
+     - -196.88 -130.12 -64.88 0.38 64.88 130.88 198.38
+     - -220.88 -146.62 -73.12 0.38 73.12 147.38 221.62
+     - -198.38 -130.88 -64.88 0.38 65.62 131.62 199.12
    * - dac1_delay_ps
-     - 358.24 358.92 358.59 358.65 358.70 358.87 357.98
-     - 498.93 499.40 499.59 499.23 499.19 500.07 498.63
+     - 358.31 358.69 358.44 358.68 358.90 358.91 357.88
+     - 513.03 513.38 513.47 513.67 513.70 513.69 512.63
+     - 498.72 499.24 499.38 499.08 499.23 499.68 498.59
+     - 273.72 274.22 274.11 274.01 274.10 274.22 273.31
    * - dac2_delay_ps
-     - 382.31 382.66 382.33 382.31 382.46 382.45 382.45
-     - 527.14 527.46 527.42 527.14 527.15 527.72 527.26
-   * - noise_nv at 1 kHz, 10 kHz, 100 kHz, 1 MHz, 3.98 MHz
-     - 715, 228, 76.5, 35.3, 29.6
-     - 857, 273, 91.2, 41.5, 34.4
-   * - rc1 at codes 0, 5, 6, 15
-     - 0.8287, 0.9881, 1.0161, 1.2797
-     - 1.0118, 1.2054, 1.2399, 1.5628
-   * - rc2 at codes 0, 6, 15
-     - 0.8200, 1.0000, 1.2700
-     - 1.0023, 1.2221, 1.5520
+     - 382.32 382.38 382.15 382.34 382.59 382.32 382.28
+     - 542.22 542.19 542.30 542.52 542.50 542.32 542.19
+     - 526.79 527.11 527.05 526.82 527.06 527.25 527.24
+     - 294.60 294.65 294.76 294.69 294.76 294.88 294.72
 
 Without mismatch every unit of a DAC carries the same current to five digits,
 because the extraction has no wire resistance.
+
+The figures agree with the transistor benches where these measure the same
+thing. OTA1's unity-gain frequency in ota1_loop runs 1.27 to 1.36 times
+ota1_ugf_mhz at every corner (563, 682, 484 and 654 MHz in the order of the
+table, ctdsm README, section Results). A ratio that holds at every corner most
+likely comes from the load, which is C1 in series with the virtual ground in
+the loop and a C1 bank to a held node here. OTA1's output stays within 27 mV
+of VCM. Against tt the span of the thresholds reads 7.5 % smaller at ss_cold, 3.5 % larger at
+ss_hot and 7.0 % smaller at ff_cold, where cmp_offset at a 0.6 V common mode
+reads 3 % smaller, 6 % larger and 7 % smaller. At ss_cold int2_cm_v lies
+5.2 mV further above 0.6 V than at tt, and the bank reads about 0.38 % smaller
+a mV of common mode. dac_units, dac_step and ota1_noise were not run at the
+corners for this comparison.
 
 .. list-table:: CPU seconds of each deck (same runs)
    :header-rows: 1
 
    * - Deck
      - tt
+     - ss_cold
      - ss_hot
+     - ff_cold
    * - model_rc
-     - 2.4
+     - 2.1
+     - 2.9
      - 2.2
+     - 88.0
    * - model_dac
-     - 0.6
-     - 0.9
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.1
    * - model_int2
-     - 10.7
-     - 10.3
+     - 11.8
+     - 13.3
+     - 11.7
+     - 11.1
    * - model_ota
-     - 15.6
-     - 24.5
+     - 52.1
+     - 54.8
+     - 53.5
+     - 54.7
    * - model_vg
-     - 3.6
-     - 2.6
-   * - model_noise
+     - 6.7
      - 10.4
-     - 15.5
+     - 1.7
+     - 6.6
+   * - model_noise
+     - 18.2
+     - 16.0
+     - 14.9
+     - 15.1
    * - model_cmp
-     - 109.9
-     - 141.4
-   * - model_retime, both orders
-     - 59.9
-     - 82.5
+     - 133.2
+     - 129.9
+     - 123.4
+     - 127.0
+   * - model_retime
+     - 80.1
+     - 81.9
+     - 76.8
+     - 79.1
    * - all
-     - 213.0
-     - 280.0
+     - 305.2
+     - 310.3
+     - 285.3
+     - 382.7
 
-The decks together take 213 s of CPU at tt, over the 120 s allowed to them
-(ss_hot ran on a busier machine).
-The comparator search costs 110 s, seven transients of 58 ns at 16 s each,
-and the retime deck 30 s an order. The single-node search and both orders
-are kept because the cheaper ways read the outer thresholds 9 mV small and
-put a 5 ps slope across the unit delays.
+The runs shared 8 cores with other work at a load of 10 to 12, which makes
+CPU times some 30 % longer than on a quiet machine (the decks of commit 3d3f915
+took 213 s at tt on a quieter machine, and 281 s for mismatch sample 1 at tt
+under load). The decks take
+about 300 s at every corner, over the 200 s aimed for. Six halvings instead
+of seven save one comparator transient of about 20 s, and the retime deck
+steps each unit up and down in one run of 14 clocks at the cost of the two
+runs of 7 clocks it replaces. model_ota takes 52 to 55 s without KLU against
+16 to 25 s with it, because its DC search ends in source stepping. At ff_cold
+model_rc takes 88 s, because its DC search with KLU falls back on the
+transient op in 8 of its 17 searches. That deck holds no inductor, and the
+trim code it finds there, 14, is the one the transistor benches find. A comparator search at reltol 1e-3 took 88 s against 133 s but read
+every threshold up to 1.5 mV closer to zero (tt), so reltol stays at 3e-4.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
