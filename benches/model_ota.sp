@@ -94,7 +94,22 @@ lf2n o2p g2n 1e6
 
 .control
 set num_threads=1
-option klu
+* No KLU: with it the DC search at ss_cold and ff_cold falls back on the
+* transient op, which stops long before 1 MH settles and leaves the outputs
+* at the rails.
+op
+let out1_cm = (v(o1p) + v(o1n))/2
+let out1_dm = v(o1p) - v(o1n)
+let hold1_v = max(abs(v(o1n) - v(g1p)), abs(v(o1p) - v(g1n)))
+let out2_cm = (v(o2p) + v(o2n))/2
+let out2_dm = v(o2p) - v(o2n)
+let hold2_v = max(abs(v(o2n) - v(g2p)), abs(v(o2p) - v(g2n)))
+echo "ota1_out_cm_v = $&out1_cm"
+echo "ota1_out_dm_v = $&out1_dm"
+echo "ota1_hold_v = $&hold1_v"
+echo "ota2_out_cm_v = $&out2_cm"
+echo "ota2_out_dm_v = $&out2_dm"
+echo "ota2_hold_v = $&hold2_v"
 ac dec 10 1e3 1e10
 let gain1 = (v(o1p) - v(o1n))/(v(g1p) - v(g1n))
 let gain2 = (v(o2p) - v(o2n))/(v(g2p) - v(g2n))
