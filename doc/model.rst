@@ -54,7 +54,10 @@ from ``.noise``.
    * - rc1, rc2 at each code
      - AC runs of Rin with the C1 bank and of R21 with the C2 bank
    * - a, wcl
-     - each OTA's open-loop gain and gain-bandwidth, loaded as in the loop
+     - each OTA's loaded open-loop DC gain, and the frequency where that gain
+       crosses the integrator's high-frequency feedback (1 for int1, whose C1
+       shorts the output to the virtual ground, and 0.545 for int2, Rz against
+       its input resistors)
    * - thresholds
      - the comparator bank on its ladder, at int2's output common mode,
        driven through int2's output impedance
