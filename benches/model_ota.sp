@@ -90,6 +90,10 @@ lf1n o1p g1n 1e6
 lf2p o2n g2p 1e6
 lf2n o2p g2n 1e6
 
+* a start at the loop's common mode; without it source stepping failed on
+* mismatch sample 1 at ss_cold
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(g1p)=0.6 v(g1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(g2p)=0.6 v(g2n)=0.6
+
 .option rshunt=1e12
 
 .control

@@ -313,7 +313,10 @@ Block simulations of the OTAs off the loop's operating point at ss_cold
   (.nodeset at 0.6 V on every OTA pin and near the loop's values inside the
   OTAs) did not cure it. Without KLU the search fails in Newton and gmin
   stepping too but completes in source stepping, which ends at a true DC
-  solution, so the deck now runs without KLU, and it prints each OTA's output common mode,
+  solution, except on mismatch sample 1 at ss_cold, where source stepping
+  and then the transient op failed. The deck now runs without KLU and with
+  .nodeset at 0.6 V on every OTA pin, which completes in source stepping on
+  that sample as well, and it prints each OTA's output common mode,
   output difference and the voltage across the inductors at the operating
   point. The driver rejects a run whose operating point or figures lie
   outside the ranges that a loop at its operating point can give (Modulator

@@ -200,8 +200,9 @@ feedback resistor large enough not to load the outputs would multiply the
 input offset of a mismatch sample by some hundred, and the inductor is open
 from a few Hz. The deck runs without KLU, because with KLU the DC search at
 ss_cold and ff_cold falls back on the transient op, which leaves the
-inductors unsettled and the outputs near the rails. Without KLU it completes
-in source stepping. In model_vg each OTA is an inverting stage of gain 1 with the
+inductors unsettled and the outputs near the rails. Without KLU and with
+every OTA pin set to start at 0.6 V (.nodeset) it completes in source
+stepping. In model_vg each OTA is an inverting stage of gain 1 with the
 loop's resistors (Rin in and a Rin replica back for OTA1 with R21 as load, R21
 in and an R21 replica back for OTA2 with Rg as load), swept from -0.6 to
 +0.6 V.
