@@ -302,7 +302,9 @@ the extracted ota1, capbank1 and dac1. Every run passed the range check. At
 tt and ss_hot the figures are those of commit 3d3f915 within 0.2 mV for the
 thresholds and 0.5 ps for the delays, and the OTA figures are unchanged. At
 ss_cold and ff_cold the OTA figures replace those of the runs whose
-operating point came from the transient op (Design failures).
+operating point came from the transient op (Design failures). The .nodeset
+that model_ota gained afterwards (commit 2891671) changes only where its DC
+search starts, and these runs were not repeated with it.
 
 .. list-table:: Figures at the four corners
    :header-rows: 1
