@@ -500,3 +500,46 @@ trim code 5.
      - 0.6102
      - 0.6019
      - 0.6039
+
+``signoff sim signoff/ctdsm.toml model_blocks --corner ss_cold --samples 3 -j 3``
+on commit 2891671, 2026-12-21, ran all three samples to the end and through
+the range check in 300 to 309 s of CPU each (model_cmp 127 to 129 s,
+model_retime 77 to 80 s, model_ota 58 to 63 s), with the machine shared.
+Every sample kept trim code 0. Before the fix of model_ota the same sample 1
+had read OTA1 as a gain of 5.87.
+
+.. list-table:: Figures of the mismatch samples at ss_cold
+   :header-rows: 1
+
+   * - Figure
+     - Seed 1
+     - Seed 2
+     - Seed 3
+   * - ota1_a0, ota1_ugf_mhz
+     - 176.5, 494
+     - 177.1, 500
+     - 175.9, 511
+   * - ota2_a0, ota2_ugf_mhz
+     - 231.6, 676
+     - 228.6, 691
+     - 228.5, 687
+   * - thresholds_mv
+     - -196.88 -130.12 -62.62 -5.62 61.12 128.62 199.88
+     - -203.62 -130.88 -66.38 -2.62 72.38 139.12 214.88
+     - -203.62 -131.62 -64.88 2.62 70.88 143.62 209.62
+   * - dac1_unit_ua, smallest to largest
+     - 12.859 to 12.879
+     - 12.861 to 12.893
+     - 12.859 to 12.882
+   * - dac1_delay_ps, smallest to largest
+     - 510.1 to 517.8
+     - 509.7 to 513.3
+     - 509.6 to 522.0
+   * - dac2_delay_ps, smallest to largest
+     - 537.2 to 547.9
+     - 533.4 to 542.5
+     - 541.6 to 546.2
+   * - int2_cm_v
+     - 0.6154
+     - 0.6068
+     - 0.6096
