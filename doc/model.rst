@@ -298,13 +298,25 @@ Figures at the four corners
 
 ``signoff sim signoff/ctdsm.toml model_blocks --corner C`` for each corner,
 without mismatch, on the decks and driver of commit db3d1bb, 2026-12-21, with
-the extracted ota1, capbank1 and dac1. Every run passed the range check. At
+the extracted ota1, capbank1 and dac1. The extraction of dac1 in these runs
+was that of the first drawing (the build folder predated the redrawn array),
+which shows as unit 6 of DAC1 switching about 0.8 ps early. Every run passed
+the range check. At
 tt and ss_hot the figures are those of commit 3d3f915 within 0.2 mV for the
 thresholds and 0.5 ps for the delays, and the OTA figures are unchanged. At
 ss_cold and ff_cold the OTA figures replace those of the runs whose
 operating point came from the transient op (Design failures). The .nodeset
 that model_ota gained afterwards (commit 2891671) changes only where its DC
-search starts, and these runs were not repeated with it.
+search starts.
+
+The same command on commit f72094f with the redrawn DAC1 gave the same
+thresholds to 0.01 mV at tt, ss_cold and ff_cold, the same OTA figures within
+0.1 %, DAC1 delays of 358.68 to 358.88 ps at tt (513.84 to 514.50 ps at
+ss_cold, 273.97 to 274.26 ps at ff_cold) with unit 6 no longer early, and
+DAC2 delays within 0.4 ps of the table. At ss_hot model_vg failed there, its
+DC search ending in a failed transient op, so the deck stopped with an
+error and no figures. That run and the ones below show that the DC searches
+of model_ota and model_vg at the slow corners are not yet robust.
 
 .. list-table:: Figures at the four corners
    :header-rows: 1
@@ -502,11 +514,16 @@ trim code 5.
      - 0.6039
 
 ``signoff sim signoff/ctdsm.toml model_blocks --corner ss_cold --samples 3 -j 3``
-on commit 2891671, 2026-12-21, ran all three samples to the end and through
-the range check in 300 to 309 s of CPU each (model_cmp 127 to 129 s,
+on commit 2891671, 2026-12-21, with the extraction of the first DAC1
+drawing, ran all three samples to the end and through the range check in 300 to 309 s of CPU each (model_cmp 127 to 129 s,
 model_retime 77 to 80 s, model_ota 58 to 63 s), with the machine shared.
 Every sample kept trim code 0. Before the fix of model_ota the same sample 1
-had read OTA1 as a gain of 5.87.
+had read OTA1 as a gain of 5.87. With the redrawn DAC1 (commit f72094f) the
+kit draws other values for every sample, because the device list changed,
+and two of the three samples were rejected: sample 1 because model_ota's DC
+search again ended in the transient op (OTA1's outputs 0.85 V apart), and
+sample 2 because comparator 0 lay beyond the 24 mV that the search covers
+about 0.95 of its tap, at int2_cm_v 0.622 V.
 
 .. list-table:: Figures of the mismatch samples at ss_cold
    :header-rows: 1
