@@ -520,10 +520,10 @@ model_retime 77 to 80 s, model_ota 58 to 63 s), with the machine shared.
 Every sample kept trim code 0. Before the fix of model_ota the same sample 1
 had read OTA1 as a gain of 5.87. With the redrawn DAC1 (commit f72094f) the
 kit draws other values for every sample, because the device list changed,
-and two of the three samples were rejected: sample 1 because model_ota's DC
+and all three samples were rejected: sample 1 because model_ota's DC
 search again ended in the transient op (OTA1's outputs 0.85 V apart), and
-sample 2 because comparator 0 lay beyond the 24 mV that the search covers
-about 0.95 of its tap, at int2_cm_v 0.622 V.
+samples 2 and 3 because comparator 0 lay beyond the 24 mV that the search
+covers about 0.95 of its tap, at int2_cm_v 0.622 and 0.626 V.
 
 .. list-table:: Figures of the mismatch samples at ss_cold
    :header-rows: 1
