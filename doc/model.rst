@@ -203,8 +203,9 @@ feedback resistor large enough not to load the outputs would multiply the
 input offset of a mismatch sample by some hundred, and the inductor is open
 from a few Hz. The deck runs without KLU, because with KLU the DC search at
 ss_cold and ff_cold falls back on the transient op, which leaves the
-inductors unsettled and the outputs near the rails. Without KLU it completes
-in source stepping. In model_vg each OTA is an inverting stage of gain 1 with the
+inductors unsettled and the outputs near the rails. Without KLU and with
+every OTA pin set to start at 0.6 V (.nodeset) it completes in source
+stepping. In model_vg each OTA is an inverting stage of gain 1 with the
 loop's resistors (Rin in and a Rin replica back for OTA1 with R21 as load, R21
 in and an R21 replica back for OTA2 with Rg as load), swept from -0.6 to
 +0.6 V.
@@ -300,11 +301,25 @@ Figures at the four corners
 
 ``signoff sim signoff/ctdsm.toml model_blocks --corner C`` for each corner,
 without mismatch, on the decks and driver of commit db3d1bb, 2026-12-21, with
-the extracted ota1, capbank1 and dac1. Every run passed the range check. At
+the extracted ota1, capbank1 and dac1. The extraction of dac1 in these runs
+was that of the first drawing (the build folder predated the redrawn array),
+which shows as unit 6 of DAC1 switching about 0.8 ps early. Every run passed
+the range check. At
 tt and ss_hot the figures are those of commit 3d3f915 within 0.2 mV for the
 thresholds and 0.5 ps for the delays, and the OTA figures are unchanged. At
 ss_cold and ff_cold the OTA figures replace those of the runs whose
-operating point came from the transient op (Design failures).
+operating point came from the transient op (Design failures). The .nodeset
+that model_ota gained afterwards (commit 2891671) changes only where its DC
+search starts.
+
+The same command on commit f72094f with the redrawn DAC1 gave the same
+thresholds to 0.01 mV at tt, ss_cold and ff_cold, the same OTA figures within
+0.1 %, DAC1 delays of 358.68 to 358.88 ps at tt (513.84 to 514.50 ps at
+ss_cold, 273.97 to 274.26 ps at ff_cold) with unit 6 no longer early, and
+DAC2 delays within 0.4 ps of the table. At ss_hot model_vg failed there, its
+DC search ending in a failed transient op, so the deck stopped with an
+error and no figures. That run and the ones below show that the DC searches
+of model_ota and model_vg at the slow corners are not yet robust.
 
 .. list-table:: Figures at the four corners
    :header-rows: 1
@@ -500,3 +515,51 @@ trim code 5.
      - 0.6102
      - 0.6019
      - 0.6039
+
+``signoff sim signoff/ctdsm.toml model_blocks --corner ss_cold --samples 3 -j 3``
+on commit 2891671, 2026-12-21, with the extraction of the first DAC1
+drawing, ran all three samples to the end and through the range check in 300 to 309 s of CPU each (model_cmp 127 to 129 s,
+model_retime 77 to 80 s, model_ota 58 to 63 s), with the machine shared.
+Every sample kept trim code 0. Before the fix of model_ota the same sample 1
+had read OTA1 as a gain of 5.87. With the redrawn DAC1 (commit f72094f) the
+kit draws other values for every sample, because the device list changed,
+and all three samples were rejected: sample 1 because model_ota's DC
+search again ended in the transient op (OTA1's outputs 0.85 V apart), and
+samples 2 and 3 because comparator 0 lay beyond the 24 mV that the search
+covers about 0.95 of its tap, at int2_cm_v 0.622 and 0.626 V.
+
+.. list-table:: Figures of the mismatch samples at ss_cold
+   :header-rows: 1
+
+   * - Figure
+     - Seed 1
+     - Seed 2
+     - Seed 3
+   * - ota1_a0, ota1_ugf_mhz
+     - 176.5, 494
+     - 177.1, 500
+     - 175.9, 511
+   * - ota2_a0, ota2_ugf_mhz
+     - 231.6, 676
+     - 228.6, 691
+     - 228.5, 687
+   * - thresholds_mv
+     - -196.88 -130.12 -62.62 -5.62 61.12 128.62 199.88
+     - -203.62 -130.88 -66.38 -2.62 72.38 139.12 214.88
+     - -203.62 -131.62 -64.88 2.62 70.88 143.62 209.62
+   * - dac1_unit_ua, smallest to largest
+     - 12.859 to 12.879
+     - 12.861 to 12.893
+     - 12.859 to 12.882
+   * - dac1_delay_ps, smallest to largest
+     - 510.1 to 517.8
+     - 509.7 to 513.3
+     - 509.6 to 522.0
+   * - dac2_delay_ps, smallest to largest
+     - 537.2 to 547.9
+     - 533.4 to 542.5
+     - 541.6 to 546.2
+   * - int2_cm_v
+     - 0.6154
+     - 0.6068
+     - 0.6096
