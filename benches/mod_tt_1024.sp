@@ -11,7 +11,7 @@ vinn vinn_s 0 sin(0.6 -0.2 1e6 0 0 0)
 
 .control
 set num_threads=1
-option klu reltol=3e-4 method=gear
+option klu reltol=3e-4 vntol=1e-5 abstol=1e-11 method=gear
 * 1090 clocks: the last decision read needs the edge after it
 tran 0.5n 8515.625n 0 0.5n
 let clk = v(clk)
