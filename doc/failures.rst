@@ -249,3 +249,24 @@ Merged extraction first lost drain capacitance
   separate ones. ``tools/merge_fingers.py`` now writes m copies of one
   finger with the mean areas, which gives the same 563.17 MHz and 68.24 deg
   as the unmerged netlist.
+
+Convergence reference stopped on the extracted core
+  With the drawn first-integrator core simulated from its merged extraction,
+  loop200 at tt under gear at reltol 1e-4, the reference of the earlier
+  tolerance check, stopped at 199 ns with "timestep too small" at node vdd,
+  so the check could not be repeated against it. reltol 2e-4 with the default
+  vntol, abstol and chgtol ran loop200 to its end at tt and is now the
+  reference (see Simulator tolerance).
+
+Reference runs of mod_tt stopped by the bench limit
+  mod_tt at reltol 2e-4 on the extracted core, at tt and at ss_cold, reached
+  the bench's limit of 120 minutes of wall time after about 100 minutes of
+  CPU on a machine loaded to 9 to 13 runs on 8 cores, and no figure was
+  written. A reference run of mod_tt needs its own configuration with
+  minutes = 240, or an idle machine.
+
+loop200 at ss_cold stopped by the bench limit
+  loop200 at ss_cold with the CI setting reached the bench's limit of 45
+  minutes of wall time after 2101 s of CPU, with the machine loaded to about
+  12 runs on 8 cores, and no figure was written. The same limit would void
+  a CI run on a busy machine, so loop200's limit is now 90 minutes.
