@@ -74,9 +74,12 @@ A product is calibrated once, offline, in three captures of D[6:0]:
 1. With TRIM at its reset value of 15, a -20 dBFS tone at 1 MHz is captured
    for 131072 clocks. The trim chooser (``model/trim.py``) matches the
    capture's out-of-band spectrum in 16 bands from 4 to 60 MHz against the
-   design's own loop at that level, over a grid of RC, comparator threshold
-   gain (0.93 to 1.06) and DAC delay, and writes the code whose capacitance
-   brings RC nearest to nominal.
+   design's own loop at that level (its OTAs at tt), over a grid of RC,
+   comparator threshold gain (0.90 to 1.10) and DAC delay (0.49 to 0.64 of a
+   clock). Gain, delay and RC trade against each other along a shallow
+   valley of the misfit, so RC is taken as the mean over the grid, weighted
+   by the misfit and by priors on gain and delay, and the code whose
+   capacitance brings RC nearest to nominal is written.
 2. With that code, two tones of -10 dBFS each at 3.2 and 3.6 MHz are
    captured. The estimator (``model/estimator.py``) follows the
    frequency-domain mask-based calibration of the outer and inner DACs
@@ -91,9 +94,72 @@ A product is calibrated once, offline, in three captures of D[6:0]:
 
 The model's rows take the whole sequence at each corner and sample: the code
 chosen in step 1 sets rc1 and rc2, the estimator sees only the two-tone
-capture and the design's ETFs at that corner's delay and RC (the unit errors
-set to zero), and the -6 dBFS tone at 1 MHz is read before and after the
-correction over 262144 clocks.
+capture (2^21 clocks) and the ETFs of the corner's own loop at the chosen
+code with its unit errors set to zero, and the -6 dBFS tone at 1 MHz is read
+before and after the correction over 262144 clocks. The correction here
+applies ETF2 exactly; the fixed-point H2 of the correction logic is not
+built yet.
+
+Recovery sweep
+--------------
+
+``make recovery-sweep`` runs the block simulations at the four corners with
+three mismatch samples each, then ``python3 -m model.sweep`` on them. For
+every capture length, tone pair and offset of the DAC delay it plants each
+sample's set on its own units, takes the two-tone capture, and reports the
+row's own statistic: the worst of the 14 units over every sample. It costs
+about 8 s of CPU a sample at 2^22 clocks.
+
+The make target has not been run whole, because the block simulations stop
+at ss_cold with mismatch (Block simulations, below). The run recorded here
+took the six samples of tt and ss_hot from block runs on the decks of commit 346f935
+(``build/blocks``), with no delay offset, on commit 3b47853 (2026-12-21,
+455 s of CPU):
+
+.. list-table:: Recovery over tt and ss_hot, three samples each
+   :header-rows: 1
+
+   * - Capture
+     - Tones (MHz)
+     - Worst DAC1
+     - Worst DAC2
+     - Samples over 0.1
+   * - 2^21
+     - 3.2, 3.6
+     - 0.156
+     - 0.072
+     - 3 of 6
+   * - 2^21
+     - 3.0, 3.8
+     - 0.195
+     - 0.090
+     - 3 of 6
+   * - 2^21
+     - 3.4, 3.8
+     - 0.139
+     - 0.147
+     - 3 of 6
+   * - 2^22
+     - 3.2, 3.6
+     - 0.140
+     - 0.069
+     - 3 of 6
+   * - 2^22
+     - 3.0, 3.8
+     - 0.190
+     - 0.067
+     - 3 of 6
+   * - 2^22
+     - 3.4, 3.8
+     - 0.154
+     - 0.136
+     - 3 of 6
+
+Every failing sample is at ss_hot, where DAC1's outer unit 6 is recovered
+worst. Doubling the capture gains little, because the floor comes from the
+correlation of the quantization error with the unit bits and not from noise
+(Design failures). The model bench keeps 2^21 clocks at 3.2 and 3.6 MHz,
+which costs half the CPU of 2^22 for the same statistic within 0.02.
 
 Capture files
 -------------

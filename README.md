@@ -28,7 +28,12 @@ copies of one finger (`make pex`, `tools/merge_fingers.py`), which gives the
 same OTA1 loop as the fingers as drawn (563.17 MHz and 68.24 deg at tt either
 way); every other cell is simulated from its schematic with estimated wire
 loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
-14 at ff_cold. The model rows wait for the model.
+14 at ff_cold. The model rows give the worst of three mismatch samples, from
+`signoff sim signoff/ctdsm.toml model --samples 3` at tt (commit 3b47853) and
+at ss_hot (commit dabb8a0), and swing_agreement from `signoff sim
+signoff/ctdsm.toml agree` at tt (commit 3702502), all on 2026-12-21 with the
+redrawn DAC1. At ss_cold and ff_cold the model's block simulations do not yet
+run with mismatch (below), so those columns are empty.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -43,7 +48,13 @@ loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
 | loop_function (dB) | >= 40 | 43.2 | 43.9 | 44.0 | 44.6 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
 | loop_tt (dB) | >= 56 | 59.9 | | | | extracted core in the modulator |
-| sndr, sfdr_cal, estimator, swing_agreement | | not built | | | | model |
+| sndr (dB) | >= 56 | 62.8 | not run | 61.8 | not run | model |
+| sfdr_cal (dB) | >= 70 | 80.2 | not run | 76.8 | not run | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.2 | not run | 76.8 | not run | model |
+| sfdr_uncal (dB, reported) | | 70.2 | not run | 70.3 | not run | model |
+| estimator | <= 0.1 | 0.092 | not run | 0.178 | not run | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | not run | 74.9 | not run | model |
+| swing_agreement (%) | <= 10 | 3.5 | not run | not run | not run | model and extracted core in the modulator |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
 The whole run took 80 minutes (216 minutes of CPU) on 8 cores that it shared
@@ -64,6 +75,22 @@ reads 474 MHz at ss_hot to 668 MHz at ss_cold (553 MHz and 68.3 deg at tt,
 under the 484 to 682 MHz of the first drawing. The row stays pending there
 because the loop load (int2 and the bias cell) is not drawn. The modulator
 rows in the table above were not run again on the redrawn DAC1.
+
+The model (`doc/model.rst`) takes every parameter from block simulations of
+the same corner and sample, chooses the trim code from a -20 dBFS capture at
+TRIM 15 (code 6 at tt, 0 or 1 at ss_hot), estimates both DACs from a
+2^21-clock two-tone capture and reads the -6 dBFS tone at 1 MHz before and
+after correction over 2^18 clocks. With the estimator's planted sets (every
+DAC1 unit at least 0.5 %, every DAC2 unit at least 3 %) the SFDR reads 53 to
+59 dB before calibration and 74.9 to 83.5 dB after it. The estimator row is
+met at tt and missed at ss_hot (0.178, DAC1's outer unit 6), and its tries
+are recorded in `doc/failures.rst`. At the slow corners the DC searches of
+the OTA and virtual-ground decks fall back on ngspice's transient op with
+some mismatch samples, and the block driver rejects those runs rather than
+give the model a wrong operating point, so the model rows stand in
+`signoff/pending` until those decks hold their operating point another way.
+In the agreement bench the model's int1 peak moves by 11.7 % between 20 noise
+seeds (0.343 V on average against 0.332 V on transistors at tt).
 
 loop_function reads a 192-clock record by a sine fit, which spreads by more
 than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
