@@ -29,7 +29,7 @@ same OTA1 loop as the fingers as drawn (563.17 MHz and 68.24 deg at tt either
 way); every other cell is simulated from its schematic with estimated wire
 loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
 14 at ff_cold. The model rows give the worst of three mismatch samples, from
-`signoff sim signoff/ctdsm.toml model --samples 3` at tt (commit 3b47853) and
+`signoff sim signoff/ctdsm.toml model --samples 3` at tt (commit 68efc6c) and
 at ss_hot (commit dabb8a0), and swing_agreement from `signoff sim
 signoff/ctdsm.toml agree` at tt (commit 3702502), all on 2026-12-21 with the
 redrawn DAC1. At ss_cold and ff_cold the model's block simulations do not yet
@@ -48,12 +48,13 @@ run with mismatch (below), so those columns are empty.
 | loop_function (dB) | >= 40 | 43.2 | 43.9 | 44.0 | 44.6 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
 | loop_tt (dB) | >= 56 | 59.9 | | | | extracted core in the modulator |
-| sndr (dB) | >= 56 | 62.8 | not run | 61.8 | not run | model |
-| sfdr_cal (dB) | >= 70 | 80.2 | not run | 76.8 | not run | model |
-| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.2 | not run | 76.8 | not run | model |
+| sndr (dB) | >= 56 | 62.2 | not run | 61.8 | not run | model |
+| sfdr_cal (dB) | >= 70 | 80.6 | not run | 76.8 | not run | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.6 | not run | 76.8 | not run | model |
 | sfdr_uncal (dB, reported) | | 70.2 | not run | 70.3 | not run | model |
-| estimator | <= 0.1 | 0.092 | not run | 0.178 | not run | model |
-| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | not run | 74.9 | not run | model |
+| estimator | <= 0.1 | 0.101 | not run | 0.178 | not run | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.8 | not run | 74.9 | not run | model |
+| sfdr_uncal_tt (dB, own row) | >= 65 | 70.2 | | | | model |
 | swing_agreement (%) | <= 10 | 3.5 | not run | not run | not run | model and extracted core in the modulator |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
@@ -83,7 +84,7 @@ TRIM 15 (code 6 at tt, 0 or 1 at ss_hot), estimates both DACs from a
 after correction over 2^18 clocks. With the estimator's planted sets (every
 DAC1 unit at least 0.5 %, every DAC2 unit at least 3 %) the SFDR reads 53 to
 59 dB before calibration and 74.9 to 83.5 dB after it. The estimator row is
-met at tt and missed at ss_hot (0.178, DAC1's outer unit 6), and its tries
+missed at tt by one sample (0.101) and at ss_hot (0.178, DAC1's outer unit 6), and its tries
 are recorded in `doc/failures.rst`. At the slow corners the DC searches of
 the OTA and virtual-ground decks fall back on ngspice's transient op with
 some mismatch samples, and the block driver rejects those runs rather than
