@@ -6,8 +6,9 @@ the specification and the plan and worked concrete cases through it (findings 1
 to 10). The first transistor landing was then read and simulated at the four
 corners (findings 11 to 19), and a second reading of the plan and the
 specification added findings 20 and 21. A review of the corners, the drawn
-core and a numerical copy of the calibration added findings 22 to 37. Each finding below gives the failing
-case, its severity, the fix, and the test or run that covers it. A finding whose
+core and a numerical copy of the calibration added findings 22 to 37. Each
+finding below gives the failing case, its severity, the fix, and the test or
+run that covers it. A finding whose
 part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
@@ -295,8 +296,8 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        calibrated figure to 70 dB at every corner and sample, with a stretch
        row at 78 dB.
      - Rows sfdr_planted_cal and sfdr_planted_cal_stretch in
-       ``signoff/ctdsm.toml``. The logic fault aimed at that row is not built
-       yet.
+       ``signoff/ctdsm.toml``, and sfdr_uncal_tt, at which the planted DAC2
+       segment fault is aimed. The logic fault is not built yet.
    * - 24
      - The old loop model read the integrators only at the sampling edges
        (int1 20 % and int2 66 % low at -6 dBFS and 2 MHz) and summed both
