@@ -265,8 +265,8 @@ Reference runs of mod_tt stopped by the bench limit
   written. A reference run of mod_tt needs its own configuration with
   minutes = 240, or an idle machine.
 
-loop200 at ss_cold stopped by the bench limit
-  loop200 at ss_cold with the CI setting reached the bench's limit of 45
-  minutes of wall time after 2101 s of CPU, with the machine loaded to about
-  12 runs on 8 cores, and no figure was written. The same limit would void
+loop200 stopped by the bench limit
+  loop200 with the CI setting reached the bench's limit of 45 minutes of wall
+  time after 2193 s of CPU at tt and 2101 s at ss_cold, with the machine
+  loaded to about 12 runs on 8 cores, and no figure was written. The same limit would void
   a CI run on a busy machine, so loop200's limit is now 90 minutes.

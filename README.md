@@ -210,22 +210,32 @@ latch at the decision of that code through 500 Ohm, because a DC solution
 cannot choose a latch's state, and add 1 TOhm from every node to ground so
 that the DC search does not stall on the DAC segment nodes.
 
-The transient benches of the loop run gear integration at reltol 3e-4 with
-KLU and a largest step of 0.5 ns. At reltol 1e-3 the loop follows another
-decision sequence, and under trapezoidal integration a run stops when a
-comparator regenerates slowly (see `doc/failures.rst`).
+The transient benches of the loop run gear integration at reltol 3e-4,
+vntol 1e-5 and abstol 1e-11 with KLU and a largest step of 0.5 ns. At reltol
+1e-3 the loop follows another decision sequence, and under trapezoidal
+integration a run stops when a comparator regenerates slowly (see
+`doc/failures.rst`).
 
 ## Simulation cost
 
-The transient benches run gear at reltol 3e-4, the cheapest setting that
-agrees with reltol 1e-4 within 1 dB of SNDR and 2 % of swing
-(`doc/convergence.rst`). In that check loop200 cost 5.4 s of wall time a
-clock at tt (232 clocks in 1261 s) and a 706-clock run of mod_tt 5.2 s a
-clock, with the other runs of the check sharing the cores. In the CI run
-named above, mod_tt (578 clocks) took 48 minutes of wall time on one core,
-5.0 s a clock, with the four loop200 runs sharing the machine for its first
-22 minutes. The whole CI run took 48 minutes on 8 cores, because mod_tt
-starts first and the other benches finish beside it.
+The transient benches run gear at reltol 3e-4 with vntol 1e-5 and abstol
+1e-11, and the trim search of every bench runs on KLU
+(`doc/convergence.rst`). In the tolerance check of 2026-12-21 on the
+extracted core (commit fd51b41, up to five runs sharing 8 cores with other
+work), mod_tt took 5083 s of CPU at tt and 5453 s at ss_cold, 8.8 and 9.4 s a
+clock over its 578 clocks. loop200 with the CI setting reached its limit of
+45 minutes unfinished at tt (2193 s of CPU) and at ss_cold (2101 s), and the
+reference at reltol 2e-4 ran its 232 clocks at tt in 2352 s, 10.1 s a clock.
+
+CI can finish no sooner than mod_tt, which starts first and runs on one
+core. It ran 69 minutes alone in the clean-clone run named above and 85
+minutes of CPU in the check, so CI is expected to take 70 to 90 minutes,
+depending on the load. The other sign-off runs, four loop200 corners among
+them, finish beside it on the remaining cores. KLU in the trim search saves
+101 s of CPU in each run on the modulator deck (201 s on Sparse, 100 s on
+KLU), about 2 % of mod_tt, and 3 s in ota1_loop. The saving of the looser
+vntol and abstol was not measured here. Neither brings CI under 75 minutes. That needs mod_tt to run on an idle core or
+with fewer clocks.
 
 ![mod_tt spectrum](doc/mod_tt_spectrum.png)
 
