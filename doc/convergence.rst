@@ -176,8 +176,8 @@ chgtol
 chgtol 1e-13 cuts loop200's Newton iterations by 45 %, but it stays at its
 default. A setting is taken only when it passes the check at tt and at a slow
 corner, and no run with chgtol 1e-13 reached its end here: mod_tt at tt was
-stopped after 2199 s of CPU to free its core for the reference runs, and
-loop200 was not run with it.
+stopped after 2199 s of CPU to free its core for the loop200 runs at
+ss_cold, and loop200 was not run with it.
 
 Earlier check on the schematic
 ------------------------------

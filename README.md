@@ -234,8 +234,8 @@ depending on the load. The other sign-off runs, four loop200 corners among
 them, finish beside it on the remaining cores. KLU in the trim search saves
 101 s of CPU in each run on the modulator deck (201 s on Sparse, 100 s on
 KLU), about 2 % of mod_tt, and 3 s in ota1_loop. The saving of the looser
-vntol and abstol was not measured here. Neither brings CI under 75 minutes. That needs mod_tt to run on an idle core or
-with fewer clocks.
+vntol and abstol was not measured here. Neither brings CI under 75 minutes,
+which needs mod_tt to run on an idle core or with fewer clocks.
 
 ![mod_tt spectrum](doc/mod_tt_spectrum.png)
 
