@@ -319,10 +319,13 @@ to 100 ps.
      - 0.95 to 1.05
    * - thresholds_mv[k]
      - within 40 mV of the tap, 75 (k - 3) mV
-   * - dac1_unit_ua, dac2_unit_ua
-     - each unit within 5 % of its DAC's median
    * - dac1_delay_ps, dac2_delay_ps
-     - each unit within 20 ps of its DAC's median
+     - each unit within 200 ps of its DAC's median, which a missed crossing
+       leaves and no unit of the array can reach
+
+A unit current is not range-checked. A unit that carries more or less than
+the others is a circuit for the model to carry and the estimator to find,
+as the planted DAC2 fault is.
 
 Checks
 ~~~~~~

@@ -312,15 +312,12 @@ def implausible(blocks):
     for index, (threshold, tap) in enumerate(zip(blocks["thresholds_mv"], TAPS_MV)):
         outside(f"thresholds_mv[{index}]", threshold, tap - 40, tap + 40)
 
-    # each unit against the median of its DAC
-    for key, spread in (("dac1_unit_ua", 0.05), ("dac2_unit_ua", 0.05)):
-        median = float(np.median(blocks[key]))
-        for index, value in enumerate(blocks[key]):
-            outside(f"{key}[{index}]", value, median * (1 - spread), median * (1 + spread))
+    # a unit current far from the others is a circuit to model, not a run to
+    # reject, but a delay this far off is a missed crossing
     for key in ("dac1_delay_ps", "dac2_delay_ps"):
         median = float(np.median(blocks[key]))
         for index, value in enumerate(blocks[key]):
-            outside(f"{key}[{index}]", value, median - 20, median + 20)
+            outside(f"{key}[{index}]", value, median - 200, median + 200)
     return reasons
 
 

@@ -85,8 +85,7 @@ def test_transient_operating_point_is_caught():
 
 @pytest.mark.parametrize("key, index, value", [
     ("thresholds_mv", 6, 270.0),
-    ("dac1_unit_ua", 3, 10.5),
-    ("dac2_delay_ps", 0, 600.0),
+    ("dac2_delay_ps", 0, 900.0),
 ])
 def test_stray_unit_is_caught(key, index, value):
     figures = loop_figures()
@@ -94,6 +93,13 @@ def test_stray_unit_is_caught(key, index, value):
     reasons = blocks.implausible(figures)
     assert len(reasons) == 1
     assert reasons[0].startswith(f"{key}[{index}] = ")
+
+
+def test_a_unit_of_its_own_current_is_modelled_not_rejected():
+    figures = loop_figures()
+    figures["dac2_unit_ua"][3] *= 1.15
+    figures["dac1_delay_ps"][6] += 60
+    assert blocks.implausible(figures) == []
 
 
 def test_unit_delays_average_both_steps():
