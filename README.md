@@ -283,6 +283,20 @@ vntol 1e-5 and abstol 1e-11 with KLU and a largest step of 0.5 ns. At reltol
 integration a run stops when a comparator regenerates slowly (see
 `doc/failures.rst`).
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and the
+row or check it names must fail there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| ota2_miller_resistor | OTA2's Miller resistor drawn 1.2 um long for 12 um | ota2_pm at every corner (47.6 to 50.8 deg) |
+| dac2_segment_length | the second segment of DAC2 unit 3's P side one tenth as long | sfdr_uncal_tt, the model's SFDR before calibration at tt: 55.3 to 56.1 dB against 65 dB, while calibration finds the unit and sfdr_cal still reads 80.8 to 84.1 dB |
+| dac1_groups_exchanged (`signoff/int1.toml`) | the P sides of DAC1 units 4 and 2 drawn in each other's places, which DRC and LVS pass | the centroid test `tests/test_dac1_layout.py` (units 2 and 4 7.5 um off the centre) |
+
+The DAC2 figures come from `signoff sim signoff/ctdsm.toml model --corner tt
+--samples 3` on a copy of commit 366ea57 with the patch applied (2026-12-21).
+
 ## Simulation cost
 
 The transient benches run gear at reltol 3e-4 with vntol 1e-5 and abstol
