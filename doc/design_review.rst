@@ -396,13 +396,19 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - A tighter reference that runs, and chgtol 1e-13 only if it passes the
        check at tt and a slow corner.
-     - ``doc/convergence.rst``.
+     - ``doc/convergence.rst``: reltol 2e-4 runs loop200 at tt to its end and
+       serves as the reference. The comparisons with CI's setting at tt and
+       ss_cold reached the benches' time limits on a loaded machine and are
+       not finished, so chgtol 1e-13 is not taken.
    * - 37
      - The trim search ran its six AC runs on the slow solver.
      - low
      - KLU after each reset inside the trim loop; vntol and abstol ten times
        looser.
-     - ``benches/trim.inc``; CPU of each bench in ``doc/convergence.rst``.
+     - ``benches/trim.inc`` gives the same code and frequency byte for byte
+       and saves 101 s of CPU on each modulator deck (``doc/convergence.rst``).
+       loop200 and mod_tt run vntol 1e-5 and abstol 1e-11; the check of
+       identical decisions over 232 clocks did not finish.
 
 The reviewers also confirmed that the loop filter matches (1 - z^-1)^2 sample
 by sample, that the correction leaves exactly NTF E1, that reference power is
