@@ -22,8 +22,6 @@ vtrc trs_c vcm 0
 * Successive approximation from the top bit keeps the largest code whose
 * frequency lies above 1/(2 pi 7.876k 2.1p) = 9.623 MHz, then the nearer of it
 * and the next code is taken, so the code is found in six AC runs.
-* reset drops the solver choice, so KLU is set again after every reset. Sparse
-* would take twice the CPU for the same result.
 .control
 set num_threads=1
 set trim_code = 0
@@ -43,7 +41,6 @@ foreach trim_bit 8 4 2 1 0 -1
     alterparam trim_b2 = $&b2
     alterparam trim_b3 = $&b3
     reset
-    option klu
     ac lin 1 2e6 2e6
     let trs_fc = 2e6*abs(real(i(vtrr)))/abs(imag(i(vtrc)))
     let trs_miss = abs(ln(trs_fc/9.623e6))
@@ -78,7 +75,6 @@ alterparam trim_b1 = $&b1
 alterparam trim_b2 = $&b2
 alterparam trim_b3 = $&b3
 reset
-option klu
 print trim_code trim_fc_mhz
 destroy all
 .endc

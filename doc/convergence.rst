@@ -5,7 +5,7 @@ The transient benches of the whole modulator (loop200, mod_tt and
 mod_tt_1024) run gear integration with KLU, a largest step of 0.5 ns,
 reltol 3e-4, vntol 1e-5 and abstol 1e-11, with chgtol at its default of
 1e-14. The trim search that precedes them (``benches/trim.inc``) runs its six
-AC analyses under the configuration's reltol 1e-4, also with KLU. CI
+AC analyses under the configuration's reltol 1e-4 on the Sparse solver. CI
 simulates the drawn first-integrator core (ota1, capbank1, dac1) from its
 merged extraction, and every run below used that netlist.
 
@@ -20,9 +20,13 @@ Solver of the trim search
 -------------------------
 
 ``reset`` puts the circuit back on the Sparse solver, so an ``option klu``
-given before the search is lost at its first reset. The search sets KLU again
-after every reset, including the last one, so the loop-gain benches' own AC
-analyses also run on KLU.
+given before the search is lost at its first reset. Setting KLU again after
+every reset gave the runs below, but in the clean-clone CI run of commit
+366ea57 the operating point of ota1_loop's trim search at ss_hot failed on
+KLU (the DC search fell back on the transient op, which stopped with
+'timestep too small'), so the row ota1_ugf had no figure there. The search
+therefore runs on Sparse again, as in every earlier CI run, and the 101 s
+that KLU saved on each modulator deck are given up.
 
 .. list-table:: ota1_loop at tt, trim search on Sparse and on KLU
    :header-rows: 1

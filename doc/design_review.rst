@@ -405,10 +405,12 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - low
      - KLU after each reset inside the trim loop; vntol and abstol ten times
        looser.
-     - ``benches/trim.inc`` gives the same code and frequency byte for byte
-       and saves 101 s of CPU on each modulator deck (``doc/convergence.rst``).
-       loop200 and mod_tt run vntol 1e-5 and abstol 1e-11; the check of
-       identical decisions over 232 clocks did not finish.
+     - KLU in ``benches/trim.inc`` gave the same code and frequency byte for
+       byte and saved 101 s of CPU on each modulator deck, but its operating
+       point failed in ota1_loop at ss_hot in CI, so the search runs on Sparse
+       (``doc/convergence.rst``). loop200 and mod_tt run vntol 1e-5 and
+       abstol 1e-11; the check of identical decisions over 232 clocks did not
+       finish.
 
 The reviewers also confirmed that the loop filter matches (1 - z^-1)^2 sample
 by sample, that the correction leaves exactly NTF E1, that reference power is

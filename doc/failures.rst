@@ -382,3 +382,12 @@ loop200 stopped by the bench limit
   time after 2193 s of CPU at tt and 2101 s at ss_cold, with the machine
   loaded to about 12 runs on 8 cores, and no figure was written. The same limit would void
   a CI run on a busy machine, so loop200's limit is now 90 minutes.
+
+Trim search on KLU at ss_hot
+  With ``option klu`` set after every reset of the trim search, the
+  operating point of ota1_loop at ss_hot failed in the clean-clone CI run of
+  commit 366ea57: the DC search fell back on the transient op, which stopped
+  with 'timestep too small', the six AC runs were aborted and the row
+  ota1_ugf had no figure. The same search had given byte-identical codes on
+  KLU at tt and ss_cold. The search runs on the Sparse solver again, as in
+  every earlier CI run.

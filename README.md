@@ -300,8 +300,8 @@ The DAC2 figures come from `signoff sim signoff/ctdsm.toml model --corner tt
 ## Simulation cost
 
 The transient benches run gear at reltol 3e-4 with vntol 1e-5 and abstol
-1e-11, and the trim search of every bench runs on KLU
-(`doc/convergence.rst`). In the tolerance check of 2026-12-21 on the
+1e-11, and the trim search of every bench runs on the Sparse solver, since on
+KLU its operating point failed in ota1_loop at ss_hot (`doc/convergence.rst`). In the tolerance check of 2026-12-21 on the
 extracted core (commit fd51b41, up to five runs sharing 8 cores with other
 work), mod_tt took 5083 s of CPU at tt and 5453 s at ss_cold, 8.8 and 9.4 s a
 clock over its 578 clocks. loop200 with the CI setting reached its limit of
@@ -312,9 +312,9 @@ CI can finish no sooner than mod_tt, which starts first and runs on one
 core. It ran 69 minutes alone in the clean-clone run named above and 85
 minutes of CPU in the check, so CI is expected to take 70 to 90 minutes,
 depending on the load. The other sign-off runs, four loop200 corners among
-them, finish beside it on the remaining cores. KLU in the trim search saves
+them, finish beside it on the remaining cores. KLU in the trim search would save
 101 s of CPU in each run on the modulator deck (201 s on Sparse, 100 s on
-KLU), about 2 % of mod_tt, and 3 s in ota1_loop. The saving of the looser
+KLU), about 2 % of mod_tt, and 3 s in ota1_loop, but it is not used. The saving of the looser
 vntol and abstol was not measured here. Neither brings CI under 75 minutes,
 which needs mod_tt to run on an idle core or with fewer clocks.
 
