@@ -20,52 +20,52 @@ linearity.
 
 ## Results
 
-The figures below come from `signoff run signoff/ctdsm.toml -j 6` on commit
-3c578ee (2026-12-21, run by hand before CI). The drawn first integrator core
-(ota1, capbank1, dac1) is simulated from its C-only extraction in every row
-bench, with the parallel fingers that Magic writes one by one merged into m
-copies of one finger (`make pex`, `tools/merge_fingers.py`), which gives the
-same OTA1 loop as the fingers as drawn (563.17 MHz and 68.24 deg at tt either
-way); every other cell is simulated from its schematic with estimated wire
-loads. Each bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot,
-14 at ff_cold. The model rows give the worst of three mismatch samples, from
-`signoff sim signoff/ctdsm.toml model --samples 3` at tt (commit 68efc6c) and
-at ss_hot (commit dabb8a0), and swing_agreement from `signoff sim
-signoff/ctdsm.toml agree` at tt (commit 3702502), all on 2026-12-21 with the
-redrawn DAC1. At ss_cold and ff_cold the model's block simulations do not yet
-run with mismatch (below), so those columns are empty.
+The figures below come from `.ci/run` on a clean clone of commit 366ea57
+with an empty HOME (2026-12-21). The drawn first integrator core (ota1,
+capbank1, dac1, with DAC1 redrawn) is simulated from its C-only extraction
+in every row bench, with the parallel fingers that Magic writes one by one
+merged into m copies of one finger (`make pex`, `tools/merge_fingers.py`);
+every other cell is simulated from its schematic with estimated wire loads.
+Each transistor bench finds its own trim code: 5 at tt, 0 at ss_cold and
+ss_hot, 14 at ff_cold. In that run ota1_loop's trim search at ss_hot failed
+on the KLU solver and gave no figure; the ss_hot column of the OTA1 rows
+comes from `signoff sim signoff/ctdsm.toml ota1_loop --corner ss_hot` on
+commit 7ce4f22, whose search runs on Sparse again. The model rows give the
+worst of the mismatch samples that ran (three at tt and ff_cold, two at
+ss_hot, none at ss_cold, see below).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
-| ota1_ugf (MHz) | >= 400 | 563 | 682 | 484 | 654 | extracted core |
-| ota1_pm (deg) | >= 55 | 68.2 | 61.7 | 69.6 | 67.1 | extracted core |
+| ota1_ugf (MHz) | >= 400 | 553 | 668 | 474 | 643 | extracted core |
+| ota1_pm (deg) | >= 55 | 68.3 | 62.0 | 69.7 | 67.0 | extracted core |
 | ota1_gain (dB, stretch) | >= 50 | 48.8 | 48.2 | 46.2 | 51.0 | extracted core |
 | ota2_pm (deg) | >= 55 | 65.0 | 61.8 | 66.4 | 64.0 | schematic, extracted int1 as source |
-| cmfb1_pm (deg) | >= 50 | 64.2 | 70.3 | 68.6 | 59.5 | extracted core |
+| cmfb1_pm (deg) | >= 50 | 64.1 | 70.2 | 68.5 | 59.4 | extracted core |
 | cmfb2_pm (deg) | >= 50 | 67.8 | 70.5 | 72.5 | 62.9 | schematic, extracted int1 as source |
-| int1_swing (V) | <= 0.5 | 0.345 | 0.354 | 0.335 | 0.340 | extracted core in the modulator |
-| int2_swing (V) | <= 0.5 | 0.335 | 0.334 | 0.316 | 0.316 | extracted core in the modulator |
-| loop_function (dB) | >= 40 | 43.2 | 43.9 | 44.0 | 44.6 | extracted core in the modulator |
+| int1_swing (V) | <= 0.5 | 0.332 | 0.341 | 0.325 | 0.320 | extracted core in the modulator |
+| int2_swing (V) | <= 0.5 | 0.301 | 0.325 | 0.316 | 0.294 | extracted core in the modulator |
+| loop_function (dB) | >= 40 | 66.1 | 62.5 | 59.9 | 64.5 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
-| loop_tt (dB) | >= 56 | 59.9 | | | | extracted core in the modulator |
-| sndr (dB) | >= 56 | 62.2 | not run | 61.8 | not run | model |
-| sfdr_cal (dB) | >= 70 | 80.6 | not run | 76.8 | not run | model |
-| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.6 | not run | 76.8 | not run | model |
-| sfdr_uncal (dB, reported) | | 70.2 | not run | 70.3 | not run | model |
-| estimator | <= 0.1 | 0.101 | not run | 0.178 | not run | model |
-| sfdr_planted_cal (dB, own row) | >= 70 | 77.8 | not run | 74.9 | not run | model |
+| loop_tt (dB) | >= 56 | 61.8 | | | | extracted core in the modulator |
+| sndr (dB) | >= 56 | 62.2 | not run | 61.8 | 63.0 | model |
+| sfdr_cal (dB) | >= 70 | 80.6 | not run | 76.9 | 82.5 | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.6 | not run | 76.9 | 82.5 | model |
+| sfdr_uncal (dB, reported) | | 70.2 | not run | 76.8 | 70.7 | model |
+| estimator | <= 0.1 | 0.101 | not run | 0.178 | 0.068 | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.8 | not run | 74.9 | 79.2 | model |
 | sfdr_uncal_tt (dB, own row) | >= 65 | 70.2 | | | | model |
-| swing_agreement (%) | <= 10 | 3.5 | not run | not run | not run | model and extracted core in the modulator |
+| swing_agreement (%) | <= 10 | 2.70 | 0.78 | not run | 6.47 | model and extracted core in the modulator |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
-The whole run took 80 minutes (216 minutes of CPU) on 8 cores that it shared
-with other runs; mod_tt alone took 69 minutes (59.9 dB, against 61.1 dB on
-the schematic of every cell in CI on commit 1df6bdf). `.ci/run` on a clean
-clone of commit 6a54918 with an empty HOME ended with both configurations
-SIGNOFF OPEN (only pending rows open), loop_tt again 59.9 dB, in 69 minutes
-on 8 cores, over the hour aimed for: mod_tt alone runs about an hour on one
-core, and ngspice's rusage on a 400 ns cut of its deck put 90 % of the time
-in evaluating the devices.
+That CI run took 94 minutes on 8 cores, with mod_tt (61.8 dB, 85 minutes of CPU) the
+longest single run, and it ended red: both configurations read SIGNOFF FAIL,
+because ota1_loop's trim search failed at ss_hot on the KLU solver, which
+left ota1_ugf without a figure in `signoff/ctdsm.toml` and its schematic item
+in `signoff/int1.toml`. Commit 7ce4f22 puts the search back on Sparse.
+`signoff run signoff/int1.toml` on a clean clone of 7ce4f22 then ended
+SIGNOFF OPEN (only pending rows open), and ota1_loop at ss_hot gave the
+figures above; the whole CI was not run again on it. The model bench took 282 to 414 s of CPU a run, over the
+300 s aimed for, most of it in the block simulations (`doc/model.rst`).
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
@@ -74,29 +74,29 @@ virtual-ground buses and grounded strips), ota1_ugf on the extracted core
 reads 474 MHz at ss_hot to 668 MHz at ss_cold (553 MHz and 68.3 deg at tt,
 `signoff run signoff/int1.toml -j 2` on commit 6ae4fba, 2026-12-21), about 2 %
 under the 484 to 682 MHz of the first drawing. The row stays pending there
-because the loop load (int2 and the bias cell) is not drawn. The modulator
-rows in the table above were not run again on the redrawn DAC1.
+because the loop load (int2 and the bias cell) is not drawn.
 
 The model (`doc/model.rst`) takes every parameter from block simulations of
 the same corner and sample, chooses the trim code from a -20 dBFS capture at
-TRIM 15 (code 6 at tt, 0 or 1 at ss_hot), estimates both DACs from a
+TRIM 15 (6 or 7 at tt, 0 or 1 at ss_hot, 15 at ff_cold), estimates both DACs from a
 2^21-clock two-tone capture and reads the -6 dBFS tone at 1 MHz before and
 after correction over 2^18 clocks. With the estimator's planted sets (every
 DAC1 unit at least 0.5 %, every DAC2 unit at least 3 %) the SFDR reads 53 to
-59 dB before calibration and 74.9 to 83.5 dB after it. The estimator row is
+59 dB before calibration and 74.9 to 84.5 dB after it. The estimator row is
 missed at tt by one sample (0.101) and at ss_hot (0.178, DAC1's outer unit 6), and its tries
-are recorded in `doc/failures.rst`. At the slow corners the DC searches of
-the OTA and virtual-ground decks fall back on ngspice's transient op with
-some mismatch samples, and the block driver rejects those runs rather than
-give the model a wrong operating point, so the model rows stand in
-`signoff/pending` until those decks hold their operating point another way.
-In the agreement bench the model's int1 peak moves by 11.7 % between 20 noise
-seeds (0.343 V on average against 0.332 V on transistors at tt).
+are recorded in `doc/failures.rst`. At ss_cold (all three samples)
+and ss_hot (sample 2) the DC search of the OTA deck falls back on ngspice's
+transient op or a comparator leaves its search window, and the block driver
+rejects those runs rather than give the model a wrong operating point, so
+the model rows stand in `signoff/pending` until those decks hold their
+operating point another way. In the agreement bench the model's int1 peak
+moves by 11.7 % between 20 noise seeds at tt (0.343 V on average against
+0.332 V on transistors, in the run of commit 3702502).
 
 loop_function reads a 192-clock record by a sine fit, which spreads by more
 than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
-phases), so its 43.2 to 44.6 dB say that the loop works and little more
-(44.3 to 62.1 dB with the schematic of every cell, in CI on commit 1df6bdf).
+phases), so its 59.9 to 66.1 dB say that the loop works and little more
+(43.2 to 44.6 dB in the run of commit 3c578ee, whose decisions differ).
 loop_tt is
 read through a lowpass that reads 0.86 dB low on average with a spread of
 1.86 dB on records of the loop model (`tests/test_shaped_sndr.py`). The
@@ -295,7 +295,8 @@ row or check it names must fail there.
 | dac1_groups_exchanged (`signoff/int1.toml`) | the P sides of DAC1 units 4 and 2 drawn in each other's places, which DRC and LVS pass | the centroid test `tests/test_dac1_layout.py` (units 2 and 4 7.5 um off the centre) |
 
 The DAC2 figures come from `signoff sim signoff/ctdsm.toml model --corner tt
---samples 3` on a copy of commit 366ea57 with the patch applied (2026-12-21).
+--samples 3` on a copy of commit 366ea57 with the patch applied (2026-12-21),
+and all three faults were caught in the CI run named under Results.
 
 ## Simulation cost
 
