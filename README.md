@@ -310,9 +310,13 @@ clock over its 578 clocks. loop200 with the CI setting reached its limit of
 reference at reltol 2e-4 ran its 232 clocks at tt in 2352 s, 10.1 s a clock.
 
 CI can finish no sooner than mod_tt, which starts first and runs on one
-core. It ran 69 minutes alone in the clean-clone run named above and 85
-minutes of CPU in the check, so CI is expected to take 70 to 90 minutes,
-depending on the load. The other sign-off runs, four loop200 corners among
+core. In the clean-clone CI run named under Results it took 85 minutes of
+CPU, and the whole run took 94 minutes on 8 cores, the modulator's sign-off
+on seven of them and the drawn core's on one; the model bench (15 runs of
+282 to 414 s) and the agreement bench (loop200 again at each corner, about
+40 minutes of CPU where it runs) are what this landing added. That is over
+the 75 minutes aimed for, and on a machine of 2 cores it would not finish
+in CI's 120 minutes. The other sign-off runs, four loop200 corners among
 them, finish beside it on the remaining cores. KLU in the trim search would save
 101 s of CPU in each run on the modulator deck (201 s on Sparse, 100 s on
 KLU), about 2 % of mod_tt, and 3 s in ota1_loop, but it is not used. The saving of the looser
