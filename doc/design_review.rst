@@ -315,9 +315,9 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - ``model/trim.py`` matches the capture against the model's own captures
        at the same level over RC, DAC delay and threshold gain.
      - ``tests/test_trim.py`` at both RC extremes, 45 % and 55 % duty and
-       threshold gains of 0.93 and 1.06: within one code of the best in 9 of
-       10 cases. The case of nominal RC at 45 % duty chooses two codes low and
-       stays in as a listed miss.
+       threshold gains of 0.93 and 1.06: within one code of the best in 10 of
+       11 cases. The case of RC 0.80 with a threshold gain of 1.06 chooses two
+       codes high and stays in as a listed miss.
    * - 26
      - Truncating ETF2's impulse response in logic loses its zero at DC.
      - medium

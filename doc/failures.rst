@@ -319,8 +319,8 @@ Trim chooser two codes slow at ss_hot
   0.0127 at 1.0 and 0.54, 0.0148 at 0.9 and 0.59, with RC 1.44, 1.50 and
   1.56), and a bit of noise picks the wrong end of it. RC is now the mean
   over the cells, weighted by the misfit and by priors on gain (0.97 +- 0.08)
-  and delay (0.56 +- 0.04). ss_hot then reads code 0 in five captures of six
-  and code 1 in the sixth, tt code 6 in five of six and 7 in one. In
+  and delay (0.56 +- 0.04). ss_hot then reads code 0 in four captures of six
+  and code 1 in the other two, tt code 6 in five of six and 7 in one. In
   ``tests/test_trim.py`` the case of RC 0.80 with a threshold gain of 1.06
   still chooses two codes high and stays in as a listed miss.
 
@@ -391,3 +391,11 @@ Trim search on KLU at ss_hot
   ota1_ugf had no figure. The same search had given byte-identical codes on
   KLU at tt and ss_cold. The search runs on the Sparse solver again, as in
   every earlier CI run.
+
+Model tones at the design's input scale
+  The model bench and the agreement bench set every tone in nominal units
+  (7 units at 0 dBFS), while Rin's measured current against the DAC1 unit
+  gives 8.99 units a volt at tt, not 8.75, so the model's -6 dBFS tone was
+  2.7 % smaller than the 0.4 V that loop200 applies, and only the noise took
+  the measured scale. The loop now carries the measured scale and applies it
+  to every tone.

@@ -64,7 +64,8 @@ from ``.noise``.
    * - cubic
      - each OTA's DC transfer in its loop's resistive feedback
    * - input scale
-     - Rin's current per volt against the mean DAC1 unit
+     - Rin's current per volt against the mean DAC1 unit, applied to the
+       input tones and to the noise
 
 Calibration
 -----------
@@ -107,8 +108,7 @@ Recovery sweep
 three mismatch samples each, then ``python3 -m model.sweep`` on them. For
 every capture length, tone pair and offset of the DAC delay it plants each
 sample's set on its own units, takes the two-tone capture, and reports the
-row's own statistic: the worst of the 14 units over every sample. It costs
-about 8 s of CPU a sample at 2^22 clocks.
+row's own statistic: the worst of the 14 units over every sample.
 
 The make target has not been run whole, because the block simulations stop
 at ss_cold with mismatch (Block simulations, below). The run recorded here

@@ -84,7 +84,8 @@ def loop_from_blocks(blocks, code, duty=0.5, error1=None, error2=None):
         wcl2=2 * np.pi * blocks["ota2_ugf_mhz"] * 1e6 * clock_s * FEEDBACK2,
         cubic1=cubic1, cubic2=cubic2,
         jitter=JITTER_S / clock_s,
-        noise_hz=noise_hz, noise_units=noise_units)
+        noise_hz=noise_hz, noise_units=noise_units,
+        input_scale=per_volt * modulator.INPUT_VOLTS)
 
 
 def correct(run, outer, inner, loop):

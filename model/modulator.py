@@ -66,6 +66,7 @@ class Loop:
     jitter: float = 0.0        # rms of the DAC edges, in T
     noise_hz: np.ndarray = None
     noise_units: np.ndarray = None   # input-referred density, units/rtHz
+    input_scale: float = 1.0   # input units a nominal unit gives (Rin against the DAC1 unit)
 
     def copy(self, **changes):
         values = {name: getattr(self, name) for name in self.__dataclass_fields__}
@@ -232,7 +233,8 @@ def noise_samples(loop, clocks, rng):
 
 
 def simulate(loop, clocks, tones=(), seed=1, peak_from=0, states=False):
-    """Run the loop from reset; tones are (amplitude in units, hz, phase) each."""
+    """Run the loop from reset; tones are (amplitude, hz, phase) each, the
+    amplitude in nominal units (7 is 0 dBFS, 0.8 V peak differential)."""
     if clocks < 1:
         raise ValueError("run at least one clock")
     per_clock = [hz / CLOCK_HZ for _, hz, _ in tones]
@@ -240,8 +242,8 @@ def simulate(loop, clocks, tones=(), seed=1, peak_from=0, states=False):
     size = cut.transition.shape[1]
     state = np.zeros(size)
     for k, (amplitude, _, phase) in enumerate(tones):
-        state[4 + 2 * k] = amplitude * np.sin(phase)
-        state[5 + 2 * k] = amplitude * np.cos(phase)
+        state[4 + 2 * k] = loop.input_scale * amplitude * np.sin(phase)
+        state[5 + 2 * k] = loop.input_scale * amplitude * np.cos(phase)
     rng = np.random.default_rng([seed, 1])
     noise = noise_samples(loop, clocks, rng)
     jitter = rng.standard_normal(clocks) * loop.jitter if loop.jitter > 0 else np.zeros(clocks)

@@ -32,7 +32,10 @@ on the KLU solver and gave no figure; the ss_hot column of the OTA1 rows
 comes from `signoff sim signoff/ctdsm.toml ota1_loop --corner ss_hot` on
 commit 7ce4f22, whose search runs on Sparse again. The model rows give the
 worst of the mismatch samples that ran (three at tt and ff_cold, two at
-ss_hot, none at ss_cold, see below).
+ss_hot, none at ss_cold, see below). They were made before the model applied the
+measured input scale to its tones (Design failures); on the later commit
+that does, tt sample 2 reads sndr 63.1 dB, sfdr_cal 82.1 dB and the
+estimator 0.085 from its block run of commit 346f935's decks.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -290,7 +293,7 @@ row or check it names must fail there.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| ota2_miller_resistor | OTA2's Miller resistor drawn 1.2 um long for 12 um | ota2_pm at every corner (47.6 to 50.8 deg) |
+| ota2_miller_resistor | OTA2's Miller resistor drawn 1.2 um long for 12 um | ota2_pm at every corner |
 | dac2_segment_length | the second segment of DAC2 unit 3's P side one tenth as long | sfdr_uncal_tt, the model's SFDR before calibration at tt: 55.3 to 56.1 dB against 65 dB, while calibration finds the unit and sfdr_cal still reads 80.8 to 84.1 dB |
 | dac1_groups_exchanged (`signoff/int1.toml`) | the P sides of DAC1 units 4 and 2 drawn in each other's places, which DRC and LVS pass | the centroid test `tests/test_dac1_layout.py` (units 2 and 4 7.5 um off the centre) |
 
