@@ -399,3 +399,12 @@ Model tones at the design's input scale
   2.7 % smaller than the 0.4 V that loop200 applies, and only the noise took
   the measured scale. The loop now carries the measured scale and applies it
   to every tone.
+
+loop200 of the agreement bench stopped at ff_cold
+  In a run of the agreement bench by hand (commit 3702502), its transistor
+  loop200 at ff_cold stopped at 184 ns with 'timestep too small' on node
+  trim0, although the loop200 row bench runs there. That deck still had the
+  earlier transient options (vntol and abstol at their defaults). With
+  vntol 1e-5 and abstol 1e-11 the same bench ran its 232 clocks at ff_cold in
+  the CI run of commit 366ea57 (agreement 6.47 %). The cause of the first stop
+  was not found.
