@@ -1,6 +1,8 @@
 model_cmp: thresholds of the seven comparators on their ladder, driven through int2's output impedance, by bisection
 .include $ROOT/spice/quant.sp
 .param cm=0.6 rout=350 cout=0.45p
+* the common mode, for the search window below
+.csparam cm_v={cm}
 .param c0=-0.225 c1=-0.15 c2=-0.075 c3=0 c4=0.075 c5=0.15 c6=0.225
 
 vvdd vdd_s 0 {vdd}
@@ -62,13 +64,16 @@ set num_threads=1
 option klu
 let nominal = -0.225 + 0.075*vector(7)
 
-* Six halvings of 48 mV about each threshold: the centre is 0.95 of the tap
-* voltage, because the bank reads 5 % small on the loop's clock buffer at
-* int2's output common mode (tt).
-let centre = 0.95*nominal
-let low = centre - 0.024
-let high = centre + 0.024
-repeat 6
+* Seven halvings of 96 mV about each threshold. The centre is 0.95 of the
+* tap voltage, because the bank reads 5 % small on the loop's clock buffer at
+* a common mode of 0.6 V (tt), less 0.38 % for each mV that int2's output
+* common mode lies above 0.6 V. The window covers the 0.93 to 1.06 that the
+* corners scale the thresholds by and some 5 sigma of each comparator's
+* offset; a window of 48 mV left comparator 0 outside it at ss_cold.
+let centre = 0.95*(1 - 3.8*(cm_v - 0.6))*nominal
+let low = centre - 0.048
+let high = centre + 0.048
+repeat 7
   let middle = (low + high)/2
   let k = 0
   repeat 7
@@ -98,7 +103,7 @@ let threshold = (low + high)/2*1e3
 let k = 0
 repeat 7
   let value = threshold[k]
-  if abs(threshold[k] - centre[k]*1e3) > 23.5
+  if abs(threshold[k] - centre[k]*1e3) > 47.5
     echo "threshold $&k is at the edge of the search"
     let value = 1e9
   end

@@ -82,38 +82,45 @@ rq4 q4 lo 500
 rq5 q5 lo 500
 rq6 q6 lo 500
 
-* The operating point is held by 1 MH from each output to the opposite input,
-* open above a few Hz. A resistor large enough not to load the outputs would
-* multiply the input offset of a mismatch sample by some hundred.
-lf1p o1n g1p 1e6
-lf1n o1p g1n 1e6
-lf2p o2n g2p 1e6
-lf2n o2p g2n 1e6
+* The operating point is held in its differential mode only, by a
+* transconductance of 0.1 mS from each OTA's differential output back into
+* its inputs, with the sign of the integrator's feedback. Its loop gain of
+* some hundreds keeps each output difference within a few mV while the
+* inputs take the OTA's own offset; the common mode is left to the OTA's
+* CMFB as in the loop. The hold senses without loading the outputs and only
+* moves the input voltages, so the gain read below, output over input at the
+* OTA's own pins, is the OTA's under its load. Earlier holds failed their DC
+* search with mismatch: 1 MH from each output to the opposite input, which
+* also tied the input common mode to the output's (ss_cold), and an
+* integrating hold, whose node ran away (tt sample 3).
+gh1p g1p 0 o1p o1n 0.1m
+gh1n g1n 0 o1p o1n -0.1m
+gh2p g2p 0 o2p o2n 0.1m
+gh2n g2n 0 o2p o2n -0.1m
 
-* a start at the loop's common mode; without it source stepping failed on
-* mismatch sample 1 at ss_cold
-.nodeset v(o1p)=0.6 v(o1n)=0.6 v(g1p)=0.6 v(g1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(g2p)=0.6 v(g2n)=0.6
+* No .nodeset: a start at 0.6 V on every OTA pin sent the DC search of two
+* of three mismatch samples at ss_cold to the transient op, and without it
+* ten samples over the four corners converged.
 
 .option rshunt=1e12
 
 .control
 set num_threads=1
-* No KLU: with it the DC search at ss_cold and ff_cold falls back on the
-* transient op, which stops long before 1 MH settles and leaves the outputs
-* at the rails.
+* Sparse, not KLU: with KLU the DC search at ss_cold and ss_hot with
+* mismatch fell back on the transient op.
 op
 let out1_cm = (v(o1p) + v(o1n))/2
 let out1_dm = v(o1p) - v(o1n)
-let hold1_v = max(abs(v(o1n) - v(g1p)), abs(v(o1p) - v(g1n)))
+let offset1 = (v(g1p) - v(g1n))*1e3
 let out2_cm = (v(o2p) + v(o2n))/2
 let out2_dm = v(o2p) - v(o2n)
-let hold2_v = max(abs(v(o2n) - v(g2p)), abs(v(o2p) - v(g2n)))
+let offset2 = (v(g2p) - v(g2n))*1e3
 echo "ota1_out_cm_v = $&out1_cm"
 echo "ota1_out_dm_v = $&out1_dm"
-echo "ota1_hold_v = $&hold1_v"
+echo "ota1_offset_mv = $&offset1"
 echo "ota2_out_cm_v = $&out2_cm"
 echo "ota2_out_dm_v = $&out2_dm"
-echo "ota2_hold_v = $&hold2_v"
+echo "ota2_offset_mv = $&offset2"
 ac dec 10 1e3 1e10
 let gain1 = (v(o1p) - v(o1n))/(v(g1p) - v(g1n))
 let gain2 = (v(o2p) - v(o2n))/(v(g2p) - v(g2n))

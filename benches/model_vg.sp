@@ -76,7 +76,10 @@ xrgon o2n hold 0 rhigh w=0.5e-6 l=62.9e-6 m=1 b=0
 .control
 set num_threads=1
 option klu
-dc vsweep -0.6 0.6 0.02
+* Each half of the sweep starts from the balanced point, whose operating
+* point is found most easily; a sweep that began at -0.6 V failed its first
+* DC search at ss_hot.
+dc vsweep 0 0.6 0.02
 let vout1 = v(o1p) - v(o1n)
 let verr1 = v(g1p) - v(g1n)
 let vout2 = v(o2p) - v(o2n)
@@ -85,6 +88,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_vg.dat vout1 verr1 vout2 verr2
 let points = length(vout1)
+set upper = "$&points"
+dc vsweep -0.02 -0.6 -0.02
+let vout1 = v(o1p) - v(o1n)
+let verr1 = v(g1p) - v(g1n)
+let vout2 = v(o2p) - v(o2n)
+let verr2 = v(g2p) - v(g2n)
+unset wr_vecnames
+set appendwrite
+wrdata model_vg.dat vout1 verr1 vout2 verr2
+let points = $upper + length(vout1)
 echo "vg_points = $&points"
 .endc
 .end

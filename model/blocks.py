@@ -40,7 +40,7 @@ EXPECTED = {
     + ["dac1_code1_ua", "dac2_code1_ua", "rin_ua_per_v", "r21_ohm"],
     "model_int2": ["int2_cm_v", "int2_dm_v", "int1_cm_v", "int1_dm_v"],
     "model_ota": ["ota_ac_points"] + [f"{ota}_{figure}" for ota in ("ota1", "ota2")
-                                      for figure in ("out_cm_v", "out_dm_v", "hold_v")],
+                                      for figure in ("out_cm_v", "out_dm_v", "offset_mv")],
     "model_vg": ["vg_points"],
     "model_noise": ["noise_check_ratio", "noise_points"],
     "model_cmp": indexed("thresholds_mv", UNITS),
@@ -302,7 +302,7 @@ def implausible(blocks):
     for ota in ("ota1", "ota2"):
         outside(f"{ota}_out_cm_v", blocks[f"{ota}_out_cm_v"], 0.5, 0.7)
         outside(f"{ota}_out_dm_v", blocks[f"{ota}_out_dm_v"], -0.02, 0.02)
-        outside(f"{ota}_hold_v", blocks[f"{ota}_hold_v"], 0, 1e-3)
+        outside(f"{ota}_offset_mv", blocks[f"{ota}_offset_mv"], -30, 30)
         outside(f"{ota}_a0", blocks[f"{ota}_a0"], 20, 1e4)
         outside(f"{ota}_gbw_mhz", blocks[f"{ota}_gbw_mhz"], 50, 5e3)
         outside(f"{ota}_ugf_mhz", blocks[f"{ota}_ugf_mhz"], 50, 5e3)

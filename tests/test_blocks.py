@@ -54,9 +54,9 @@ def test_short_table_raises(tmp_path):
 
 def loop_figures():
     figures = {
-        "ota1_out_cm_v": 0.626, "ota1_out_dm_v": 1e-6, "ota1_hold_v": 0.0,
+        "ota1_out_cm_v": 0.626, "ota1_out_dm_v": 1e-14, "ota1_offset_mv": -0.4,
         "ota1_a0": 176.4, "ota1_gbw_mhz": 615.0, "ota1_ugf_mhz": 434.0,
-        "ota2_out_cm_v": 0.615, "ota2_out_dm_v": -1e-6, "ota2_hold_v": 0.0,
+        "ota2_out_cm_v": 0.615, "ota2_out_dm_v": -1e-14, "ota2_offset_mv": 0.53,
         "ota2_a0": 230.4, "ota2_gbw_mhz": 427.0, "ota2_ugf_mhz": 636.0,
         "int2_cm_v": 0.615, "noise_check_ratio": 1.0,
         "thresholds_mv": [-197.8, -130.7, -62.8, -5.8, 61.7, 129.6, 200.4],
@@ -73,14 +73,25 @@ def test_loop_figures_pass():
 
 
 def test_transient_operating_point_is_caught():
-    # model_ota at ss_cold when its DC search fell back on the transient op
+    # model_ota with KLU at ss_cold, mismatch sample 1, when its DC search fell
+    # back on the transient op: the differential hold had not settled
     figures = loop_figures()
-    figures.update(ota1_out_dm_v=-0.858, ota1_hold_v=0.435, ota1_a0=5.87, ota2_a0=353.3,
-                   ota2_gbw_mhz=6.17, ota2_ugf_mhz=6.18)
+    figures.update(ota1_out_cm_v=0.542, ota1_out_dm_v=-1.051, ota1_offset_mv=-11116.9,
+                   ota2_out_cm_v=0.536, ota2_out_dm_v=1.071, ota2_offset_mv=2034.4)
     reasons = " ".join(blocks.implausible(figures))
-    for key in ("ota1_out_dm_v", "ota1_hold_v", "ota1_a0", "ota2_gbw_mhz", "ota2_ugf_mhz"):
+    for key in ("ota1_out_dm_v", "ota1_offset_mv", "ota2_out_dm_v", "ota2_offset_mv"):
         assert key in reasons
-    assert "ota2_a0" not in reasons
+    assert "ota1_out_cm_v" not in reasons
+
+
+def test_collapsed_gain_is_caught():
+    # the same sample on the earlier hold (1 MH from each output to the
+    # opposite input), whose transient op read OTA1 as a gain of 5.87
+    figures = loop_figures()
+    figures.update(ota1_a0=5.87, ota2_gbw_mhz=6.17, ota2_ugf_mhz=6.18)
+    reasons = " ".join(blocks.implausible(figures))
+    for key in ("ota1_a0", "ota2_gbw_mhz", "ota2_ugf_mhz"):
+        assert key in reasons
 
 
 @pytest.mark.parametrize("key, index, value", [
