@@ -106,7 +106,7 @@ recovery-sweep: setup netlist layout pex
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) model_blocks --corner $$corner --samples 3 -j $(JOBS) --out build/blocks/$$corner || exit 1; \
 	done
-	$(PYTHON) -m model.sweep build/blocks/*/spec/model_blocks/*_sample_*/blocks.json | tee build/recovery_sweep.txt
+	$(PYTHON) -m model.sweep build/blocks/*/spec/model_blocks/*_sample_*/blocks.json -j $(JOBS) | tee build/recovery_sweep.txt
 
 # each block's shortest bench at the crossed corners, recorded in doc/corners.rst
 CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 capbank_ac dac_units dac_step cmp_resolve \

@@ -29,6 +29,8 @@ CAPTURE_TONES_HZ = (3.2e6, 3.6e6)
 CAPTURE_DBFS = -10.0
 CAPTURE_CLOCKS = 1 << 21
 VOID_HZ = 60e3
+# model captures over which the estimator's bias is measured
+BIAS_CAPTURES = 8
 JITTER_S = 3e-12
 PLANTED_FLOOR1 = 0.005
 PLANTED_FLOOR2 = 0.03
@@ -123,7 +125,8 @@ def tone_figures(spectrum):
 def calibrate(loop, ideal, clocks, seed):
     """Estimate from a two-tone capture; the estimator knows only the ideal units."""
     capture = capture_run(loop, clocks, seed)
-    outer, inner = estimator.estimate(capture.bits(), CAPTURE_TONES_HZ, ideal, void_hz=VOID_HZ)
+    outer, inner = estimator.debiased(capture.bits(), CAPTURE_TONES_HZ, ideal, CAPTURE_DBFS,
+                                      void_hz=VOID_HZ, captures=BIAS_CAPTURES, seed=seed)
     return outer, inner, capture
 
 

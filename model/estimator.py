@@ -73,6 +73,32 @@ def estimate(bits, tones_hz, loop, void_hz=60e3, whiten=True):
     return basis @ theta[: UNITS - 1], basis @ theta[UNITS - 1:]
 
 
+def debiased(bits, tones_hz, loop, level_dbfs, void_hz=60e3, captures=4, seed=0):
+    """d1 and r of every unit, with the estimator's own bias taken out.
+
+    The least-squares solve is biased, because the quantization error is
+    correlated with the unit bits, and the bias grows with the loop's excess
+    delay.  The loop model is run with the first estimate as its unit errors,
+    on the same tones and length with other tone phases and noise, and the
+    mean amount by which the estimator misreads those known errors is taken
+    off the first estimate."""
+    bits = np.asarray(bits, float)
+    outer, inner = estimate(bits, tones_hz, loop, void_hz)
+    amplitude = UNITS * 10 ** (level_dbfs / 20)
+    guess = loop.copy(error1=outer, error2=outer + inner)
+    rng = np.random.default_rng([seed, 23])
+    miss_outer = np.zeros(UNITS)
+    miss_inner = np.zeros(UNITS)
+    for index in range(captures):
+        phases = rng.uniform(0, 2 * np.pi, len(tones_hz))
+        tones = [(amplitude, hz, phase) for hz, phase in zip(tones_hz, phases)]
+        run = modulator.simulate(guess, bits.shape[1], tones=tones, seed=int(rng.integers(1 << 30)))
+        model_outer, model_inner = estimate(run.bits(), tones_hz, loop, void_hz)
+        miss_outer += (model_outer - outer) / captures
+        miss_inner += (model_inner - inner) / captures
+    return outer - miss_outer, inner - miss_inner
+
+
 def error_ratio(estimated, known):
     """Worst |estimate - known| / |known| over the units, both zero-mean."""
     known = np.asarray(known, float) - np.mean(known)
@@ -158,6 +184,10 @@ def main(argv=None):
     parser.add_argument("--rc", type=float, default=1.0, help="RC of both integrators over nominal")
     parser.add_argument("--delay", type=float, default=0.54, help="DAC delay in clocks")
     parser.add_argument("--void-hz", type=float, default=60e3)
+    parser.add_argument("--level-dbfs", type=float, default=-10.0, help="level of each tone")
+    parser.add_argument("--bias-captures", type=int, default=0,
+                        help="model captures of the loop given by --rc and --delay that measure "
+                             "the estimator's bias; only as good as that loop, so none by default")
     args = parser.parse_args(argv)
     try:
         clock_hz, tones_hz, codes = read_capture(args.capture)
@@ -172,7 +202,11 @@ def main(argv=None):
                           delay2=np.full(UNITS, args.delay), gain1=trim.OTA1_GAIN, gain2=trim.OTA2_GAIN,
                           wcl1=trim.OTA1_POLE, wcl2=trim.OTA2_POLE)
     try:
-        outer, inner = estimate(bits_of(codes), tones_hz, loop, void_hz=args.void_hz)
+        if args.bias_captures > 0:
+            outer, inner = debiased(bits_of(codes), tones_hz, loop, args.level_dbfs,
+                                    void_hz=args.void_hz, captures=args.bias_captures)
+        else:
+            outer, inner = estimate(bits_of(codes), tones_hz, loop, void_hz=args.void_hz)
     except ValueError as error:
         print(f"model.estimator: {args.capture}: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ size is taken over every sample, as the estimator row takes it.
 
 import argparse
 import json
+import multiprocessing
 import sys
 import time
 
@@ -21,6 +22,8 @@ TONE_PAIRS = ((3.2e6, 3.6e6), (3.0e6, 3.8e6), (3.4e6, 3.8e6))
 
 
 def recovery(blocks, sample, clocks, tones, delay_offset, library):
+    """Worst DAC1 and DAC2 ratios of one sample, and the CPU seconds they took."""
+    started = time.process_time()
     reset = bench.loop_from_blocks(blocks, trim.RESET_CODE)
     code = trim.choose(trim.capture(reset, seed=100 + sample), library).code
     loop = bench.loop_from_blocks(blocks, code)
@@ -34,8 +37,10 @@ def recovery(blocks, sample, clocks, tones, delay_offset, library):
     run = modulator.simulate(planted, clocks, tones=[(amplitude, tones[0], 0.0), (amplitude, tones[1], 1.0)],
                              seed=400 + sample)
     ideal = planted.copy(error1=np.zeros(modulator.UNITS), error2=np.zeros(modulator.UNITS))
-    outer, inner = estimator.estimate(run.bits(), tones, ideal, void_hz=bench.VOID_HZ)
-    return estimator.error_ratio(outer, known1), estimator.error_ratio(outer + inner, known2)
+    outer, inner = estimator.debiased(run.bits(), tones, ideal, bench.CAPTURE_DBFS, void_hz=bench.VOID_HZ,
+                                      captures=bench.BIAS_CAPTURES, seed=400 + sample)
+    return (estimator.error_ratio(outer, known1), estimator.error_ratio(outer + inner, known2),
+            time.process_time() - started)
 
 
 def main(argv=None):
@@ -43,6 +48,7 @@ def main(argv=None):
     parser.add_argument("blocks", nargs="+")
     parser.add_argument("--lengths", type=int, nargs="+", default=[20, 21, 22])
     parser.add_argument("--delay-offsets", type=float, nargs="+", default=[0.0, 0.05])
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="processes, one sample each")
     args = parser.parse_args(argv)
     started = time.process_time()
     samples = []
@@ -51,18 +57,22 @@ def main(argv=None):
             blocks = json.load(handle)
         samples.append((path, blocks, int(blocks.get("seed") or 0)))
     library = trim.build_library()
+    cases = [(length, tones, offset) for length in args.lengths for tones in TONE_PAIRS
+             for offset in args.delay_offsets]
+    jobs = [(blocks, sample, 1 << length, tones, offset, library)
+            for length, tones, offset in cases for _, blocks, sample in samples]
+    with multiprocessing.Pool(args.jobs) as pool:
+        results = pool.starmap(recovery, jobs)
+    cpu = sum(seconds for _, _, seconds in results)
     print("log2_clocks tones_mhz delay_offset worst_dac1 worst_dac2 worst failing_samples")
-    for length in args.lengths:
-        for tones in TONE_PAIRS:
-            for offset in args.delay_offsets:
-                ratios = [recovery(blocks, sample, 1 << length, tones, offset, library)
-                          for _, blocks, sample in samples]
-                worst1 = max(r[0] for r in ratios)
-                worst2 = max(r[1] for r in ratios)
-                failing = sum(max(r) > 0.1 for r in ratios)
-                print(f"{length} {tones[0] / 1e6:.1f}/{tones[1] / 1e6:.1f} {offset:.2f} "
-                      f"{worst1:.3f} {worst2:.3f} {max(worst1, worst2):.3f} {failing}/{len(ratios)}", flush=True)
-    print(f"cpu_s = {time.process_time() - started:.0f}")
+    for index, (length, tones, offset) in enumerate(cases):
+        ratios = results[index * len(samples):(index + 1) * len(samples)]
+        worst1 = max(r[0] for r in ratios)
+        worst2 = max(r[1] for r in ratios)
+        failing = sum(max(r[0], r[1]) > 0.1 for r in ratios)
+        print(f"{length} {tones[0] / 1e6:.1f}/{tones[1] / 1e6:.1f} {offset:.2f} "
+              f"{worst1:.3f} {worst2:.3f} {max(worst1, worst2):.3f} {failing}/{len(ratios)}", flush=True)
+    print(f"cpu_s = {time.process_time() - started + cpu:.0f}")
     return 0
 
 

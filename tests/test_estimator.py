@@ -119,3 +119,33 @@ def test_damaged_captures_fail_and_write_nothing(tmp_path, good_capture, damage,
 def test_missing_capture_fails(tmp_path):
     assert estimator.main([str(tmp_path / "none.txt"), "--out", str(tmp_path / "tables")]) == 1
     assert not (tmp_path / "tables").exists()
+
+
+def test_debiasing_takes_out_what_offsets_and_distortion_put_on_the_units():
+    # a slow-corner loop: comparator thresholds with their offsets and the
+    # integrators' cubic error as the block runs read them at ss_hot, where the
+    # plain solve reads them as unit errors
+    rng = np.random.default_rng(21)
+    outer, inner = planted(rng, 0.005), planted(rng, 0.03)
+    loop = modulator.Loop(delay1=np.full(7, 0.565), delay2=np.full(7, 0.568), error1=outer, error2=inner,
+                          gain1=136, gain2=185, wcl1=18.1, wcl2=14.7, jitter=3e-12 * 128e6,
+                          thresholds=np.array([-6.011, -3.938, -1.924, -0.19, 1.884, 3.858, 6.011]),
+                          cubic1=3.13e-6, cubic2=1.40e-6,
+                          noise_hz=np.array([1e3, 1e4, 1e5, 1e6, 4e6]),
+                          noise_units=np.array([700, 230, 80, 43, 42]) * 1e-9 * 8.75)
+    run = modulator.simulate(loop, 1 << 21, tones=[(AMPLITUDE, TONES[0], 0.0), (AMPLITUDE, TONES[1], 1.0)])
+    ideal = loop.copy(error1=np.zeros(7), error2=np.zeros(7))
+    d1, r = estimator.estimate(run.bits(), TONES, ideal)
+    plain = max(estimator.error_ratio(d1, outer), estimator.error_ratio(d1 + r, inner))
+    d1, r = estimator.debiased(run.bits(), TONES, ideal, -10, captures=8)
+    assert abs(d1.sum()) < 1e-12 and abs(r.sum()) < 1e-12
+    debiased = max(estimator.error_ratio(d1, outer), estimator.error_ratio(d1 + r, inner))
+    assert plain > 0.1
+    assert debiased < 0.1
+
+
+def test_no_bias_captures_is_the_plain_solve(capture):
+    run, ideal, _, _ = capture
+    plain = estimator.estimate(run.bits(), TONES, ideal)
+    same = estimator.debiased(run.bits(), TONES, ideal, -10, captures=0)
+    assert np.array_equal(plain[0], same[0]) and np.array_equal(plain[1], same[1])
