@@ -25,7 +25,9 @@ UNITS = modulator.UNITS
 TONE_HZ = 1e6
 TONE_DBFS = -6.0
 TONE_CLOCKS = 1 << 18
-CAPTURE_TONES_HZ = (3.2e6, 3.6e6)
+# chosen by the recovery sweep (doc/model.rst): the worst unit over the twelve
+# samples reads 0.074 here at 2^21 clocks, 0.097 at 3.2 and 3.6 MHz
+CAPTURE_TONES_HZ = (3.4e6, 3.8e6)
 CAPTURE_DBFS = -10.0
 CAPTURE_CLOCKS = 1 << 21
 VOID_HZ = 60e3

@@ -62,7 +62,7 @@ def main(argv=None):
     jobs = [(blocks, sample, 1 << length, tones, offset, library)
             for length, tones, offset in cases for _, blocks, sample in samples]
     with multiprocessing.Pool(args.jobs) as pool:
-        results = pool.starmap(recovery, jobs)
+        results = pool.starmap(recovery, jobs, chunksize=1)
     cpu = sum(seconds for _, _, seconds in results)
     print("log2_clocks tones_mhz delay_offset worst_dac1 worst_dac2 worst failing_samples")
     for index, (length, tones, offset) in enumerate(cases):
