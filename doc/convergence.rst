@@ -9,8 +9,8 @@ AC analyses under the configuration's reltol 1e-4 on the Sparse solver. CI
 simulates the drawn first-integrator core (ota1, capbank1, dac1) from its
 merged extraction, and every run below used that netlist.
 
-Every run went through ``signoff sim`` at the named corner on 2026-12-21,
-with the benches of commit fd51b41 or a copy of a deck whose transient option
+The first round of runs went through ``signoff sim`` at the named corner on
+2026-12-21, with the benches of commit fd51b41 or a copy of a deck whose transient option
 line alone was changed. Up to five runs of this check shared 8 cores with
 other work (load 6 to 13), so CPU time is given rather than wall time. It is
 user plus system time from ``/usr/bin/time`` around ``signoff sim``, the post
@@ -105,7 +105,16 @@ over which a run's output codes equal those of the reference.
 loop200
 -------
 
-.. list-table::
+A second round of runs on commit 315284d (2026-12-21), each through
+``signoff sim signoff/ctdsm.toml loop200 --corner C`` in a copy of the
+repository whose transient option line alone was changed. These runs used
+the development machine's faster build of ngspice 45; the CI setting gave
+the same figures on it as the stock build gives in CI (int1_peak_v 0.332 V
+and int2_peak_v 0.301 V at tt, 0.341 and 0.325 V at ss_cold in the CI run of
+commit 366ea57), so the figures compare, but its times are not CI's and are
+given as time points instead.
+
+.. list-table:: loop200 under each setting
    :header-rows: 1
 
    * - Setting
@@ -113,32 +122,88 @@ loop200
      - int1_peak_v
      - int2_peak_v
      - power_mw
-     - loop_function (dB)
-     - Same decisions as the reference
-     - CPU (s)
-   * - reference
+     - First clock whose code differs from the CI setting's
+     - Time points
+   * - CI (3e-4, 1e-5, 1e-11)
      - tt
-     - 0.3527
-     - 0.3380
-     - 4.168
-     - 58.16
-     - 
-     - 2352
+     - 0.33192
+     - 0.30053
+     - 4.1701
+     -
+     - 33044
+   * - before (3e-4, 1e-6, 1e-12)
+     - tt
+     - 0.33192
+     - 0.30045
+     - 4.1701
+     - none in 231
+     - 33048
+   * - reltol 2.5e-4 (1e-6, 1e-12)
+     - tt
+     - 0.33193
+     - 0.30055
+     - 4.1705
+     - none in 231
+     -
+   * - reference (2e-4, 1e-6, 1e-12)
+     - tt
+     - 0.35173
+     - 0.33795
+     - 4.1666
+     - 6
+     - 37992
+   * - reltol 1.5e-4 (1e-6, 1e-12)
+     - tt
+     - stopped at 797 ns
+     -
+     -
+     -
+     -
+   * - CI with chgtol 1e-13
+     - tt
+     - 0.34080
+     - 0.32630
+     - 4.1641
+     - 9
+     - 17418
+   * - CI
+     - ss_cold
+     - 0.34082
+     - 0.32508
+     - 3.5009
+     -
+     - 34591
+   * - reference
+     - ss_cold
+     - 0.35911
+     - 0.33777
+     - 3.4994
+     - 5
+     - 39663
+   * - CI with chgtol 1e-13
+     - ss_cold
+     - 0.33770
+     - 0.31639
+     - 3.4990
+     - 67
+     - 17496
 
-The run of the CI setting at tt reached the bench's limit of 45 minutes of
-wall time after 2193 s of CPU and wrote no figure, so the check of loop200
-at tt is still open. The reference ran to its end in 2352 s, 10.1 s a clock
-over 232 clocks.
-
-The run of the before setting at tt, which compares the decisions of the
-looser vntol and abstol, was stopped unfinished after 27 minutes of CPU, so
-the identity of its decisions with the CI setting over 232 clocks is not
-shown by this check.
-
-At ss_cold the run of the CI setting reached the bench's limit of 45 minutes
-of wall time after 2101 s of CPU (see Design failures), and the reference
-run was stopped unfinished after 23 minutes of CPU, so loop200 has no check
-at a slow corner yet.
+The looser vntol and abstol of the CI setting make the same decisions as
+the before setting over all 231 clocks at tt, and so does reltol 2.5e-4. The
+reference, reltol 2e-4, takes another decision in the start-up, at clock 6
+at tt and clock 5 at ss_cold, where int1 still swings to 1.17 V and a
+comparator decides from a small overdrive, and from there follows another
+sequence. Its peaks then differ from the CI setting's by +6.0 % and +12.5 % at
+tt and +5.4 % and +3.9 % at ss_cold, more than the 2 % the check asks for.
+This is not an error that a tighter tolerance shrinks: reltol 1.5e-4 stops
+with "timestep too small" at 797 ns, and the two sequences are both
+solutions of the same circuit within its numerical noise, as a loop's
+decisions are. The peak of one 232-clock run moves by that much between
+sequences: over 20 noise seeds of the model at tt (agreement bench) int1's
+peak spreads by 18 % and int2's by 36 % from lowest to highest. The
+swing rows hold 0.14 V or more of margin on both sequences, 0.5 V against
+0.36 V at most. The CI setting is therefore kept, and the check against
+the reference is recorded as failed at the 2 % level for the reason above.
 
 mod_tt
 ------
@@ -149,39 +214,37 @@ mod_tt
    * - Setting
      - Corner
      - sndr_db
-     - CPU (s)
+     - Time points
    * - CI
      - tt
-     - 59.88
-     - 5083
+     - 61.8 (CI run of commit 366ea57)
+     -
+   * - CI with chgtol 1e-13
+     - tt
+     - 61.96
+     - 43349
    * - CI
      - ss_cold
-     - 60.20
-     - 5453
-   * - reference
-     - tt
-     - not finished
-     - 5963 when stopped
-   * - reference
+     - 62.58
+     - 85747
+   * - CI with chgtol 1e-13
      - ss_cold
-     - not finished
-     - 5994 when stopped
+     - stopped at 348 ns ("timestep too small" at node vdd)
+     -
 
-Both reference runs of mod_tt were stopped by the bench's 120-minute limit
-(``minutes`` in the sign-off configuration) after about 100 minutes of CPU,
-so the check of mod_tt against a tighter tolerance is still open on the
-extracted core. The CI setting reads 59.88 dB at tt, against 59.9 dB for the
-before setting in the sign-off run of commit 3c578ee. A reference run of
-mod_tt needs a limit of at least 240 minutes on a shared machine.
+A reference run of mod_tt (reltol 2e-4) took more than 100 minutes of CPU on
+the stock build and was stopped by the bench's limit in the first round; it
+was not run again.
 
 chgtol
 ------
 
-chgtol 1e-13 cuts loop200's Newton iterations by 45 %, but it stays at its
-default. A setting is taken only when it passes the check at tt and at a slow
-corner, and no run with chgtol 1e-13 reached its end here: mod_tt at tt was
-stopped after 2199 s of CPU to free its core for the loop200 runs at
-ss_cold, and loop200 was not run with it.
+chgtol 1e-13 halves loop200's time points (17418 against 33044 at tt) and
+would cut mod_tt, the run that sets CI's length, by about as much, but it
+is not taken: mod_tt with it stopped at 348 ns at ss_cold, and at tt
+loop200 follows another decision sequence from clock 9, with peaks 2.7 %
+and 8.6 % above the CI setting's. mod_tt's SNDR at tt, 61.96 dB against
+61.8 dB, was within the 1 dB asked for.
 
 Earlier check on the schematic
 ------------------------------

@@ -285,7 +285,11 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        a recovery sweep judged by the row's own statistic at the measured
        delay.
      - Estimator row; ``make recovery-sweep``, recorded in ``doc/model.rst``
-       with its failures.
+       with its failures. The solve alone missed the row at the slow corners
+       (up to 0.19), because comparator offsets and the integrators' cubic
+       error read as unit errors; the estimator now takes out its own bias,
+       measured on eight model captures with its first estimate as the unit
+       errors (``model.estimator.debiased``).
    * - 23
      - With the kit's draws alone the uncalibrated SFDR is already above
        70 dB in most draws, so the calibrated SFDR row cannot tell a working
@@ -396,10 +400,13 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - A tighter reference that runs, and chgtol 1e-13 only if it passes the
        check at tt and a slow corner.
-     - ``doc/convergence.rst``: reltol 2e-4 runs loop200 at tt to its end and
-       serves as the reference. The comparisons with CI's setting at tt and
-       ss_cold reached the benches' time limits on a loaded machine and are
-       not finished, so chgtol 1e-13 is not taken.
+     - ``doc/convergence.rst``: reltol 2e-4 runs loop200 to its end at tt and
+       ss_cold and serves as the reference (1.5e-4 stops at 797 ns). It takes
+       another decision in the start-up (clock 5 or 6) and its peaks differ
+       from CI's setting by 4 to 12 %, so the 2 % check fails for a reason
+       that no tolerance removes; reltol 2.5e-4 makes CI's decisions over
+       all 231 clocks. chgtol 1e-13 is not taken: mod_tt with it stopped at
+       348 ns at ss_cold. No reference run of mod_tt.
    * - 37
      - The trim search ran its six AC runs on the slow solver.
      - low
@@ -409,8 +416,8 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        byte and saved 101 s of CPU on each modulator deck, but its operating
        point failed in ota1_loop at ss_hot in CI, so the search runs on Sparse
        (``doc/convergence.rst``). loop200 and mod_tt run vntol 1e-5 and
-       abstol 1e-11; the check of identical decisions over 232 clocks did not
-       finish.
+       abstol 1e-11, which made the same decisions as vntol 1e-6 and abstol
+       1e-12 over all 231 clocks of loop200 at tt.
 
 The reviewers also confirmed that the loop filter matches (1 - z^-1)^2 sample
 by sample, that the correction leaves exactly NTF E1, that reference power is

@@ -342,6 +342,26 @@ Estimator error that does not fall with capture length
   clock's grid (3.21731 and 3.58913 MHz, no better). The recovery sweep
   (``doc/model.rst``) gives the row's statistic at each length and tone pair.
 
+  Six captures with new seeds of the same planted loop (ss_hot, sample 1)
+  showed the error to be a bias: DAC1 read -2.6, -3.7, -4.8, -2.0, +3.4,
+  +4.9 and +4.8 times 1e-4 off on average with a spread of 0.4 to 1.8e-4. On
+  a plain loop, comparator thresholds with the offsets that the block runs
+  read at ss_hot, and the integrators' cubic error, each put a bias of up to
+  5e-4 on the units. Three more tries: subtracting the estimate from
+  captures of the loop without unit errors (0.155, 0.122 and 0.112 at ss_hot
+  became 0.121, 0.047 and 0.166, since the bias depends on the errors
+  themselves); carrying the threshold gain in the transfer functions (no
+  change); fitting each unit's delay as well (the delay regressors are nearly
+  collinear with the unit errors and the solve broke down). The fix: the
+  loop model is run on the same tones with the first estimate as its unit
+  errors, eight times with other tone phases and noise, and the mean amount
+  by which the estimator misreads those known errors is taken off the first
+  estimate. On the block runs of commit 195e3d8 the worst ratio over the
+  twelve samples fell from 0.191 to 0.097. On a loop whose error is noise
+  rather than bias the step adds a little noise, so the command-line
+  estimator, which knows the loop only by its RC and delay, leaves it off
+  unless asked.
+
 Block simulations of the OTAs off the loop's operating point at ss_cold
   model_ota holds each OTA's operating point with 1 MH from each output to the
   opposite input. At ss_cold and ff_cold ngspice's DC search with KLU failed
@@ -361,6 +381,41 @@ Block simulations of the OTAs off the loop's operating point at ss_cold
   point. The driver rejects a run whose operating point or figures lie
   outside the ranges that a loop at its operating point can give (Modulator
   model and calibration, section Block simulations).
+
+  With the redrawn DAC1 the kit drew other values, and the same deck failed
+  again on sample 1 at ss_cold (transient op, OTA1's outputs 0.85 V apart)
+  and on sample 2 at ss_hot (no operating point), so the model rows had no
+  figure at ss_cold in the CI run of commit 366ea57. The cause was the hold:
+  the inductors tie each OTA's input common mode to its output common mode,
+  a DC loop through the input pair and the CMFB that the circuit does not
+  have. Two holds were tried on the failing samples. An integrating hold of
+  the output difference alone (1 mS into a node of 1 kF, fed back as 1 mS)
+  converged on three of the samples but ran away on tt sample 3, its node
+  driving OTA1's inputs 9.7 V apart in the transient op; the .nodeset at 0.6 V
+  sent two ss_cold samples to the transient op, and KLU failed where Sparse
+  passed. A flat hold of the output difference alone, 0.1 mS from each OTA's
+  output difference into its inputs, on Sparse and without a .nodeset,
+  converged on all twelve samples over the four corners (output difference
+  within 1.6 mV, input offsets -0.4 to +1.2 mV) and takes 3 to 6 s of the
+  session's ngspice build against 15 s for the inductors. It is the deck's
+  hold now; the figures are read as output over input at the OTA's pins, which
+  the hold does not change.
+
+chgtol 1e-13 stopped mod_tt at ss_cold
+  With chgtol 1e-13 added to CI's transient options, mod_tt at ss_cold
+  stopped at 348 ns with "timestep too small" at node vdd, and loop200 at tt
+  followed another decision sequence from clock 9. chgtol stays at its
+  default (Simulator tolerance).
+
+Comparator search window at ss_cold
+  The comparator search bisected 48 mV about 0.95 of each tap, and at
+  ss_cold with mismatch comparator 0 lay beyond it (two of three samples,
+  int2's common mode at 0.622 and 0.626 V, where the thresholds shrink by a
+  further 8 %). The window is now 96 mV wide with seven halvings, the same
+  bin of 0.75 mV, and centred with the common mode's shift of -0.38 % a mV;
+  over the twelve samples of the four corners the farthest threshold lies
+  25 mV from its centre (comparator 6 at ss_hot, where the corner scales the
+  thresholds up), inside the 48 mV that the search covers.
 
 Convergence reference stopped on the extracted core
   With the drawn first-integrator core simulated from its merged extraction,

@@ -81,22 +81,29 @@ A product is calibrated once, offline, in three captures of D[6:0]:
    valley of the misfit, so RC is taken as the mean over the grid, weighted
    by the misfit and by priors on gain and delay, and the code whose
    capacitance brings RC nearest to nominal is written.
-2. With that code, two tones of -10 dBFS each at 3.2 and 3.6 MHz are
+2. With that code, two tones of -10 dBFS each at 3.4 and 3.8 MHz are
    captured. The estimator (``model/estimator.py``) follows the
    frequency-domain mask-based calibration of the outer and inner DACs
    (section IV of that paper). It removes the tones and everything above
    4 MHz from the output and from every unit's bit, filters each unit's bit
    by ETF1 and ETF2 in amplitude and phase, whitens the rows by 1/abs(NTF),
    and solves in the zero-sum subspace of each DAC for d1_j and
-   r_j = d2_j - d1_j.
+   r_j = d2_j - d1_j. The solve is biased, because the comparator offsets
+   and the integrators' distortion put tones on the unit bits that read as
+   unit errors (Design failures). So the loop model is then run on the same
+   tones and length with this first estimate as its unit errors, eight times
+   with other tone phases and noise, the estimator is run on each, and the
+   mean amount by which it misreads those known errors is taken off the
+   first estimate.
 3. The outer table (d1_j) and the inner table (r_j) are written to the
    correction logic, which outputs y = v + sum d1_j x_j + H2 (sum r_j x_j),
    with H2 a copy of ETF2, so that only NTF E1 is left.
 
 The model's rows take the whole sequence at each corner and sample: the code
 chosen in step 1 sets rc1 and rc2, the estimator sees only the two-tone
-capture (2^21 clocks) and the ETFs of the corner's own loop at the chosen
-code with its unit errors set to zero, and the -6 dBFS tone at 1 MHz is read
+capture (2^21 clocks) and the corner's own loop at the chosen code with its
+unit errors set to zero, for its ETFs and for the captures of its bias
+correction, and the -6 dBFS tone at 1 MHz is read
 before and after the correction over 262144 clocks. The correction here
 applies ETF2 exactly; the fixed-point H2 of the correction logic is not
 built yet.
@@ -110,13 +117,15 @@ every capture length, tone pair and offset of the DAC delay it plants each
 sample's set on its own units, takes the two-tone capture, and reports the
 row's own statistic: the worst of the 14 units over every sample.
 
-The make target has not been run whole, because the block simulations stop
-at ss_cold with mismatch (Block simulations, below). The run recorded here
-took the six samples of tt and ss_hot from block runs on the decks of commit 346f935
-(``build/blocks``), with no delay offset, on commit 3b47853 (2026-12-21,
-455 s of CPU):
+The sweep recorded here ran on commit 1db8d4e (2026-12-21) over the twelve
+block runs of commit 195e3d8, four corners with three mismatch samples each
+(``signoff sim signoff/ctdsm.toml model_blocks --corner
+tt,ss_cold,ss_hot,ff_cold --samples 3``, the block step of the make target),
+as ``python3 -m model.sweep ... --delay-offsets 0 -j 5``, with the estimator's
+bias correction over eight model captures. It took 4650 s of CPU. The delay
+offset of 0.05 T was not run this time.
 
-.. list-table:: Recovery over tt and ss_hot, three samples each
+.. list-table:: Recovery over the four corners, three samples each
    :header-rows: 1
 
    * - Capture
@@ -124,42 +133,62 @@ took the six samples of tt and ss_hot from block runs on the decks of commit 346
      - Worst DAC1
      - Worst DAC2
      - Samples over 0.1
+   * - 2^20
+     - 3.2, 3.6
+     - 0.084
+     - 0.113
+     - 1 of 12
+   * - 2^20
+     - 3.0, 3.8
+     - 0.073
+     - 0.106
+     - 1 of 12
+   * - 2^20
+     - 3.4, 3.8
+     - 0.063
+     - 0.101
+     - 1 of 12
    * - 2^21
      - 3.2, 3.6
-     - 0.156
-     - 0.072
-     - 3 of 6
-   * - 2^21
-     - 3.0, 3.8
-     - 0.195
      - 0.090
-     - 3 of 6
+     - 0.097
+     - 0 of 12
+   * - 2^21
+     - 3.0, 3.8
+     - 0.064
+     - 0.079
+     - 0 of 12
    * - 2^21
      - 3.4, 3.8
-     - 0.139
-     - 0.147
-     - 3 of 6
+     - 0.074
+     - 0.057
+     - 0 of 12
    * - 2^22
      - 3.2, 3.6
-     - 0.140
-     - 0.069
-     - 3 of 6
+     - 0.076
+     - 0.086
+     - 0 of 12
    * - 2^22
      - 3.0, 3.8
-     - 0.190
-     - 0.067
-     - 3 of 6
+     - 0.056
+     - 0.089
+     - 0 of 12
    * - 2^22
      - 3.4, 3.8
-     - 0.154
-     - 0.136
-     - 3 of 6
+     - 0.048
+     - 0.047
+     - 0 of 12
 
-Every failing sample is at ss_hot, where DAC1's outer unit 6 is recovered
-worst. Doubling the capture gains little, because the floor comes from the
-correlation of the quantization error with the unit bits and not from noise
-(Design failures). The model bench keeps 2^21 clocks at 3.2 and 3.6 MHz,
-which costs half the CPU of 2^22 for the same statistic within 0.02.
+The model bench takes 2^21 clocks at 3.4 and 3.8 MHz, the best pair at that
+length (0.074 worst, against 0.097 at 3.2 and 3.6 MHz). 2^22 clocks would
+give 0.048, at twice the model's CPU, which would take a model run near its
+budget of 300 s.
+
+An earlier sweep, before the bias correction, over the six samples of tt and
+ss_hot on the decks of commit 346f935 (commit 3b47853), gave 0.139 to 0.195
+as the worst unit at 2^21 and 2^22 clocks over the same three tone pairs, 3
+of 6 samples over 0.1 in every case, all at ss_hot: doubling the capture
+gained little, because the floor was a bias and not noise (Design failures).
 
 Capture files
 -------------
@@ -219,10 +248,10 @@ the virtual ground. Every voltage is differential, P minus N.
      - model_ota
      - each OTA's output common mode and output difference at the operating
        point of the AC sweep
-   * - ota1_hold_v, ota2_hold_v
+   * - ota1_offset_mv, ota2_offset_mv
      - model_ota
-     - largest voltage across the 1 MH inductors at that operating point, 0
-       at a true DC solution
+     - input difference that the differential hold sets at that operating
+       point, the OTA's input offset in the loop's load
    * - ota1_a0, ota2_a0
      - model_ota
      - gain from the OTA's input pins to its output pins at 1 kHz
@@ -264,17 +293,21 @@ and DAC1 at code +1, Rg, a C1 bank and 10 fF of wire on each input, and a C1
 bank, R21 and 10 fF on each output, every far end held at 0.6 V. OTA2 has R21,
 DAC2 at code +1, Rz with a C2 bank and 15 fF on each input, and Rz with a C2
 bank, Rg, the comparator bank in reset and 40 fF on each output. The
-operating point is held by 1 MH from each output to the opposite input. A
-feedback resistor large enough not to load the outputs would multiply the
-input offset of a mismatch sample by some hundred, and the inductor is open
-from a few Hz. The deck runs without KLU, because with KLU the DC search at
-ss_cold and ff_cold falls back on the transient op, which leaves the
-inductors unsettled and the outputs near the rails. Without KLU and with
-every OTA pin set to start at 0.6 V (.nodeset) it completes in source
-stepping. In model_vg each OTA is an inverting stage of gain 1 with the
+operating point is held in its differential mode only: a transconductance of
+0.1 mS from each OTA's output difference back into its inputs, with the sign
+of the integrator's feedback, gives a loop gain of some hundreds at every
+frequency, holds each output difference within 2 mV and lets the inputs take
+the OTA's offset, while the OTA's own CMFB sets the common mode as in the
+loop. The hold senses without loading the outputs and only moves the input
+voltages, so the ratio of output to input voltage at the OTA's pins, which
+the figures are read from, is the OTA's under its load. The deck runs
+without KLU and without a .nodeset (Design failures: the hold of the model's
+OTA deck).
+In model_vg each OTA is an inverting stage of gain 1 with the
 loop's resistors (Rin in and a Rin replica back for OTA1 with R21 as load, R21
 in and an R21 replica back for OTA2 with Rg as load), swept from -0.6 to
-+0.6 V.
++0.6 V, in two halves that each start from the balanced point, 0 to +0.6 V
+and -0.02 to -0.6 V.
 
 model_noise holds int1 as in the loop with R21 on its outputs, and 1 MH beside
 each C1 bank for the operating point. Only VINP is driven, because ngspice
@@ -284,9 +317,13 @@ the differential input. It runs without KLU, which breaks .noise.
 model_cmp drives the whole bank from one node through int2's output impedance
 (350 Ohm with 0.45 pF, from int2_zout), at int2_cm_v, and clocks it through a
 copy of the retime cell's comparator clock buffer. Each transient tests
-comparator k in clock k + 1, and six halvings of 48 mV about 0.95 of each tap
-voltage leave a bin of 0.75 mV, so the reported centre lies within 0.375 mV
-of the threshold. One node is needed because the
+comparator k in clock k + 1, and seven halvings of 96 mV leave a bin of
+0.75 mV, so the reported centre lies within 0.375 mV of the threshold. The
+window is centred on 0.95 of each tap voltage, less 0.38 % for each mV that
+int2_cm_v lies above 0.6 V, which is how far the bank's thresholds move with
+the common mode at tt; it covers the corners' scaling of 0.93 to 1.06 and
+some five sigma of a comparator's offset.
+One node is needed because the
 comparators that decide firmly kick the input of the one at its threshold:
 seven comparators on seven nodes of scaled impedance read the outer
 thresholds 9 mV smaller.
@@ -309,8 +346,8 @@ to 100 ps.
      - 0.5 to 0.7 V
    * - ota1_out_dm_v, ota2_out_dm_v
      - within 20 mV of 0
-   * - ota1_hold_v, ota2_hold_v
-     - under 1 mV
+   * - ota1_offset_mv, ota2_offset_mv
+     - within 30 mV of 0
    * - ota1_a0, ota2_a0
      - 20 to 10000
    * - gbw_mhz, ugf_mhz of both OTAs
@@ -364,6 +401,83 @@ OTA1's a0 of 175 is its gain into R21 on a held node. ota1_loop reads 274 at
 10 kHz in the modulator because there int2's virtual ground follows OTA1's
 output at low frequencies (OTA2's gain falls short of int2's integrator gain),
 so R21 hardly loads it. Without R21 model_ota reads 271.
+
+Four corners with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/ctdsm.toml model_blocks --corner
+tt,ss_cold,ss_hot,ff_cold --samples 3 -j 3`` on commit 195e3d8 (2026-12-21),
+with the differential hold of model_ota, the wider comparator search and the
+split virtual-ground sweep, ran all twelve runs to the end and through the
+range check. The table gives the smallest and largest figure over the three
+samples. These runs used the development machine's faster build of ngspice
+45, which gave loop200 the same figures as the stock build does in CI
+(Simulator tolerance); they took 38 to 60 s of CPU each on it. On the stock
+build the decks took 115 s at tt without mismatch (``signoff sim ... model
+--corner tt --samples 0`` on commit 1db8d4e), and the whole model bench,
+estimator included, 190 s.
+
+.. list-table:: Block figures over three mismatch samples
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - trim_code
+     - 5
+     - 0
+     - 0
+     - 13
+   * - ota1_a0
+     - 177.3 to 178.2
+     - 180.7 to 181.0
+     - 135.6 to 136.1
+     - 225.7 to 226.9
+   * - ota1_ugf_mhz
+     - 433 to 442
+     - 486 to 499
+     - 370 to 377
+     - 494 to 506
+   * - ota2_a0
+     - 236.8 to 239.0
+     - 232.6 to 233.9
+     - 184.8 to 186.0
+     - 294.9 to 297.7
+   * - ota2_ugf_mhz
+     - 627 to 645
+     - 670 to 692
+     - 542 to 555
+     - 708 to 733
+   * - ota1_offset_mv, ota2_offset_mv
+     - -0.18 to 1.00, -0.31 to 1.07
+     - -0.40 to 0.87, -0.13 to 0.53
+     - -0.15 to 0.98, -0.29 to 1.17
+     - -0.25 to 0.97, -0.27 to 0.92
+   * - int2_cm_v
+     - 0.609 to 0.620
+     - 0.615 to 0.626
+     - 0.612 to 0.623
+     - 0.606 to 0.618
+   * - thresholds_mv, comparators 0 and 6
+     - -216.1 to -205.2, 212.8 to 215.7
+     - -197.7 to -186.5, 192.6 to 200.7
+     - -225.4 to -210.0, 219.6 to 225.4
+     - -199.4 to -191.6, 197.2 to 200.9
+   * - dac1_delay_ps, every unit
+     - 355 to 361
+     - 507 to 518
+     - 494 to 503
+     - 272 to 277
+   * - dac2_delay_ps, every unit
+     - 378 to 385
+     - 535 to 547
+     - 520 to 531
+     - 292 to 297
+
+The sections below keep the earlier block runs, some of which the first
+holds rejected.
 
 Figures at the four corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -544,7 +658,8 @@ CPU times some 30 % longer than on a quiet machine (the decks of commit 3d3f915
 took 213 s at tt on a quieter machine, and 281 s for mismatch sample 1 at tt
 under load). The decks take
 about 300 s at every corner, over the 200 s aimed for. Six halvings instead
-of seven save one comparator transient of about 20 s, and the retime deck
+of seven saved one comparator transient of about 20 s (since commit 195e3d8
+the search takes seven again, over a window twice as wide), and the retime deck
 steps each unit up and down in one run of 14 clocks at the cost of the two
 runs of 7 clocks it replaces. model_ota takes 52 to 55 s without KLU against
 16 to 25 s with it, because its DC search ends in source stepping. At ff_cold

@@ -20,22 +20,26 @@ linearity.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 366ea57
-with an empty HOME (2026-12-21). The drawn first integrator core (ota1,
-capbank1, dac1, with DAC1 redrawn) is simulated from its C-only extraction
-in every row bench, with the parallel fingers that Magic writes one by one
-merged into m copies of one finger (`make pex`, `tools/merge_fingers.py`);
-every other cell is simulated from its schematic with estimated wire loads.
-Each transistor bench finds its own trim code: 5 at tt, 0 at ss_cold and
-ss_hot, 14 at ff_cold. In that run ota1_loop's trim search at ss_hot failed
-on the KLU solver and gave no figure; the ss_hot column of the OTA1 rows
-comes from `signoff sim signoff/ctdsm.toml ota1_loop --corner ss_hot` on
-commit 7ce4f22, whose search runs on Sparse again. The model rows give the
-worst of the mismatch samples that ran (three at tt and ff_cold, two at
-ss_hot, none at ss_cold, see below). They were made before the model applied the
-measured input scale to its tones (Design failures); on the later commit
-that does, tt sample 2 reads sndr 63.1 dB, sfdr_cal 82.1 dB and the
-estimator 0.085 from its block run of commit 346f935's decks.
+The transistor figures below come from `.ci/run` on a clean clone of commit
+366ea57 with an empty HOME (2026-12-21); no circuit or transistor bench has
+changed since. The drawn first integrator core (ota1, capbank1, dac1, with
+DAC1 redrawn) is simulated from its C-only extraction in every row bench,
+with the parallel fingers that Magic writes one by one merged into m copies
+of one finger (`make pex`, `tools/merge_fingers.py`); every other cell is
+simulated from its schematic with estimated wire loads. Each transistor
+bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot, 14 at
+ff_cold. In that run ota1_loop's trim search at ss_hot failed on the KLU
+solver and gave no figure; the ss_hot column of the OTA1 rows comes from
+`signoff sim signoff/ctdsm.toml ota1_loop --corner ss_hot` on commit
+7ce4f22, whose search runs on Sparse again.
+
+The model rows give the worst of three mismatch samples at each corner from
+`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold
+--samples 3` on commit 56cf939 (2026-12-21), and swing_agreement comes from
+`signoff sim signoff/ctdsm.toml agree --corner tt,ss_cold,ss_hot,ff_cold` on
+commit 195e3d8, whose agreement bench is the same. Both ran on the
+development machine's faster build of ngspice 45, which gives loop200 the
+same figures as the stock build in CI (`doc/convergence.rst`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -50,25 +54,24 @@ estimator 0.085 from its block run of commit 346f935's decks.
 | loop_function (dB) | >= 40 | 66.1 | 62.5 | 59.9 | 64.5 | extracted core in the modulator |
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
 | loop_tt (dB) | >= 56 | 61.8 | | | | extracted core in the modulator |
-| sndr (dB) | >= 56 | 62.2 | not run | 61.8 | 63.0 | model |
-| sfdr_cal (dB) | >= 70 | 80.6 | not run | 76.9 | 82.5 | model |
-| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.6 | not run | 76.9 | 82.5 | model |
-| sfdr_uncal (dB, reported) | | 70.2 | not run | 76.8 | 70.7 | model |
-| estimator | <= 0.1 | 0.101 | not run | 0.178 | 0.068 | model |
-| sfdr_planted_cal (dB, own row) | >= 70 | 77.8 | not run | 74.9 | 79.2 | model |
-| sfdr_uncal_tt (dB, own row) | >= 65 | 70.2 | | | | model |
-| swing_agreement (%) | <= 10 | 2.70 | 0.78 | not run | 6.47 | model and extracted core in the modulator |
+| sndr (dB) | >= 56 | 63.0 | 62.9 | 62.0 | 63.4 | model |
+| sfdr_cal (dB) | >= 70 | 80.7 | 79.2 | 77.2 | 82.9 | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.7 | 79.2 | 77.2 | 82.9 | model |
+| sfdr_uncal (dB, reported) | | 70.0 | 71.2 | 70.2 | 70.7 | model |
+| estimator | <= 0.1 | 0.055 | 0.049 | 0.074 | 0.040 | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 77.3 | 76.5 | 79.8 | model |
+| sfdr_uncal_tt (dB, own row) | >= 65 | 70.0 | | | | model |
+| swing_agreement (%) | <= 10 | 5.67 | 4.43 | 6.61 | 9.02 | model and extracted core in the modulator |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
 That CI run took 94 minutes on 8 cores, with mod_tt (61.8 dB, 85 minutes of CPU) the
 longest single run, and it ended red: both configurations read SIGNOFF FAIL,
 because ota1_loop's trim search failed at ss_hot on the KLU solver, which
 left ota1_ugf without a figure in `signoff/ctdsm.toml` and its schematic item
-in `signoff/int1.toml`. Commit 7ce4f22 puts the search back on Sparse.
-`signoff run signoff/int1.toml` on a clean clone of 7ce4f22 then ended
-SIGNOFF OPEN (only pending rows open), and ota1_loop at ss_hot gave the
-figures above; the whole CI was not run again on it. The model bench took 282 to 414 s of CPU a run, over the
-300 s aimed for, most of it in the block simulations (`doc/model.rst`).
+in `signoff/int1.toml`. Commit 7ce4f22 puts the search back on Sparse, and
+the clean-clone CI run of commit 315284d ended green in 89 minutes. A model
+run takes 190 s of CPU on the stock ngspice build at tt (115 s of block
+simulations), under the 300 s aimed for (`doc/model.rst`).
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
@@ -81,20 +84,19 @@ because the loop load (int2 and the bias cell) is not drawn.
 
 The model (`doc/model.rst`) takes every parameter from block simulations of
 the same corner and sample, chooses the trim code from a -20 dBFS capture at
-TRIM 15 (6 or 7 at tt, 0 or 1 at ss_hot, 15 at ff_cold), estimates both DACs from a
-2^21-clock two-tone capture and reads the -6 dBFS tone at 1 MHz before and
-after correction over 2^18 clocks. With the estimator's planted sets (every
+TRIM 15 (6 at tt, 2 at ss_cold, 0 or 1 at ss_hot, 15 at ff_cold), estimates
+both DACs from a 2^21-clock two-tone capture at 3.4 and 3.8 MHz and reads
+the -6 dBFS tone at 1 MHz before and after correction over 2^18 clocks. The
+estimator takes out its own bias, measured on eight model captures with its
+first estimate as the unit errors; without that step it missed its row at
+both slow corners (0.19 at worst). With the estimator's planted sets (every
 DAC1 unit at least 0.5 %, every DAC2 unit at least 3 %) the SFDR reads 53 to
-59 dB before calibration and 74.9 to 84.5 dB after it. The estimator row is
-missed at tt by one sample (0.101) and at ss_hot (0.178, DAC1's outer unit 6), and its tries
-are recorded in `doc/failures.rst`. At ss_cold (all three samples)
-and ss_hot (sample 2) the DC search of the OTA deck falls back on ngspice's
-transient op or a comparator leaves its search window, and the block driver
-rejects those runs rather than give the model a wrong operating point, so
-the model rows stand in `signoff/pending` until those decks hold their
-operating point another way. In the agreement bench the model's int1 peak
-moves by 11.7 % between 20 noise seeds at tt (0.343 V on average against
-0.332 V on transistors, in the run of commit 3702502).
+61 dB before calibration and 76.5 to 83.8 dB after it. Both stretch rows are
+missed at ss_hot (listed in `signoff/pending`). In the agreement bench the
+model's int1 peak is the mean over 20 noise seeds, between which it spreads
+by 11 to 18 % from lowest to highest, and it lies 4 to 9 % above the
+transistors' single run, whose peak itself moves by about 6 % with the
+decision sequence that the simulator's tolerance picks (`doc/convergence.rst`).
 
 loop_function reads a 192-clock record by a sine fit, which spreads by more
 than 15 dB between records of an ideal loop (41.6 to 58.3 dB over 24 start
@@ -143,18 +145,22 @@ and Python 3.11 with the packages of `requirements.txt`.
 
 Both DACs are calibrated offline from captures of D[6:0], as `doc/model.rst`
 describes: a -20 dBFS tone at TRIM 15 for the trim code, then two tones of
--10 dBFS each at 3.2 and 3.6 MHz for the unit errors. `python3 -m
+-10 dBFS each at 3.4 and 3.8 MHz for the unit errors. `python3 -m
 model.estimator CAPTURE --out FOLDER` reads a two-tone capture and writes the
 outer table (`outer.table`, d1_j) and the inner table (`inner.table`,
 r_j = d2_j - d1_j) into FOLDER, one line a unit with the unit's number and its
 error in units of one DAC unit. `--rc` and `--delay` give the loop's RC over
 nominal and its DAC delay in clocks where they differ from 1 and 0.54.
+`--bias-captures N` runs that loop N times with the first estimate as its
+unit errors and takes the estimator's measured bias off, as the model bench
+does with the corner's own loop (eight captures); it is off by default,
+because a loop known only by its RC and delay can misstate the bias.
 
 A capture file is ASCII. Its first line is the header, and each following
 line holds one code, the number of decisions D0 to D6 that are high (0 to 7):
 
 ```
-ctdsm capture clock_hz=128000000.000000 tones_hz=3200000.000000,3600000.000000 length=2097152
+ctdsm capture clock_hz=128000000.000000 tones_hz=3400000.000000,3800000.000000 length=2097152
 4
 3
 ...
@@ -313,18 +319,22 @@ clock over its 578 clocks. loop200 with the CI setting reached its limit of
 reference at reltol 2e-4 ran its 232 clocks at tt in 2352 s, 10.1 s a clock.
 
 CI can finish no sooner than mod_tt, which starts first and runs on one
-core. In the clean-clone CI run named under Results it took 85 minutes of
+core. In the clean-clone CI run of commit 366ea57 it took 85 minutes of
 CPU, and the whole run took 94 minutes on 8 cores, the modulator's sign-off
-on seven of them and the drawn core's on one; the model bench (15 runs of
-282 to 414 s) and the agreement bench (loop200 again at each corner, about
-40 minutes of CPU where it runs) are what this landing added. That is over
-the 75 minutes aimed for, and on a machine of 2 cores it would not finish
-in CI's 120 minutes. The other sign-off runs, four loop200 corners among
-them, finish beside it on the remaining cores. KLU in the trim search would save
+on seven of them and the drawn core's on one; the run of commit 315284d took
+89 minutes. The model bench (15 runs; 190 s of CPU at tt on the stock build,
+of which 115 s are block simulations) and the agreement bench (loop200 again
+at each corner, about 40 minutes of CPU each) run beside mod_tt on the other
+cores. That is over the 75 minutes aimed for, and on a machine of 2 cores it
+would not finish in CI's 120 minutes. chgtol 1e-13 halves the transient's
+time points but stopped mod_tt at ss_cold and moved loop200's decisions, so
+it is not taken (`doc/convergence.rst`); vntol 1e-5 and abstol 1e-11 make the
+same decisions as vntol 1e-6 and abstol 1e-12 at the same cost (33044
+against 33048 time points in loop200 at tt). KLU in the trim search would save
 101 s of CPU in each run on the modulator deck (201 s on Sparse, 100 s on
-KLU), about 2 % of mod_tt, and 3 s in ota1_loop, but it is not used. The saving of the looser
-vntol and abstol was not measured here. Neither brings CI under 75 minutes,
-which needs mod_tt to run on an idle core or with fewer clocks.
+KLU), about 2 % of mod_tt, and 3 s in ota1_loop, but it is not used. None of
+these brings CI under 75 minutes, which needs mod_tt to run with fewer clocks
+or a cheaper comparator model than the transistors, and neither is taken.
 
 ![mod_tt spectrum](doc/mod_tt_spectrum.png)
 
