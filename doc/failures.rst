@@ -401,6 +401,16 @@ Block simulations of the OTAs off the loop's operating point at ss_cold
   hold now; the figures are read as output over input at the OTA's pins, which
   the hold does not change.
 
+Calibrated SFDR at ss_hot under its stretch row
+  At ss_hot sample 1 the calibrated SFDR reads 77.2 dB, under the stretch
+  row's 78 dB, and calibration moves it by only 0.4 dB. The largest spurs are
+  the 1 MHz tone's 4th and 2nd harmonics (4 and 2 MHz). With every unit error
+  set to zero the model still reads 75.8 dB, without the integrators' cubic
+  error 76.6 dB, and with the comparator thresholds at their ideal taps
+  80.7 dB: the spurs come from the thresholds' offsets, which the loop shapes
+  least at the band edge, and no DAC table can take them out. They stand with
+  the comparator offsets (pending list, cmp-offset).
+
 chgtol 1e-13 stopped mod_tt at ss_cold
   With chgtol 1e-13 added to CI's transient options, mod_tt at ss_cold
   stopped at 348 ns with "timestep too small" at node vdd, and loop200 at tt
