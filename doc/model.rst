@@ -122,8 +122,11 @@ block runs of commit 195e3d8, four corners with three mismatch samples each
 (``signoff sim signoff/ctdsm.toml model_blocks --corner
 tt,ss_cold,ss_hot,ff_cold --samples 3``, the block step of the make target),
 as ``python3 -m model.sweep ... --delay-offsets 0 -j 5``, with the estimator's
-bias correction over eight model captures. It took 4650 s of CPU. The delay
-offset of 0.05 T was not run this time.
+bias correction over eight model captures. It took 4650 s of CPU. The same
+sweep with every DAC delay 0.05 T longer (``--delay-offsets 0.05``, 4380 s)
+left no sample over 0.1 at any length or tone pair; at 2^21 clocks the worst
+unit read 0.072, 0.091 and 0.055 for the three pairs in the order of the
+table below.
 
 .. list-table:: Recovery over the four corners, three samples each
    :header-rows: 1

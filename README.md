@@ -20,26 +20,19 @@ linearity.
 
 ## Results
 
-The transistor figures below come from `.ci/run` on a clean clone of commit
-366ea57 with an empty HOME (2026-12-21); no circuit or transistor bench has
-changed since. The drawn first integrator core (ota1, capbank1, dac1, with
-DAC1 redrawn) is simulated from its C-only extraction in every row bench,
-with the parallel fingers that Magic writes one by one merged into m copies
-of one finger (`make pex`, `tools/merge_fingers.py`); every other cell is
-simulated from its schematic with estimated wire loads. Each transistor
-bench finds its own trim code: 5 at tt, 0 at ss_cold and ss_hot, 14 at
-ff_cold. In that run ota1_loop's trim search at ss_hot failed on the KLU
-solver and gave no figure; the ss_hot column of the OTA1 rows comes from
-`signoff sim signoff/ctdsm.toml ota1_loop --corner ss_hot` on commit
-7ce4f22, whose search runs on Sparse again.
-
-The model rows give the worst of three mismatch samples at each corner from
-`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold
---samples 3` on commit 56cf939 (2026-12-21), and swing_agreement comes from
-`signoff sim signoff/ctdsm.toml agree --corner tt,ss_cold,ss_hot,ff_cold` on
-commit 195e3d8, whose agreement bench is the same. Both ran on the
-development machine's faster build of ngspice 45, which gives loop200 the
-same figures as the stock build in CI (`doc/convergence.rst`).
+The figures below come from `.ci/run` on a clean clone of commit 8b6c0a9
+with an empty HOME and the stock ngspice build (2026-12-21), which ended
+green with both configurations SIGNOFF OPEN and only pending rows open. The
+drawn first integrator core (ota1, capbank1, dac1, with DAC1 redrawn) is
+simulated from its C-only extraction in every row bench, with the parallel
+fingers that Magic writes one by one merged into m copies of one finger
+(`make pex`, `tools/merge_fingers.py`); every other cell is simulated from
+its schematic with estimated wire loads. Each transistor bench finds its own
+trim code: 5 at tt, 0 at ss_cold and ss_hot, 14 at ff_cold. The model rows
+give the worst of three mismatch samples at each corner. The same model and
+agreement figures came out of `signoff sim` runs of commits 56cf939 and
+195e3d8 on the development machine's faster build of ngspice 45, and the
+transistor figures are the same as in the CI run of commit 366ea57.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -64,14 +57,12 @@ same figures as the stock build in CI (`doc/convergence.rst`).
 | swing_agreement (%) | <= 10 | 5.67 | 4.43 | 6.61 | 9.02 | model and extracted core in the modulator |
 | rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
 
-That CI run took 94 minutes on 8 cores, with mod_tt (61.8 dB, 85 minutes of CPU) the
-longest single run, and it ended red: both configurations read SIGNOFF FAIL,
-because ota1_loop's trim search failed at ss_hot on the KLU solver, which
-left ota1_ugf without a figure in `signoff/ctdsm.toml` and its schematic item
-in `signoff/int1.toml`. Commit 7ce4f22 puts the search back on Sparse, and
-the clean-clone CI run of commit 315284d ended green in 89 minutes. A model
-run takes 190 s of CPU on the stock ngspice build at tt (115 s of block
-simulations), under the 300 s aimed for (`doc/model.rst`).
+That CI run took 56 minutes on the 8 cores of the development machine, with
+mod_tt (61.8 dB) the longest single run at 51 minutes; the landing CI run of
+commit 315284d took 89 minutes, and in the CI run of commit 366ea57 mod_tt
+alone took 85 minutes of CPU. A model run took 190 to 254 s of CPU in it (the block
+simulations about 115 s of that at tt), under the 300 s aimed for
+(`doc/model.rst`).
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
@@ -321,9 +312,10 @@ reference at reltol 2e-4 ran its 232 clocks at tt in 2352 s, 10.1 s a clock.
 CI can finish no sooner than mod_tt, which starts first and runs on one
 core. In the clean-clone CI run of commit 366ea57 it took 85 minutes of
 CPU, and the whole run took 94 minutes on 8 cores, the modulator's sign-off
-on seven of them and the drawn core's on one; the run of commit 315284d took
-89 minutes. The model bench (15 runs; 190 s of CPU at tt on the stock build,
-of which 115 s are block simulations) and the agreement bench (loop200 again
+on seven of them and the drawn core's on one; the landing run of commit
+315284d took 89 minutes, and the run of commit 8b6c0a9 named under Results
+56 minutes on a faster machine (mod_tt 51 minutes). The model bench (12 runs
+of 190 to 254 s of CPU, of which about 115 s are block simulations) and the agreement bench (loop200 again
 at each corner, about 40 minutes of CPU each) run beside mod_tt on the other
 cores. That is over the 75 minutes aimed for, and on a machine of 2 cores it
 would not finish in CI's 120 minutes. chgtol 1e-13 halves the transient's
