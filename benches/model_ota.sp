@@ -84,9 +84,9 @@ rq6 q6 lo 500
 
 * The operating point is held in its differential mode only, by a
 * transconductance of 0.1 mS from each OTA's differential output back into
-* its inputs, with the sign of the integrator's feedback. Its loop gain of
-* some hundreds keeps each output difference within a few mV while the
-* inputs take the OTA's own offset; the common mode is left to the OTA's
+* its inputs, with the sign of the integrator's feedback. It held each
+* output difference within 1.6 mV over twelve mismatch samples of the four
+* corners while the inputs took the OTA's own offset; the common mode is left to the OTA's
 * CMFB as in the loop. The hold senses without loading the outputs and only
 * moves the input voltages, so the gain read below, output over input at the
 * OTA's own pins, is the OTA's under its load. Earlier holds failed their DC
@@ -98,16 +98,18 @@ gh1n g1n 0 o1p o1n -0.1m
 gh2p g2p 0 o2p o2n 0.1m
 gh2n g2n 0 o2p o2n -0.1m
 
-* No .nodeset: a start at 0.6 V on every OTA pin sent the DC search of two
-* of three mismatch samples at ss_cold to the transient op, and without it
-* ten samples over the four corners converged.
+* No .nodeset: with the integrating hold, a start at 0.6 V on every OTA pin
+* sent the DC search of two of three mismatch samples at ss_cold to the
+* transient op; with this hold and no .nodeset all twelve samples of the
+* four corners converged.
 
 .option rshunt=1e12
 
 .control
 set num_threads=1
-* Sparse, not KLU: with KLU the DC search at ss_cold and ss_hot with
-* mismatch fell back on the transient op.
+* Sparse, not KLU: with KLU and the integrating hold the DC search at
+* ss_cold and ss_hot with mismatch fell back on the transient op; KLU was not
+* tried again with this hold.
 op
 let out1_cm = (v(o1p) + v(o1n))/2
 let out1_dm = v(o1p) - v(o1n)

@@ -77,8 +77,8 @@ xrgon o2n hold 0 rhigh w=0.5e-6 l=62.9e-6 m=1 b=0
 set num_threads=1
 option klu
 * Each half of the sweep starts from the balanced point, whose operating
-* point is found most easily; a sweep that began at -0.6 V failed its first
-* DC search at ss_hot.
+* point is found most easily; the sweep from -0.6 V to +0.6 V failed its DC
+* search at ss_hot with the redrawn DAC1.
 dc vsweep 0 0.6 0.02
 let vout1 = v(o1p) - v(o1n)
 let verr1 = v(g1p) - v(g1n)

@@ -357,7 +357,10 @@ Estimator error that does not fall with capture length
   errors, eight times with other tone phases and noise, and the mean amount
   by which the estimator misreads those known errors is taken off the first
   estimate. On the block runs of commit 195e3d8 the worst ratio over the
-  twelve samples fell from 0.191 to 0.097. On a loop whose error is noise
+  twelve samples fell from 0.191 to 0.097 (``python3 -m model.bench
+  --blocks`` on each, commit 1db8d4e with eight captures). A capture of 2^22
+  clocks with four bias captures, at the same CPU, read 0.102 on ss_hot
+  sample 3 and was not taken; the recovery sweep then chose the tones. On a loop whose error is noise
   rather than bias the step adds a little noise, so the command-line
   estimator, which knows the loop only by its RC and delay, leaves it off
   unless asked.
@@ -396,14 +399,19 @@ Block simulations of the OTAs off the loop's operating point at ss_cold
   passed. A flat hold of the output difference alone, 0.1 mS from each OTA's
   output difference into its inputs, on Sparse and without a .nodeset,
   converged on all twelve samples over the four corners (output difference
-  within 1.6 mV, input offsets -0.4 to +1.2 mV) and takes 3 to 6 s of the
-  session's ngspice build against 15 s for the inductors. It is the deck's
+  within 1.6 mV, input offsets -0.4 to +1.2 mV) and takes 2 to 6 s of the
+  development machine's faster ngspice build against 15 s for the
+  inductors (``signoff sim signoff/ctdsm.toml model_blocks`` on commit
+  195e3d8 and on the decks before it). KLU was not tried again with it. It is the deck's
   hold now; the figures are read as output over input at the OTA's pins, which
   the hold does not change.
 
 Calibrated SFDR at ss_hot under its stretch row
   At ss_hot sample 1 the calibrated SFDR reads 77.2 dB, under the stretch
-  row's 78 dB, and calibration moves it by only 0.4 dB. The largest spurs are
+  row's 78 dB, and calibration moves it by only 0.4 dB. The figures below
+  are the model bench's calibration and tone run of commit 56cf939 on the
+  block run of that sample (commit 195e3d8), repeated by hand with one part
+  of the loop changed at a time. The largest spurs are
   the 1 MHz tone's 4th and 2nd harmonics (4 and 2 MHz). With every unit error
   set to zero the model still reads 75.8 dB, without the integrators' cubic
   error 76.6 dB, and with the comparator thresholds at their ideal taps
@@ -412,8 +420,9 @@ Calibrated SFDR at ss_hot under its stretch row
   the comparator offsets (pending list, cmp-offset).
 
 chgtol 1e-13 stopped mod_tt at ss_cold
-  With chgtol 1e-13 added to CI's transient options, mod_tt at ss_cold
-  stopped at 348 ns with "timestep too small" at node vdd, and loop200 at tt
+  With chgtol 1e-13 added to CI's transient options (``signoff sim`` on a
+  copy of commit 315284d whose option line alone was changed), mod_tt at
+  ss_cold stopped at 348 ns with "timestep too small" at node vdd, and loop200 at tt
   followed another decision sequence from clock 9. chgtol stays at its
   default (Simulator tolerance).
 
@@ -433,7 +442,9 @@ Convergence reference stopped on the extracted core
   tolerance check, stopped at 199 ns with "timestep too small" at node vdd,
   so the check could not be repeated against it. reltol 2e-4 with the default
   vntol, abstol and chgtol ran loop200 to its end at tt and is now the
-  reference (see Simulator tolerance).
+  reference (see Simulator tolerance). On commit 315284d reltol 1.5e-4, tried
+  as a tighter reference still, stopped loop200 at tt at 797 ns in the same
+  way.
 
 Reference runs of mod_tt stopped by the bench limit
   mod_tt at reltol 2e-4 on the extracted core, at tt and at ss_cold, reached

@@ -298,14 +298,14 @@ DAC2 at code +1, Rz with a C2 bank and 15 fF on each input, and Rz with a C2
 bank, Rg, the comparator bank in reset and 40 fF on each output. The
 operating point is held in its differential mode only: a transconductance of
 0.1 mS from each OTA's output difference back into its inputs, with the sign
-of the integrator's feedback, gives a loop gain of some hundreds at every
-frequency, holds each output difference within 2 mV and lets the inputs take
-the OTA's offset, while the OTA's own CMFB sets the common mode as in the
+of the integrator's feedback, held each output difference within 1.6 mV
+over the twelve samples of the four corners and lets the inputs take the
+OTA's offset, while the OTA's own CMFB sets the common mode as in the
 loop. The hold senses without loading the outputs and only moves the input
 voltages, so the ratio of output to input voltage at the OTA's pins, which
 the figures are read from, is the OTA's under its load. The deck runs
-without KLU and without a .nodeset (Design failures: the hold of the model's
-OTA deck).
+without KLU and without a .nodeset (Design failures, "Block simulations of
+the OTAs off the loop's operating point at ss_cold").
 In model_vg each OTA is an inverting stage of gain 1 with the
 loop's resistors (Rin in and a Rin replica back for OTA1 with R21 as load, R21
 in and an R21 replica back for OTA2 with Rg as load), swept from -0.6 to

@@ -60,9 +60,9 @@ transistor figures are the same as in the CI run of commit 366ea57.
 That CI run took 56 minutes on the 8 cores of the development machine, with
 mod_tt (61.8 dB) the longest single run at 51 minutes; the landing CI run of
 commit 315284d took 89 minutes, and in the CI run of commit 366ea57 mod_tt
-alone took 85 minutes of CPU. A model run took 190 to 254 s of CPU in it (the block
-simulations about 115 s of that at tt), under the 300 s aimed for
-(`doc/model.rst`).
+alone took 85 minutes of CPU. A model run took 190 to 254 s of CPU in it, under the 300 s aimed for
+(`doc/model.rst`); in the clean-clone run of commit 70ea1c7 it took 194 to
+259 s, of which the block simulations took 128 to 182 s.
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
@@ -315,8 +315,9 @@ CPU, and the whole run took 94 minutes on 8 cores, the modulator's sign-off
 on seven of them and the drawn core's on one; the landing run of commit
 315284d took 89 minutes, and the run of commit 8b6c0a9 named under Results
 56 minutes on a faster machine (mod_tt 51 minutes). The model bench (12 runs
-of 190 to 254 s of CPU, of which about 115 s are block simulations) and the agreement bench (loop200 again
-at each corner, about 40 minutes of CPU each) run beside mod_tt on the other
+of 190 to 259 s of CPU in the clean-clone runs of 8b6c0a9 and 70ea1c7, 128 to
+182 s of it block simulations) and the agreement bench (loop200 again
+at each corner, 1545 to 1614 s of CPU each in the run of 70ea1c7) run beside mod_tt on the other
 cores. That is over the 75 minutes aimed for, and on a machine of 2 cores it
 would not finish in CI's 120 minutes. chgtol 1e-13 halves the transient's
 time points but stopped mod_tt at ss_cold and moved loop200's decisions, so
