@@ -19,7 +19,7 @@ import numpy as np
 
 from measure import spectrum as measure_spectrum
 
-from . import estimator, modulator, trim
+from . import correction, estimator, modulator, trim
 
 UNITS = modulator.UNITS
 TONE_HZ = 1e6
@@ -92,19 +92,15 @@ def loop_from_blocks(blocks, code, duty=0.5, error1=None, error2=None):
         input_scale=per_volt * modulator.INPUT_VOLTS)
 
 
-def correct(run, outer, inner, loop):
+def correct(run, outer, inner):
     """Windowed spectra of the output before and after correction.
 
-    y = v + sum d1_j x_j + ETF2 (sum r_j x_j), so that only NTF E1 is left."""
-    bits = run.bits()
-    count = bits.shape[1]
-    window = estimator.periodic_hann(count)
-    raw = np.fft.rfft(window * bits.sum(axis=0))
-    frequency = np.fft.rfftfreq(count, 1 / modulator.CLOCK_HZ)
-    _, _, etf2 = modulator.transfer_functions(loop, frequency)
-    outer_error = np.fft.rfft(window * (outer @ bits))
-    inner_error = np.fft.rfft(window * (inner @ bits))
-    return raw, raw + outer_error + etf2 * inner_error
+    The correction is dsm_cal's own fixed-point arithmetic (model.correction),
+    y = v + E1 + H2(Er), so that only NTF E1 is left."""
+    window = estimator.periodic_hann(len(run.codes))
+    raw = np.fft.rfft(window * run.output)
+    fixed = correction.corrected(run.codes, outer, inner)
+    return raw, np.fft.rfft(window * fixed)
 
 
 def tone_run(loop, seed):
@@ -150,7 +146,7 @@ def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, lib
     outer, inner, capture = calibrate(loop, ideal, capture_clocks, 200 + sample)
     figures["capture_int1_peak_v"] = capture.int1_peak * modulator.INT1_VOLTS
     figures["capture_int2_peak_v"] = capture.int2_peak * modulator.INT2_VOLTS
-    raw, corrected = correct(tone_run(loop, 300 + sample), outer, inner, ideal)
+    raw, corrected = correct(tone_run(loop, 300 + sample), outer, inner)
     _, figures["sfdr_uncal_db"] = tone_figures(raw)
     figures["sndr_db"], figures["sfdr_cal_db"] = tone_figures(corrected)
 
@@ -165,7 +161,7 @@ def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, lib
     figures["unit_error_ratio_dac1"] = ratio1
     figures["unit_error_ratio_dac2"] = ratio2
     figures["unit_error_ratio"] = max(ratio1, ratio2)
-    raw, corrected = correct(tone_run(planted, 500 + sample), outer, inner, ideal)
+    raw, corrected = correct(tone_run(planted, 500 + sample), outer, inner)
     _, figures["sfdr_planted_uncal_db"] = tone_figures(raw)
     _, figures["sfdr_planted_cal_db"] = tone_figures(corrected)
     return figures

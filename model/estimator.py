@@ -100,6 +100,13 @@ def debiased(bits, tones_hz, loop, level_dbfs, void_hz=60e3, captures=4, seed=0)
     return outer - miss_outer, inner - miss_inner
 
 
+def nominal_loop(rc=1.0, delay=0.54):
+    """The loop as the offline tools know it: its RC, its DAC delay and the OTAs at tt."""
+    return modulator.Loop(rc1=rc, rc2=rc, delay1=np.full(UNITS, delay), delay2=np.full(UNITS, delay),
+                          gain1=trim.OTA1_GAIN, gain2=trim.OTA2_GAIN, wcl1=trim.OTA1_POLE,
+                          wcl2=trim.OTA2_POLE)
+
+
 def error_ratio(estimated, known):
     """Worst |estimate - known| / |known| over the units, both zero-mean."""
     known = np.asarray(known, float) - np.mean(known)
@@ -199,9 +206,7 @@ def main(argv=None):
         print(f"model.estimator: {args.capture}: clock {clock_hz} Hz, the model runs at "
               f"{modulator.CLOCK_HZ} Hz", file=sys.stderr)
         return 1
-    loop = modulator.Loop(rc1=args.rc, rc2=args.rc, delay1=np.full(UNITS, args.delay),
-                          delay2=np.full(UNITS, args.delay), gain1=trim.OTA1_GAIN, gain2=trim.OTA2_GAIN,
-                          wcl1=trim.OTA1_POLE, wcl2=trim.OTA2_POLE)
+    loop = nominal_loop(args.rc, args.delay)
     try:
         if args.bias_captures > 0:
             outer, inner = debiased(bits_of(codes), tones_hz, loop, args.level_dbfs,
