@@ -16,7 +16,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlist layout pex tt mod-tt-1024 test signoff spectrum clean \
-	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png recovery-sweep
+	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png recovery-sweep rtl-bench \
+	wordlength-sweep
 
 all: netlist
 
@@ -108,6 +109,12 @@ recovery-sweep: setup netlist layout pex
 	done
 	$(PYTHON) -m model.sweep build/blocks/*/spec/model_blocks/*_sample_*/blocks.json -j $(JOBS) | tee build/recovery_sweep.txt
 
+# planted-set SFDR through the correction's fixed-point path, on the same
+# block runs; recorded in doc/model.rst
+wordlength-sweep: setup
+	$(PYTHON) -m model.wordlength build/blocks/*/spec/model_blocks/*_sample_*/blocks.json -j $(JOBS) \
+		| tee build/wordlength_sweep.txt
+
 # each block's shortest bench at the crossed corners, recorded in doc/corners.rst
 CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 capbank_ac dac_units dac_step cmp_resolve \
 	ladder_kick retime_delay
@@ -117,6 +124,15 @@ CROSSED_BENCHES := ota1_loop ota2_loop cmfb1 cmfb2 capbank_ac dac_units dac_step
 crossed: setup netlist layout pex
 	-$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
 	-$(SIGNOFF) sim sweeps/crossed.toml headroom bias_currents --schematic -j $(JOBS) --out build/crossed_schematic
+
+# correction logic: the model's vectors through dsm_cal in Icarus
+RTL_RUN ?= build/rtl
+
+rtl-bench: setup
+	@mkdir -p $(RTL_RUN)
+	$(PYTHON) -m model.vectors $(RTL_RUN)/vectors.txt
+	iverilog -g2012 -o $(RTL_RUN)/dsm_cal_tb.vvp rtl/dsm_cal.sv rtl/dsm_cal_tb.sv
+	vvp -n $(RTL_RUN)/dsm_cal_tb.vvp +vectors=$(RTL_RUN)/vectors.txt
 
 # the placement test reads the drawn DAC1 array
 test: setup layout

@@ -85,13 +85,18 @@ def output_words(codes, outer, inner, coefficients, fraction=FRACTION,
     bits = thermometer(codes)
     outer = np.asarray(outer, np.int64)
     inner = np.asarray(inner, np.int64)
+    width = TABLE_WIDTH + fraction - FRACTION
+    limit = 1 << (width - 1)
+    for table in (outer, inner):
+        if table.shape != (UNITS,) or np.any(table >= limit) or np.any(table < -limit):
+            raise ValueError(f"a table holds seven words of {width} bits")
     a0, a1, a2 = (int(value) for value in coefficients)
     level = bits.sum(axis=0) << fraction
     error1 = outer @ bits
     error_r = inner @ bits
-    past1 = np.concatenate([[0], error_r[:-1]])
-    past2 = np.concatenate([[0, 0], error_r[:-2]])
-    past3 = np.concatenate([[0, 0, 0], error_r[:-3]])
+    padded = np.concatenate([np.zeros(HISTORY, np.int64), error_r])
+    count = len(error_r)
+    past1, past2, past3 = (padded[HISTORY - delay:HISTORY - delay + count] for delay in (1, 2, 3))
     products = a0 * past1 + a1 * (past1 - past2) + a2 * (past2 - past3)
     shaped = (products + (1 << (coefficient_fraction - 1))) >> coefficient_fraction
     return level + error1 + shaped

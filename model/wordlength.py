@@ -19,6 +19,7 @@ import numpy as np
 from . import bench, correction, estimator, modulator, trim
 
 FRACTIONS = (8, 10, 12, 14)
+COEFFICIENT_BITS = (8, 10, 14)
 
 
 def spectrum_sfdr(values):
@@ -39,18 +40,18 @@ def variants(codes, outer, inner, ideal, nominal):
     results["uncalibrated"] = bench.tone_figures(raw)[1]
     results["exact ETF2"] = bench.tone_figures(exact)[1]
     own = correction.fit_h2(ideal)
-    fits = {"fixed": nominal, "own loop": own,
-            "fixed, no a0": nominal * np.array([0.0, 1.0, 1.0])}
-    for fraction in FRACTIONS:
-        for name, coefficients in fits.items():
-            if name == "fixed, no a0" and fraction != 12:
-                continue
-            scale = 1 << fraction
-            words1 = np.round(outer * scale).astype(np.int64)
-            words_r = np.round(inner * scale).astype(np.int64)
-            values = correction.output_words(codes, words1, words_r, correction.coefficient_words(coefficients),
-                                             fraction=fraction) / scale
-            results[f"{name}, {fraction} bits"] = spectrum_sfdr(values)
+    cases = [(f"fixed H2, tables {fraction} bits", nominal, fraction, 12) for fraction in FRACTIONS]
+    cases += [(f"fixed H2, coefficients {bits} bits", nominal, 12, bits) for bits in COEFFICIENT_BITS]
+    cases += [("H2 fitted to the sample's loop", own, 12, 12),
+              ("fixed H2 without a0", nominal * np.array([0.0, 1.0, 1.0]), 12, 12)]
+    for name, coefficients, fraction, bits in cases:
+        scale = 1 << fraction
+        words1 = np.round(outer * scale).astype(np.int64)
+        words_r = np.round(inner * scale).astype(np.int64)
+        values = correction.output_words(codes, words1, words_r,
+                                         correction.words(coefficients, bits, bits + 4),
+                                         fraction=fraction, coefficient_fraction=bits) / scale
+        results[name] = spectrum_sfdr(values)
     return results
 
 

@@ -26,6 +26,7 @@ module dsm_cal #(
   localparam int PRODUCT_WIDTH = SUM_WIDTH + 19;
   localparam int OUTPUT_WIDTH = FRACTION + 6;
   localparam logic [4:0] TRIM_ADDRESS = 5'd15;
+  localparam logic signed [PRODUCT_WIDTH-1:0] HALF = PRODUCT_WIDTH'(1) <<< (COEFFICIENT_FRACTION - 1);
 
   // register port
   logic signed [TABLE_WIDTH-1:0] outer_table [7];
@@ -99,8 +100,7 @@ module dsm_cal #(
     products = PRODUCT_WIDTH'(A0) * PRODUCT_WIDTH'(inner_1)
              + PRODUCT_WIDTH'(A1) * (PRODUCT_WIDTH'(inner_1) - PRODUCT_WIDTH'(inner_2))
              + PRODUCT_WIDTH'(A2) * (PRODUCT_WIDTH'(inner_2) - PRODUCT_WIDTH'(inner_3));
-    shaped_now = OUTPUT_WIDTH'((products + (PRODUCT_WIDTH'(1) <<< (COEFFICIENT_FRACTION - 1)))
-                               >>> COEFFICIENT_FRACTION);
+    shaped_now = OUTPUT_WIDTH'((products + HALF) >>> COEFFICIENT_FRACTION);
   end
 
   logic signed [3:0] level;
