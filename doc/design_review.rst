@@ -9,7 +9,7 @@ specification added findings 20 and 21. A review of the corners, the drawn
 core and a numerical copy of the calibration added findings 22 to 37. Each
 finding below gives the failing case, its severity, the fix, and the test or
 run that covers it. A finding whose
-part is not built yet says so, and its part stands in ``signoff/pending``.
+repair is not made yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,9 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - TRIM resets to 15. The code is chosen from a -20 dBFS capture before
        the two-tone capture is taken.
      - The model bench chooses its code from a -20 dBFS capture taken at
-       TRIM 15 (``model/trim.py``, finding 25). The reset test of the logic is
-       not built yet.
+       TRIM 15 (``model/trim.py``, finding 25). The TRIM register of
+       ``dsm_cal`` resets to 15, and its testbench (row rtl_bench) reads 15
+       from the TRIM port and through the register port after reset.
    * - 6
      - A 200-clock record with a 2 MHz tone puts the tone at bin 3.125, and an
        FFT reads the window rather than the loop (21 to 29 dB on an ideal
@@ -301,7 +302,8 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        row at 78 dB.
      - Rows sfdr_planted_cal and sfdr_planted_cal_stretch in
        ``signoff/ctdsm.toml``, and sfdr_uncal_tt, at which the planted DAC2
-       segment fault is aimed. The logic fault is not built yet.
+       segment fault is aimed. The logic fault (H2's delay line one
+       register short) is caught by rtl_bench.
    * - 24
      - The old loop model read the integrators only at the sampling edges
        (int1 20 % and int2 66 % low at -6 dBFS and 2 MHz) and summed both
@@ -325,9 +327,14 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
    * - 26
      - Truncating ETF2's impulse response in logic loses its zero at DC.
      - medium
-     - H2 with the differentiator explicit, coefficients and word lengths
-       from the model's planted-set SFDR.
-     - Not built yet (correction logic).
+     - H2 = a0 z^-1 + (1 - z^-1)(a1 z^-1 + a2 z^-2) in ``rtl/dsm_cal.sv``,
+       with a0 for the part of ETF2 that OTA1's finite gain leaves at DC.
+       Tables of 12 fractional bits and coefficients of 12 bits, chosen by
+       the planted-set SFDR through the fixed-point path (8 bits left 9 of
+       12 samples under 78 dB, 10 bits 4, 12 bits equal the exact ETF2).
+     - The word-length sweep in ``doc/model.rst``; the model rows sfdr_cal
+       and sfdr_planted_cal through ``model/correction.py``, which rtl_bench
+       compares with the logic bit for bit.
    * - 27
      - DAC1's 0.3 um virtual-ground buses tapped at one end give unit errors
        of -0.060 to +0.056 %, and each switch-end segment faced the other

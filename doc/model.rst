@@ -96,17 +96,19 @@ A product is calibrated once, offline, in three captures of D[6:0]:
    mean amount by which it misreads those known errors is taken off the
    first estimate.
 3. The outer table (d1_j) and the inner table (r_j) are written to the
-   correction logic, which outputs y = v + sum d1_j x_j + H2 (sum r_j x_j),
-   with H2 a copy of ETF2, so that only NTF E1 is left.
+   correction logic ``dsm_cal``, which outputs
+   y = v + sum d1_j x_j + H2 (sum r_j x_j), with H2 a fixed-point copy of
+   ETF2, so that only NTF E1 is left (Correction logic, below).
 
 The model's rows take the whole sequence at each corner and sample: the code
 chosen in step 1 sets rc1 and rc2, the estimator sees only the two-tone
 capture (2^21 clocks) and the corner's own loop at the chosen code with its
 unit errors set to zero, for its ETFs and for the captures of its bias
 correction, and the -6 dBFS tone at 1 MHz is read
-before and after the correction over 262144 clocks. The correction here
-applies ETF2 exactly; the fixed-point H2 of the correction logic is not
-built yet.
+before and after the correction over 262144 clocks. The correction is the
+logic's own arithmetic: ``model/correction.py`` rounds the tables and
+computes every output word as ``rtl/dsm_cal.sv`` does, and the testbench of
+the logic compares the two bit for bit.
 
 Recovery sweep
 --------------
@@ -192,6 +194,82 @@ ss_hot on the decks of commit 346f935 (commit 3b47853), gave 0.139 to 0.195
 as the worst unit at 2^21 and 2^22 clocks over the same three tone pairs, 3
 of 6 samples over 0.1 in every case, all at ss_hot: doubling the capture
 gained little, because the floor was a bias and not noise (Design failures).
+
+Correction logic
+----------------
+
+The correction adds the inner error through H2 = a0 z^-1 +
+(1 - z^-1)(a1 z^-1 + a2 z^-2). The differentiator is explicit, so H2 keeps
+the zero that ETF2 has at DC with ideal integrators; a truncated impulse
+response of ETF2 loses it and leaves a large in-band error. With OTA1's
+finite gain ETF2 is not quite zero at DC (0.0084 in the nominal loop), and
+a0 carries that part. The coefficients are fitted to ETF2 of the nominal
+loop (RC 1, DAC delay 0.54 T, the OTAs at tt, as the estimator's command
+assumes) from 20 kHz to 4 MHz: a0 = 0.00841, a1 = 1.58711, a2 = -0.26371,
+held in 12 fractional bits as 34, 6501 and -1080. The fit is within 0.09 %
+of that ETF2 from 0.5 to 4 MHz, and the rounded coefficients within 0.3 %.
+Over the twelve block runs of the four corners the sample's own fit differs
+from the fixed one by up to 7 % in band (ss_hot and ff_cold), but the
+planted-set SFDR shows no loss from it (table below).
+
+The word lengths come from the planted-set SFDR through this fixed-point
+path. ``make wordlength-sweep`` (``python3 -m model.wordlength``) calibrates
+each block run once with its planted set, as the model bench does, and
+corrects its -6 dBFS tone through each variant. The run recorded here was
+made on commit 9d52c02 over the twelve block runs of commit 195e3d8, with
+``-j 6``, and took 366 s of CPU.
+
+.. list-table:: Planted-set SFDR over twelve samples (four corners, three
+   mismatch samples each)
+   :header-rows: 1
+
+   * - Correction
+     - Worst (dB)
+     - Samples under 78 dB
+   * - none
+     - 53.0
+     - 12
+   * - ETF2 exact, floating point
+     - 76.5
+     - 3
+   * - H2 fixed, tables 8 fractional bits
+     - 68.5
+     - 9
+   * - H2 fixed, tables 10 bits
+     - 74.9
+     - 4
+   * - H2 fixed, tables 12 bits (dsm_cal)
+     - 76.5
+     - 3
+   * - H2 fixed, tables 14 bits
+     - 76.5
+     - 3
+   * - H2 fixed, tables 12 bits, coefficients 8 or 10 bits
+     - 76.5
+     - 3
+   * - H2 fixed, tables 12 bits, coefficients 14 bits
+     - 76.5
+     - 3
+   * - H2 fitted to each sample's own loop, 12 bits
+     - 76.5
+     - 3
+   * - H2 fixed without a0, 12 bits
+     - 75.2
+     - 6
+
+With 12 fractional bits every sample lies within 1.1 dB of the exact ETF2
+(ff_cold sample 2, 82.7 against 83.8 dB) and the three samples under 78 dB
+are the ones that the comparator thresholds hold there with exact
+arithmetic. Ten bits cost up to 2.4 dB (ss_cold sample 2, 74.9 dB) and 8 bits
+up to 8.8 dB. The coefficients lose nothing at 8 bits, and 12 are kept so
+that H2's own rounding stays well under the spread of ETF2 between corners.
+Without a0 six samples fall under 78 dB. A coefficient register per corner
+(the sample's own fit) gains nothing over the fixed H2, so H2 is fixed in the
+logic. The tables are 12 bits wide with 12 fractional bits, so they hold
+errors up to half a unit, which covers a grossly wrong unit (the planted DAC2
+fault, one of four segments at a tenth of its length, gives about 12 % by a
+hand estimate) as well as the estimator's planted sets (at most
+about 8 % for r_j).
 
 Capture files
 -------------

@@ -1,0 +1,441 @@
+ctdsm datasheet
+===============
+
+ctdsm is a second-order continuous-time delta-sigma modulator for the
+baseband of a wideband receiver, built on the 1.2 V sg13_lv devices of IHP
+SG13G2. It samples at 128 MHz and converts a 4 MHz band (OSR 16) through a
+3-bit flash quantizer. Both DACs are non-return-to-zero rppd resistor arrays
+driven by the same seven thermometer bits, in a fixed order and with no
+element matching, so the loop carries no extra delay. Their unit errors are
+estimated offline from a band-edge two-tone capture and corrected in logic
+(``dsm_cal``), which applies one table for each DAC and passes the inner
+DAC's table through a fixed-point copy of its error transfer function.
+
+Block diagram
+-------------
+
+::
+
+               Rin          int1                 R21        int2                    quant             retime
+   VINP/VINN --/\/\--+--[ OTA1, C1 bank ]--+-----/\/\--+--[ OTA2, Rz + C2 bank ]--+--> 7 StrongARM --> 7 DFF on --> D[6:0] --> dsm_cal --> y
+                     |                     |           |                          |    on a ladder      CLK fall      |
+                     +<-- DAC1, 7 units <--|-----------|--------------------------|-----------------------------------+
+                     +<-- Rg, resonator <--|-----------|--------------------------+                                   |
+                                                       +<-- DAC2, 7 units <-------------------------------------------+
+
+The first integrator is active-RC around a two-stage Miller-compensated fully
+differential OTA with resistive-sense common-mode feedback. The second
+integrator's feedback is Rz in series with C2, so DAC2 also reaches the
+quantizer directly and compensates the half-clock excess loop delay. The
+comparators decide on the rising clock edge and the decisions are retimed on
+the falling edge, so both DACs switch half a clock after sampling. A 4-bit
+code trims C1 and C2 together against the RC spread of the process.
+
+Ports
+-----
+
+.. list-table:: Analog macro
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - VINP, VINN
+     - analog in
+     - differential input, common mode 0.6 V; 0 dBFS is 0.8 V peak
+       differential
+   * - VREFP, VREFN
+     - analog in
+     - 0.9 V and 0.3 V
+   * - VCM
+     - analog in
+     - 0.6 V
+   * - IBIAS
+     - analog in
+     - 20 uA into the pin
+   * - CLK
+     - in
+     - 128 MHz, 50 % +- 5 % duty
+   * - TRIM0 to TRIM3
+     - in
+     - RC trim code, static; C = Cnom (0.82 + 0.03 TRIM), from dsm_cal's
+       TRIM register
+   * - D0 to D6
+     - out
+     - thermometer decisions, D0 the lowest threshold, valid from 1 ns after
+       the falling clock edge to the next falling edge
+
+.. list-table:: Correction logic dsm_cal
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - the modulator's CLK
+   * - reset_n
+     - in
+     - asynchronous reset, active low
+   * - d[6:0]
+     - in
+     - D0 to D6, taken on the rising edge
+   * - write, address[4:0], write_data[15:0]
+     - in
+     - register port, written on the rising edge while write is high
+   * - read_data[15:0]
+     - out
+     - the register at address, one clock later
+   * - trim[3:0]
+     - out
+     - the TRIM register, to TRIM0 to TRIM3
+   * - y[17:0]
+     - out
+     - corrected output, two's complement in units of one DAC unit with 12
+       fractional bits (0 dBFS is 7 units peak), two rising edges after the
+       edge that takes its code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V (1.2 V typical)
+   * - Temperature
+     - -20 to 85 C
+   * - Clock
+     - 128 MHz, 45 to 55 % duty
+   * - Signal band
+     - 4 MHz
+   * - Input
+     - up to -6 dBFS for the rows below (0.4 V peak differential)
+
+The corners of the rows are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C,
+worst-case resistors and capacitors), ss_hot (1.08 V, 85 C, worst case) and
+ff_cold (1.32 V, -20 C, best case).
+
+Performance
+-----------
+
+Each figure names its source: the transistor netlist with the drawn first
+integrator core extracted (ota1, capbank1 and dac1 from their C-only
+extraction, every other cell from its schematic with estimated wire loads),
+the loop model, or the logic. The transistor figures come from ``.ci/run`` on
+a clean clone of commit 8b6c0a9 (2026-12-21). The model figures are the
+worst of three mismatch samples at each corner, from ``signoff sim
+signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 3`` on
+commit 50d7a93, with the correction through the logic's own fixed-point
+arithmetic. The logic figures come from ``signoff sim signoff/ctdsm.toml rtl``
+on commit 50d7a93 and from ``make flow`` on commit FLOW_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - OTA1 unity-gain frequency in its loop (MHz)
+     - >= 400
+     - 553
+     - 668
+     - 474
+     - 643
+     - extracted core
+   * - OTA1 phase margin (deg)
+     - >= 55
+     - 68.3
+     - 62.0
+     - 69.7
+     - 67.0
+     - extracted core
+   * - OTA1 DC gain (dB, stretch)
+     - >= 50
+     - 48.8
+     - 48.2
+     - 46.2
+     - 51.0
+     - extracted core
+   * - OTA2 phase margin (deg)
+     - >= 55
+     - 65.0
+     - 61.8
+     - 66.4
+     - 64.0
+     - schematic, extracted int1 as source
+   * - CMFB1 phase margin (deg)
+     - >= 50
+     - 64.1
+     - 70.2
+     - 68.5
+     - 59.4
+     - extracted core
+   * - CMFB2 phase margin (deg)
+     - >= 50
+     - 67.8
+     - 70.5
+     - 72.5
+     - 62.9
+     - schematic
+   * - int1 peak differential output, 200 clocks, -6 dBFS at 2 MHz (V)
+     - <= 0.5
+     - 0.332
+     - 0.341
+     - 0.325
+     - 0.320
+     - extracted core in the modulator
+   * - int2 peak differential output, same run (V)
+     - <= 0.5
+     - 0.301
+     - 0.325
+     - 0.316
+     - 0.294
+     - extracted core in the modulator
+   * - Loop function, same run, sine fit (dB)
+     - >= 40
+     - 66.1
+     - 62.5
+     - 59.9
+     - 64.5
+     - extracted core in the modulator
+   * - Power at 1.2 V, 27 C (mW)
+     - <= 8
+     - 4.17
+     -
+     -
+     -
+     - extracted core in the modulator
+   * - SNDR on transistors, 512 clocks, -6 dBFS at 1 MHz (dB)
+     - >= 56
+     - 61.8
+     -
+     -
+     -
+     - extracted core in the modulator
+   * - SNDR in 4 MHz, -6 dBFS at 1 MHz (dB)
+     - >= 56
+     - 63.0
+     - 62.9
+     - 62.0
+     - 63.4
+     - model
+   * - SFDR after calibration, same tone (dB)
+     - >= 70
+     - 80.7
+     - 78.7
+     - 77.3
+     - 82.9
+     - model
+   * - SFDR after calibration, stretch (dB)
+     - >= 78
+     - 80.7
+     - 78.7
+     - 77.3 (missed)
+     - 82.9
+     - model
+   * - SFDR before calibration, reported (dB)
+     -
+     - 70.0
+     - 71.2
+     - 70.2
+     - 70.7
+     - model
+   * - Estimator, worst recovered unit error over its known size
+     - <= 0.1
+     - 0.055
+     - 0.049
+     - 0.074
+     - 0.040
+     - model
+   * - SFDR after calibration with a planted set of unit errors (dB)
+     - >= 70
+     - 77.3
+     - 77.2
+     - 76.5
+     - 79.8
+     - model
+   * - Same, stretch (dB)
+     - >= 78
+     - 77.3 (missed)
+     - 77.2 (missed)
+     - 76.5 (missed)
+     - 79.8
+     - model
+   * - SFDR before calibration at tt (dB)
+     - >= 65
+     - 70.0
+     -
+     -
+     -
+     - model
+   * - Model against transistors on int1's peak swing (%)
+     - <= 10
+     - 5.67
+     - 4.43
+     - 6.61
+     - 9.02
+     - model and extracted core in the modulator
+   * - Testbench failures against the model's vectors
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, RTL in Icarus
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, RTL in Icarus
+   * - Routing and DRC violations after the flow
+     - 0
+     - FLOW_VIOLATIONS
+     -
+     -
+     -
+     - logic, stock OpenROAD flow
+   * - Worst setup slack, slow and fast corner, 5 % derate (ns)
+     - >= 0
+     - FLOW_SETUP
+     -
+     -
+     -
+     - logic, stock OpenROAD flow
+   * - Worst hold slack, slow and fast corner, 5 % derate (ns)
+     - >= 0
+     - FLOW_HOLD
+     -
+     -
+     -
+     - logic, stock OpenROAD flow
+
+The rows of the specification are the OTA1 unity-gain frequency and phase
+margin, both CMFB phase margins, both integrator swings, the SNDR and the
+calibrated SFDR in the model, the power and the agreement of model and
+transistors. The others are the project's own. The OTA2 and CMFB2 rows use
+the second integrator's schematic, since only the first integrator core is
+drawn. The model's SNDR counts thermal noise as an estimate from ``.noise``,
+because ngspice's devices are silent in a transient.
+
+Open items
+----------
+
+These rows and findings are not met and stand in ``signoff/pending`` with
+their best figures:
+
+- Both stretch rows of the calibrated SFDR at ss_hot sample 1 (77.3 and
+  76.5 dB), and the planted-set stretch row at tt and ss_cold. The largest
+  spur there is the tone's 4th harmonic, which the comparator thresholds put
+  at 4 MHz, and no DAC table removes it.
+- OTA1's DC gain (stretch), 46.2 to 51.0 dB against 50 dB.
+- OTA1's output headroom at ss_hot (35 mV of Vds - Vdsat against 50 mV) and
+  the outer comparators' offset (7.2 mV of sigma for comparator 6, 3 sigma
+  over a quarter step).
+- Both CMFB loops are only conditionally stable. Their phase margins above
+  are read at the upper crossing, and the loop gain passes 180 degrees at 9
+  to 20 MHz with 15 to 23 dB of gain.
+
+Curves
+------
+
+.. figure:: datasheet_spectrum.png
+
+   Output spectrum of the model at tt, -6 dBFS at 1 MHz, before and after
+   calibration.
+
+.. figure:: datasheet_sndr_level.png
+
+   SNDR and SFDR of the model at tt against input level, after calibration.
+
+.. figure:: datasheet_ota1_loop.png
+
+   OTA1's loop gain at tt, extracted core with its loop load.
+
+.. figure:: int1_layout.png
+
+   The drawn first integrator core: ota1, capbank1 and dac1.
+
+``make datasheet-plots`` makes the three curves from its own runs, a
+``signoff sim`` of the model's block simulations and of ota1_loop at tt, and
+``make layout-png`` makes the layout picture.
+
+Calibration
+-----------
+
+A product is calibrated once, offline, from captures of D[6:0] read through
+the correction logic's input or from D0 to D6 directly.
+
+1. After reset, TRIM reads 15. A -20 dBFS tone at 1 MHz is captured for
+   131072 clocks, and the trim chooser (``model/trim.py``) gives the code
+   whose capacitance brings RC nearest to nominal. The code is written to
+   TRIM.
+2. Two tones of -10 dBFS each at 3.4 and 3.8 MHz are captured for 2^21
+   clocks. ``python3 -m model.estimator CAPTURE --out FOLDER`` writes the
+   outer table (d1_j) and the inner table (r_j = d2_j - d1_j) in units of one
+   DAC unit (capture format and options in the README).
+3. Each table entry is rounded to 12 fractional bits and written to its
+   register. The output then reads y = v + E1 + H2(Er), with
+   E1 = sum x_j d1_j, Er = sum x_j r_j, x_j = +-1 the unit's bit and v their
+   sum.
+
+An output word combines old and new table entries for three clocks after a
+write, so the tables are written while the output is not in use.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Width
+     - Reset
+     - Description
+   * - 0 to 6
+     - OUTER0 to OUTER6
+     - 12, signed
+     - 0
+     - d1_j of DAC1 unit j, 2^-12 of a unit a step (range +-0.5 unit)
+   * - 8 to 14
+     - INNER0 to INNER6
+     - 12, signed
+     - 0
+     - r_j = d2_j - d1_j of unit j, same format
+   * - 15
+     - TRIM
+     - 4
+     - 15
+     - RC trim code, driven on trim[3:0]
+
+Writes take write_data[11:0] for the tables and write_data[3:0] for TRIM.
+A table entry reads back sign-extended to 16 bits. Addresses 7 and 16 to 31
+read 0 and ignore writes.
+
+Correction logic
+----------------
+
+dsm_cal registers the decisions on the rising edge, forms v, E1 and Er in the
+next clock, and adds H2(Er) = a0 Er[n-1] + a1 (Er[n-1] - Er[n-2]) +
+a2 (Er[n-2] - Er[n-3]) with a0, a1 and a2 fixed at 34, 6501 and -1080 in
+12 fractional bits, rounded half up to 12 bits. H2 reads only past codes, so
+its products take a clock of their own. The coefficients are fitted to ETF2
+of the nominal loop, and the word lengths were chosen from the model's
+planted-set SFDR (Modulator model and calibration, Correction logic).
+``model/correction.py`` computes the same words, and the testbench compares
+them bit for bit.
+
+Through the stock OpenROAD flow at 128 MHz the logic takes FLOW_CELLS cells
+on FLOW_AREA um2 of core.
