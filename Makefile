@@ -17,7 +17,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlist layout pex tt mod-tt-1024 test signoff spectrum clean \
 	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png recovery-sweep rtl-bench \
-	wordlength-sweep
+	wordlength-sweep datasheet-plots
 
 all: netlist
 
@@ -86,6 +86,21 @@ layout-png: layout
 	$(SIGNOFF) extract -D merged= signoff/int1.toml ota1 capbank1 dac1
 	$(PYTHON_KLAYOUT) tools/layout_png.py build/extracted/ota1.gds build/extracted/capbank1.gds \
 		build/extracted/dac1.gds --out doc/int1_layout.png --width 1400
+
+# datasheet curves at tt in doc/, figures in build/datasheet/figures.txt. The
+# model takes the kit's draws of mismatch sample 1, the first that signoff
+# numbers (--samples takes two or more), so that it reads as the model bench
+# does on that sample. OTA1's loop gain is from the extracted core.
+DATASHEET := build/datasheet
+
+datasheet-plots: setup netlist layout pex layout-png
+	rm -rf $(DATASHEET)/blocks $(DATASHEET)/ota1_loop
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --samples 2 -j 2 --out $(DATASHEET)/blocks
+	$(SIGNOFF) sim $(CONFIG) ota1_loop --corner tt -j 1 --out $(DATASHEET)/ota1_loop
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) tools/datasheet_plots.py \
+		--blocks $(DATASHEET)/blocks/spec/model_blocks/tt_sample_1/blocks.json \
+		--loop $(DATASHEET)/ota1_loop/spec/ota1_loop/tt/ota1_loop.dat \
+		--doc doc --figures $(DATASHEET)/figures.txt
 
 # fixed-seed mismatch sweeps at tt, recorded in doc/corners.rst
 JOBS ?= 4
