@@ -128,27 +128,29 @@ def save(plt, figure, path):
     plt.close(figure)
 
 
-def plot_spectrum(path, raw, corrected, figures):
-    plt, figure, (axes,) = new_figure()
+def plot_spectrum(path, cases):
+    """cases: (name, raw, corrected, figures) each, one panel a case."""
+    plt, figure, panels = new_figure(rows=len(cases))
     frequency = np.fft.rfftfreq(bench.TONE_CLOCKS, 1 / modulator.CLOCK_HZ) / 1e6
-    before = (f"before calibration (SNDR {figures['sndr_uncal_db']:.1f} dB, "
-              f"SFDR {figures['sfdr_uncal_db']:.1f} dB)")
-    after = (f"after calibration (SNDR {figures['sndr_cal_db']:.1f} dB, "
-             f"SFDR {figures['sfdr_cal_db']:.1f} dB)")
-    axes.semilogx(frequency[1:], dbfs(raw, bench.TONE_CLOCKS)[1:], lw=0.5, color="tab:orange",
-                  label=before)
-    axes.semilogx(frequency[1:], dbfs(corrected, bench.TONE_CLOCKS)[1:], lw=0.5, color="tab:blue",
-                  label=after, alpha=0.85)
     band_mhz = modulator.BAND_HZ / 1e6
-    axes.axvline(band_mhz, color="black", ls="--", lw=0.8)
-    axes.text(band_mhz * 1.06, -15, f"band edge {band_mhz:g} MHz", fontsize=10)
-    axes.set_xlim(frequency[1], modulator.CLOCK_HZ / 2e6)
-    axes.set_ylim(-160, 5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("level (dBFS)")
-    legend = axes.legend(loc="upper left", fontsize=10)
-    for line in legend.get_lines():
-        line.set_linewidth(2)
+    for axes, (name, raw, corrected, figures) in zip(panels, cases):
+        before = (f"before (SNDR {figures['sndr_uncal_db']:.1f} dB, "
+                  f"SFDR {figures['sfdr_uncal_db']:.1f} dB)")
+        after = (f"after (SNDR {figures['sndr_cal_db']:.1f} dB, "
+                 f"SFDR {figures['sfdr_cal_db']:.1f} dB)")
+        axes.semilogx(frequency[1:], dbfs(raw, bench.TONE_CLOCKS)[1:], lw=0.5, color="tab:orange",
+                      label=before)
+        axes.semilogx(frequency[1:], dbfs(corrected, bench.TONE_CLOCKS)[1:], lw=0.5, color="tab:blue",
+                      label=after, alpha=0.85)
+        axes.axvline(band_mhz, color="black", ls="--", lw=0.8)
+        axes.text(band_mhz * 1.06, -25, f"{band_mhz:g} MHz", fontsize=9)
+        axes.set_xlim(1e-2, modulator.CLOCK_HZ / 2e6)
+        axes.set_ylim(-160, 5)
+        axes.set_ylabel("level (dBFS)")
+        legend = axes.legend(loc="upper left", fontsize=9, title=name, title_fontsize=9)
+        for line in legend.get_lines():
+            line.set_linewidth(2)
+    panels[-1].set_xlabel("frequency (MHz)")
     save(plt, figure, path)
 
 
@@ -233,6 +235,19 @@ def main(argv=None):
     figures["sndr_uncal_db"], figures["sfdr_uncal_db"] = bench.tone_figures(raw)
     figures["sndr_cal_db"], figures["sfdr_cal_db"] = bench.tone_figures(corrected)
 
+    # the estimator's planted set on top, as model.bench takes it
+    rng = np.random.default_rng([sample, 11])
+    kit1, kit2 = bench.unit_errors(blocks)
+    planted = loop.copy(error1=kit1 + bench.planted_set(bench.PLANTED_FLOOR1, rng),
+                        error2=kit2 + bench.planted_set(bench.PLANTED_FLOOR2, rng))
+    planted_outer, planted_inner, _ = bench.calibrate(planted, ideal, bench.CAPTURE_CLOCKS, 400 + sample)
+    planted_raw, planted_corrected = bench.correct(bench.tone_run(planted, 500 + sample), planted_outer,
+                                                   planted_inner)
+    planted_figures = {}
+    planted_figures["sndr_uncal_db"], planted_figures["sfdr_uncal_db"] = bench.tone_figures(planted_raw)
+    planted_figures["sndr_cal_db"], planted_figures["sfdr_cal_db"] = bench.tone_figures(planted_corrected)
+    figures.update({f"planted_{name}": value for name, value in planted_figures.items()})
+
     # level sweep with the tables found above
     levels = sorted(set(LEVELS_DBFS) | {MARKED_DBFS})
     readings = [level_run(loop, level, args.level_clocks, outer, inner, 300 + sample)
@@ -248,7 +263,9 @@ def main(argv=None):
     figures["ota1_pm_deg"] = pm
     figures["blocks_cpu_s"] = float(blocks["cpu_s"])
 
-    plot_spectrum(os.path.join(args.doc, "datasheet_spectrum.png"), raw, corrected, figures)
+    plot_spectrum(os.path.join(args.doc, "datasheet_spectrum.png"),
+                  [("kit's draws", raw, corrected, figures),
+                   ("planted set of unit errors", planted_raw, planted_corrected, planted_figures)])
     plot_levels(os.path.join(args.doc, "datasheet_sndr_level.png"), levels, sndr, sfdr, figures)
     plot_loop(os.path.join(args.doc, "datasheet_ota1_loop.png"), frequency, magnitude, phase,
               ugf, pm, reference)
