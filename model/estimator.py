@@ -21,7 +21,7 @@ import tempfile
 
 import numpy as np
 
-from . import modulator, trim
+from . import correction, modulator, trim
 
 UNITS = modulator.UNITS
 
@@ -175,12 +175,18 @@ def bits_of(codes):
 
 
 def write_tables(folder, outer, inner):
-    """Outer table E1 (d1_j) and inner table Er (r_j), in units of one DAC unit."""
+    """Outer table E1 (d1_j) and inner table Er (r_j), in units of one DAC
+    unit, and the register words of both for dsm_cal, one address and word a
+    line."""
+    words = {0: correction.table_words(outer), 8: correction.table_words(inner)}
     os.makedirs(folder, exist_ok=True)
-    for name, values in (("outer.table", outer), ("inner.table", inner)):
+    files = {"outer.table": [f"{unit} {value:+.9f}" for unit, value in enumerate(outer)],
+             "inner.table": [f"{unit} {value:+.9f}" for unit, value in enumerate(inner)],
+             "registers.txt": [f"{base + unit} {int(word)}" for base, table in words.items()
+                               for unit, word in enumerate(table)]}
+    for name, lines in files.items():
         with tempfile.NamedTemporaryFile("w", dir=folder, delete=False) as handle:
-            for unit, value in enumerate(values):
-                handle.write(f"{unit} {value:+.9f}\n")
+            handle.write("\n".join(lines) + "\n")
         os.replace(handle.name, os.path.join(folder, name))
 
 
@@ -188,7 +194,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.estimator",
                                      description="unit errors of both DACs from a two-tone capture")
     parser.add_argument("capture")
-    parser.add_argument("--out", required=True, help="folder for outer.table and inner.table")
+    parser.add_argument("--out", required=True,
+                        help="folder for outer.table, inner.table and registers.txt")
     parser.add_argument("--rc", type=float, default=1.0, help="RC of both integrators over nominal")
     parser.add_argument("--delay", type=float, default=0.54, help="DAC delay in clocks")
     parser.add_argument("--void-hz", type=float, default=60e3)
@@ -216,7 +223,11 @@ def main(argv=None):
     except ValueError as error:
         print(f"model.estimator: {args.capture}: {error}", file=sys.stderr)
         return 1
-    write_tables(args.out, outer, inner)
+    try:
+        write_tables(args.out, outer, inner)
+    except ValueError as error:
+        print(f"model.estimator: {args.capture}: {error}", file=sys.stderr)
+        return 1
     for unit in range(UNITS):
         print(f"unit {unit}: d1 {outer[unit]:+.6f} r {inner[unit]:+.6f}")
     return 0

@@ -91,6 +91,17 @@ def test_capture_round_trip_and_tables(tmp_path, good_capture, capture):
     assert estimator.main([str(good_capture), "--out", str(out), "--delay", "0.565"]) == 0
     outer = np.loadtxt(out / "outer.table")
     assert outer.shape == (7, 2) and estimator.error_ratio(outer[:, 1], capture[2]) < 0.1
+    inner = np.loadtxt(out / "inner.table")
+    registers = np.loadtxt(out / "registers.txt", dtype=int)
+    assert list(registers[:, 0]) == [0, 1, 2, 3, 4, 5, 6, 8, 9, 10, 11, 12, 13, 14]
+    assert np.array_equal(registers[:7, 1], np.round(outer[:, 1] * 4096))
+    assert np.array_equal(registers[7:, 1], np.round(inner[:, 1] * 4096))
+
+
+def test_tables_beyond_the_registers_fail_and_write_nothing(tmp_path):
+    with pytest.raises(ValueError):
+        estimator.write_tables(tmp_path / "tables", np.zeros(7), np.array([0.6, -0.1, -0.1, -0.1, -0.1, -0.1, -0.1]))
+    assert not (tmp_path / "tables").exists()
 
 
 @pytest.mark.parametrize("damage, reason", [

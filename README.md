@@ -5,9 +5,11 @@ second-order continuous-time delta-sigma modulator on 1.2 V sg13_lv devices. It
 samples at 128 MHz and converts a 4 MHz band (OSR 16) through a 3-bit flash
 quantizer. Both resistor DACs are driven by the same seven thermometer bits in
 a fixed order, with no element matching, and the bits leave the block as
-D[6:0]. Their unit errors are to be estimated offline from a band-edge two-tone
-capture and corrected in logic, so the loop carries no extra delay for
-linearity.
+D[6:0]. Their unit errors are estimated offline from a band-edge two-tone
+capture and corrected in logic (`dsm_cal`, `rtl/dsm_cal.sv`), so the loop
+carries no extra delay for linearity. The datasheet, `doc/datasheet.rst`,
+gives the ports, registers, operating conditions and every row at each
+corner.
 
 ```
              Rin          int1                 R21        int2                    quant             retime
@@ -29,10 +31,14 @@ fingers that Magic writes one by one merged into m copies of one finger
 (`make pex`, `tools/merge_fingers.py`); every other cell is simulated from
 its schematic with estimated wire loads. Each transistor bench finds its own
 trim code: 5 at tt, 0 at ss_cold and ss_hot, 14 at ff_cold. The model rows
-give the worst of three mismatch samples at each corner. The same model and
-agreement figures came out of `signoff sim` runs of commits 56cf939 and
-195e3d8 on the development machine's faster build of ngspice 45, and the
-transistor figures are the same as in the CI run of commit 366ea57.
+give the worst of three mismatch samples at each corner, and come from
+`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold
+--samples 3` on commit 50d7a93, where the correction runs through the
+logic's own fixed-point arithmetic (`model/correction.py`) on the
+development machine's faster build of ngspice 45. The agreement figures
+came out of `signoff sim` on commit 195e3d8, the rtl rows out of `signoff sim
+signoff/ctdsm.toml rtl` on commit 50d7a93, and the flow rows out of `make
+flow` on commit FLOW_COMMIT.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -48,14 +54,18 @@ transistor figures are the same as in the CI run of commit 366ea57.
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
 | loop_tt (dB) | >= 56 | 61.8 | | | | extracted core in the modulator |
 | sndr (dB) | >= 56 | 63.0 | 62.9 | 62.0 | 63.4 | model |
-| sfdr_cal (dB) | >= 70 | 80.7 | 79.2 | 77.2 | 82.9 | model |
-| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.7 | 79.2 | 77.2 | 82.9 | model |
+| sfdr_cal (dB) | >= 70 | 80.7 | 78.7 | 77.3 | 82.9 | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.7 | 78.7 | 77.3 | 82.9 | model |
 | sfdr_uncal (dB, reported) | | 70.0 | 71.2 | 70.2 | 70.7 | model |
 | estimator | <= 0.1 | 0.055 | 0.049 | 0.074 | 0.040 | model |
-| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 77.3 | 76.5 | 79.8 | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 77.2 | 76.5 | 79.8 | model |
 | sfdr_uncal_tt (dB, own row) | >= 65 | 70.0 | | | | model |
 | swing_agreement (%) | <= 10 | 5.67 | 4.43 | 6.61 | 9.02 | model and extracted core in the modulator |
-| rtl_bench, rtl_reset, flow rows | | not built | | | | logic |
+| rtl_bench (failures) | 0 | 0 | | | | logic, 6391 vectors compared |
+| rtl_reset (unknown outputs) | 0 | 0 | | | | logic |
+| flow_violations | 0 | FLOW_VIOLATIONS | | | | logic through the stock flow |
+| flow_setup (ns) | >= 0 | FLOW_SETUP | | | | logic through the stock flow |
+| flow_hold (ns) | >= 0 | FLOW_HOLD | | | | logic through the stock flow |
 
 That CI run took 56 minutes on the 8 cores of the development machine, with
 mod_tt (61.8 dB) the longest single run at 51 minutes; the landing CI run of
@@ -122,6 +132,10 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | `make mismatch-cmp`, `mismatch-dac`, `mismatch-loop` | fixed-seed mismatch sweeps at tt (`doc/corners.rst`) |
 | `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
 | `make recovery-sweep` | runs the model's block simulations at the four corners with three mismatch samples each, then the estimator's recovery over capture length, tones and DAC delay (`doc/model.rst`) |
+| `make wordlength-sweep` | the planted-set SFDR through the correction's fixed-point path for each word length and form of H2, on the block runs that `make recovery-sweep` leaves (`doc/model.rst`) |
+| `make rtl-bench` | writes the model's vectors and runs the testbench of `dsm_cal` in Icarus (`RTL_RUN` sets its folder) |
+| `make flow` | takes `dsm_cal` through the stock OpenROAD flow at 128 MHz into `build/flow/` and prints its violations and slacks |
+| `make datasheet-plots` | runs the block simulations and ota1_loop at tt and draws the datasheet's curves into `doc/` (about 2 minutes of CPU) |
 
 CI (`.ci/run`) runs `signoff run` on both configurations in `signoff/`. `make
 mod-tt-1024` runs a 1024-clock record of the modulator at tt, which takes
@@ -129,8 +143,10 @@ about 90 minutes at the 5 s a clock of mod_tt (not run this time), and `make spe
 run to `doc/mod_tt_spectrum.png`.
 
 Tools: ngspice 45, xschem 3.4, Magic 8.3, KLayout (its Python module for
-`make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make
-and Python 3.11 with the packages of `requirements.txt`.
+`make layout-png`), Icarus Verilog 13, Yosys 0.69 and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, `signoff`, GNU make and Python 3.11 with the packages of
+`requirements.txt`.
 
 ## Calibration
 
@@ -140,7 +156,10 @@ describes: a -20 dBFS tone at TRIM 15 for the trim code, then two tones of
 model.estimator CAPTURE --out FOLDER` reads a two-tone capture and writes the
 outer table (`outer.table`, d1_j) and the inner table (`inner.table`,
 r_j = d2_j - d1_j) into FOLDER, one line a unit with the unit's number and its
-error in units of one DAC unit. `--rc` and `--delay` give the loop's RC over
+error in units of one DAC unit, and `registers.txt`, the register address and
+word of every entry for `dsm_cal` (12 fractional bits, the datasheet's
+register table). An error that a register cannot hold (half a unit or more)
+stops the command and no file is written. `--rc` and `--delay` give the loop's RC over
 nominal and its DAC delay in clocks where they differ from 1 and 0.54.
 `--bias-captures N` runs that loop N times with the first estimate as its
 unit errors and takes the estimator's measured bias off, as the model bench
@@ -199,6 +218,15 @@ latch as its master, releases them to the switch drivers. Both DACs therefore
 switch half a clock after sampling, 0.51 to 0.54 ns after the falling edge at
 ss_cold (retime_delay, run with `signoff sim` on 2026-12-20), where a
 flip-flop in the DAC path took about 0.8 ns.
+
+The correction logic `dsm_cal` (`rtl/dsm_cal.sv`) takes D0 to D6 on the
+rising edge, in the middle of their valid window, and outputs
+y = v + E1 + H2(Er) two edges later, with H2 = a0 z^-1 + (1 - z^-1)
+(a1 z^-1 + a2 z^-2) fixed in the logic. Its ports, registers and output
+format are in the datasheet, and the choice of H2 and of the word lengths
+in `doc/model.rst`. `model/correction.py` is a bit-exact copy that the model
+rows use. `flow/` holds the configuration and constraints of the stock
+OpenROAD flow.
 
 Every MOS device takes its junction areas from the kit's own model, which
 computes them from w and ng when they are not given. Long nets outside the
@@ -266,6 +294,8 @@ code is in `measure/` and is tested in `tests/`.
 | int2_zout | impedance of int2's outputs | AC, differential test current into int2 without the bank; the source that cmp_offset and ladder_kick use |
 | model_blocks | the loop model's parameters in blocks.json | command bench, `python3 -m model.blocks` runs the decks `benches/model_*.sp` once per corner and sample (`doc/model.rst`) |
 | model | sndr_db, sfdr_uncal_db, sfdr_cal_db, unit_error_ratio, sfdr_planted_uncal_db, sfdr_planted_cal_db | command bench, `python3 -m model.bench`: the block simulations, then the trim chooser, the estimator and the corrected output in the model (`doc/model.rst`) |
+| rtl | failures, vectors, readbacks, unknown_outputs, reset_checks | command bench, `make rtl-bench`: `python3 -m model.vectors` writes three sections of codes, tables and the outputs of `model/correction.py` (tables estimated from a model capture at tt with a planted set and a -6 dBFS tone, tables at the ends of their range with full-scale codes, empty tables with a ramp), and `rtl/dsm_cal_tb.sv` writes each section's tables and TRIM through the register port, reads them back and compares every output word after the first three of a section; the reset test drives every input unknown during reset and counts unknown output bits in reset and for eight clocks after |
+| flow | violations, setup_slack_ns, hold_slack_ns | command bench, `make flow`: the stock OpenROAD flow on ihp-sg13g2 at 128 MHz, slacks from the routed design at the slow and the fast corner, each alone, with a 5 % derate |
 | agree | int1_swing_error_pct | command bench, `python3 -m model.agree`: `benches/loop200.sp` on transistors, the block simulations, and the model on loop200's stimulus and trim code over 20 noise seeds |
 
 Every bench whose figure depends on RC finds its own trim code first, in its
@@ -291,6 +321,7 @@ row or check it names must fail there.
 | Fault | Slip | Caught by |
 |---|---|---|
 | ota2_miller_resistor | OTA2's Miller resistor drawn 1.2 um long for 12 um | ota2_pm at every corner |
+| dsm_cal_delay_line | H2's delay line in `dsm_cal` one register short, so its third tap reads the inner sum a clock early | rtl_bench: 4489 of 6391 outputs differ from the model's (`vvp` on a patched copy of commit 50d7a93) |
 | dac2_segment_length | the second segment of DAC2 unit 3's P side one tenth as long | sfdr_uncal_tt, the model's SFDR before calibration at tt: 55.3 to 56.1 dB against 65 dB, while calibration finds the unit and sfdr_cal still reads 80.8 to 84.1 dB |
 | dac1_groups_exchanged (`signoff/int1.toml`) | the P sides of DAC1 units 4 and 2 drawn in each other's places, which DRC and LVS pass | the centroid test `tests/test_dac1_layout.py` (units 2 and 4 7.5 um off the centre) |
 
