@@ -484,3 +484,19 @@ loop200 of the agreement bench stopped at ff_cold
   vntol 1e-5 and abstol 1e-11 the same bench ran its 232 clocks at ff_cold in
   the CI run of commit 366ea57 (agreement 6.47 %). The cause of the first stop
   was not found.
+
+Rounding in H2 read as a logical shift
+  The first dsm_cal added the rounding half of H2 as an unsized cast
+  (PRODUCT_WIDTH'(1) shifted left), which is unsigned. The sum of products
+  then became unsigned, and the arithmetic shift right by 12 bits shifted
+  zeros into negative sums, so the correction came out about 2.2 times too
+  large wherever the inner sum fell. The testbench caught it in its
+  full-scale section (output 83887 against the model's 38299). The rounding
+  constant is now a signed localparam.
+
+H2 without a DC term lost 1 to 4 dB
+  H2 = (1 - z^-1)(a1 z^-1 + a2 z^-2) alone fits the model's ETF2 to 23 % in
+  band, because OTA1's finite gain leaves ETF2 at 0.0084 at DC. In the
+  word-length sweep six of twelve samples fell under 78 dB without that term
+  (75.2 dB worst), against three with it. a0 z^-1 now carries it, and the fit
+  is within 0.09 % from 0.5 to 4 MHz.
