@@ -17,7 +17,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlist layout pex tt mod-tt-1024 test signoff spectrum clean \
 	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png recovery-sweep rtl-bench \
-	wordlength-sweep datasheet-plots
+	wordlength-sweep datasheet-plots flow
 
 all: netlist
 
@@ -148,6 +148,10 @@ rtl-bench: setup
 	$(PYTHON) -m model.vectors $(RTL_RUN)/vectors.txt
 	iverilog -g2012 -o $(RTL_RUN)/dsm_cal_tb.vvp rtl/dsm_cal.sv rtl/dsm_cal_tb.sv
 	vvp -n $(RTL_RUN)/dsm_cal_tb.vvp +vectors=$(RTL_RUN)/vectors.txt
+
+# correction logic dsm_cal through the stock OpenROAD flow at 128 MHz
+flow:
+	flow/run.sh
 
 # the placement test reads the drawn DAC1 array
 test: setup layout
