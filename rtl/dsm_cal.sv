@@ -91,15 +91,19 @@ module dsm_cal #(
     end
   end
 
-  // H2 reads only past codes, so its products take a clock of their own
-  logic signed [SUM_WIDTH-1:0] inner_1, inner_2, inner_3;
-  logic signed [PRODUCT_WIDTH-1:0] products;
+  // H2 reads only past codes, as c1 Er[n-1] + c2 Er[n-2] + c3 Er[n-3]. The
+  // last two products are formed a clock early from the delay line, because
+  // the whole sum in one clock missed setup by 1.4 ns at the slow corner.
+  localparam logic signed [15:0] C1 = A0 + A1;
+  localparam logic signed [15:0] C2 = A2 - A1;
+  localparam logic signed [15:0] C3 = -A2;
+
+  logic signed [SUM_WIDTH-1:0] inner_1, inner_2;
+  logic signed [PRODUCT_WIDTH-1:0] term_2, term_3, products;
   logic signed [OUTPUT_WIDTH-1:0] shaped_now;
 
   always_comb begin
-    products = PRODUCT_WIDTH'(A0) * PRODUCT_WIDTH'(inner_1)
-             + PRODUCT_WIDTH'(A1) * (PRODUCT_WIDTH'(inner_1) - PRODUCT_WIDTH'(inner_2))
-             + PRODUCT_WIDTH'(A2) * (PRODUCT_WIDTH'(inner_2) - PRODUCT_WIDTH'(inner_3));
+    products = PRODUCT_WIDTH'(C1) * PRODUCT_WIDTH'(inner_1) + term_2 + term_3;
     shaped_now = OUTPUT_WIDTH'((products + HALF) >>> COEFFICIENT_FRACTION);
   end
 
@@ -114,14 +118,16 @@ module dsm_cal #(
       shaped <= '0;
       inner_1 <= '0;
       inner_2 <= '0;
-      inner_3 <= '0;
+      term_2 <= '0;
+      term_3 <= '0;
     end else begin
       level <= level_now;
       outer <= outer_now;
       shaped <= shaped_now;
       inner_1 <= inner_now;
       inner_2 <= inner_1;
-      inner_3 <= inner_2;
+      term_2 <= PRODUCT_WIDTH'(C2) * PRODUCT_WIDTH'(inner_1);
+      term_3 <= PRODUCT_WIDTH'(C3) * PRODUCT_WIDTH'(inner_2);
     end
   end
 
