@@ -431,7 +431,8 @@ dsm_cal registers the decisions on the rising edge, forms v, E1 and Er in the
 next clock, and adds H2(Er) = a0 Er[n-1] + a1 (Er[n-1] - Er[n-2]) +
 a2 (Er[n-2] - Er[n-3]) with a0, a1 and a2 fixed at 34, 6501 and -1080 in
 12 fractional bits, rounded half up to 12 bits. H2 reads only past codes, so
-its products take a clock of their own. The coefficients are fitted to ETF2
+it is summed as 6535 Er[n-1] - 7581 Er[n-2] + 1080 Er[n-3], and the last two
+products are registered a clock ahead from the delay line. The coefficients are fitted to ETF2
 of the nominal loop, and the word lengths were chosen from the model's
 planted-set SFDR (Modulator model and calibration, Correction logic).
 ``model/correction.py`` computes the same words, and the testbench compares

@@ -500,3 +500,15 @@ H2 without a DC term lost 1 to 4 dB
   word-length sweep six of twelve samples fell under 78 dB without that term
   (75.2 dB worst), against three with it. a0 z^-1 now carries it, and the fit
   is within 0.09 % from 0.5 to 4 MHz.
+
+dsm_cal missed setup by 1.4 ns at the slow corner
+  The first dsm_cal formed H2 in one clock: the differences of the delay
+  line, three constant products, their sum and the rounding add, several
+  carry chains in series. Through the stock flow (``make flow`` on commit
+  9d52c02) the slow corner missed setup by 1.402 ns on inner_3 to shaped,
+  and it was already 1.31 ns short before placement. Yosys's Booth option,
+  the flow's operator swapping, a lower ABC target, synthesis on the slow
+  Liberty and one merged sum of coefficients gained at most 0.3 ns. H2 is now
+  summed as c1 Er[n-1] + c2 Er[n-2] + c3 Er[n-3], and the last two products
+  are registered a clock early from the delay line, which gives the same
+  words with the same latency.

@@ -321,7 +321,7 @@ row or check it names must fail there.
 | Fault | Slip | Caught by |
 |---|---|---|
 | ota2_miller_resistor | OTA2's Miller resistor drawn 1.2 um long for 12 um | ota2_pm at every corner |
-| dsm_cal_delay_line | H2's delay line in `dsm_cal` one register short, so its third tap reads the inner sum a clock early | rtl_bench: 4489 of 6391 outputs differ from the model's (`vvp` on a patched copy of commit 50d7a93) |
+| dsm_cal_delay_line | H2's delay line in `dsm_cal` one register short, so its third tap reads the inner sum a clock early | rtl_bench: 4489 of 6391 outputs differ from the model's (`make rtl-bench` on a patched copy of commit 85a2453) |
 | dac2_segment_length | the second segment of DAC2 unit 3's P side one tenth as long | sfdr_uncal_tt, the model's SFDR before calibration at tt: 55.3 to 56.1 dB against 65 dB, while calibration finds the unit and sfdr_cal still reads 80.8 to 84.1 dB |
 | dac1_groups_exchanged (`signoff/int1.toml`) | the P sides of DAC1 units 4 and 2 drawn in each other's places, which DRC and LVS pass | the centroid test `tests/test_dac1_layout.py` (units 2 and 4 7.5 um off the centre) |
 
