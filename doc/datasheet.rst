@@ -133,7 +133,8 @@ worst of three mismatch samples at each corner, from ``signoff sim
 signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 3`` on
 commit 50d7a93, with the correction through the logic's own fixed-point
 arithmetic. The logic figures come from ``signoff sim signoff/ctdsm.toml rtl``
-on commit 50d7a93 and from ``make flow`` on commit FLOW_COMMIT.
+on commit 50d7a93 and from ``signoff sim signoff/ctdsm.toml flow`` (``make flow``) on commit
+85a2453.
 
 .. list-table::
    :header-rows: 1
@@ -301,21 +302,21 @@ on commit 50d7a93 and from ``make flow`` on commit FLOW_COMMIT.
      - logic, RTL in Icarus
    * - Routing and DRC violations after the flow
      - 0
-     - FLOW_VIOLATIONS
+     - 0
      -
      -
      -
      - logic, stock OpenROAD flow
    * - Worst setup slack, slow and fast corner, 5 % derate (ns)
      - >= 0
-     - FLOW_SETUP
+     - 0.115
      -
      -
      -
      - logic, stock OpenROAD flow
    * - Worst hold slack, slow and fast corner, 5 % derate (ns)
      - >= 0
-     - FLOW_HOLD
+     - 0.105
      -
      -
      -
@@ -346,6 +347,12 @@ their best figures:
 - Both CMFB loops are only conditionally stable. Their phase margins above
   are read at the upper crossing, and the loop gain passes 180 degrees at 9
   to 20 MHz with 15 to 23 dB of gain.
+- In the configuration of the drawn core alone (``signoff/int1.toml``), the
+  OTA1 unity-gain row stays open, because OTA1's loop load (int2 and the
+  bias cell) is not drawn there. The row above is met in the modulator's
+  configuration.
+- The trim chooser's test keeps one listed miss (RC 0.80 with a threshold
+  gain of 1.06 chooses two codes high).
 
 Curves
 ------
@@ -358,6 +365,12 @@ Curves
 .. figure:: datasheet_sndr_level.png
 
    SNDR and SFDR of the model at tt against input level, after calibration.
+
+The SNDR peaks at 67.0 dB at -1 dBFS and falls by 11 dB at 0 dBFS, where
+the quantizer overloads. Below about -65 dBFS it falls under the straight
+line, by about 6 dB at -80 dBFS (three noise seeds of 2^16 clocks, -18 to
+-25 dB), and by about 2 dB with both OTA gains a hundred times larger, so
+the OTAs' finite gain leaves the loop a small dead zone there.
 
 .. figure:: datasheet_ota1_loop.png
 
@@ -438,5 +451,42 @@ planted-set SFDR (Modulator model and calibration, Correction logic).
 ``model/correction.py`` computes the same words, and the testbench compares
 them bit for bit.
 
-Through the stock OpenROAD flow at 128 MHz the logic takes FLOW_CELLS cells
-on FLOW_AREA um2 of core.
+Implementation
+--------------
+
+``make flow`` (``flow/run.sh``) takes dsm_cal through the stock
+OpenROAD-flow-scripts flow on ihp-sg13g2 at 128 MHz, with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and then times
+each corner alone on the routed design with its extracted parasitics and a
+5 % derate (``flow/corner_timing.tcl``). The constraints
+(``flow/dsm_cal/constraint.sdc``) take d[6:0] as launched on the falling
+edge and valid 1.0 ns after it, give the register port and the outputs 20 %
+of the period, and time reset_n's release (recovery and removal), which a
+synchronizer on clk outside the block must provide.
+
+.. list-table:: Flow results, commit 85a2453
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Routing and antenna violations
+     - 0
+   * - Worst setup slack (slow corner, decisions to the E1 register)
+     - 0.115 ns
+   * - Worst hold slack (fast corner)
+     - 0.105 ns
+   * - Cells without fill
+     - 6281
+   * - Cell area
+     - 79669 um2
+   * - Core area
+     - 181063 um2
+   * - CPU time of the run
+     - 939 s
+
+Both corners are timed with the one SPEF that the flow's extraction writes,
+and the slow Liberty is at 125 C, above the 85 C of the specification. The
+flow's report_power, with OpenSTA's default switching activity and not a
+workload, reads 36 mW at the slow corner and 56 mW at the fast. No power
+from a workload's activity was computed, so the logic's power is not
+stated, and the power row above is the analog macro's alone.

@@ -37,8 +37,8 @@ give the worst of three mismatch samples at each corner, and come from
 logic's own fixed-point arithmetic (`model/correction.py`) on the
 development machine's faster build of ngspice 45. The agreement figures
 came out of `signoff sim` on commit 195e3d8, the rtl rows out of `signoff sim
-signoff/ctdsm.toml rtl` on commit 50d7a93, and the flow rows out of `make
-flow` on commit FLOW_COMMIT.
+signoff/ctdsm.toml rtl` on commit 50d7a93, and the flow rows out of `signoff sim
+signoff/ctdsm.toml flow` (`make flow`) on commit 85a2453.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -63,9 +63,9 @@ flow` on commit FLOW_COMMIT.
 | swing_agreement (%) | <= 10 | 5.67 | 4.43 | 6.61 | 9.02 | model and extracted core in the modulator |
 | rtl_bench (failures) | 0 | 0 | | | | logic, 6391 vectors compared |
 | rtl_reset (unknown outputs) | 0 | 0 | | | | logic |
-| flow_violations | 0 | FLOW_VIOLATIONS | | | | logic through the stock flow |
-| flow_setup (ns) | >= 0 | FLOW_SETUP | | | | logic through the stock flow |
-| flow_hold (ns) | >= 0 | FLOW_HOLD | | | | logic through the stock flow |
+| flow_violations | 0 | 0 | | | | logic through the stock flow |
+| flow_setup (ns) | >= 0 | 0.115 | | | | logic through the stock flow |
+| flow_hold (ns) | >= 0 | 0.105 | | | | logic through the stock flow |
 
 That CI run took 56 minutes on the 8 cores of the development machine, with
 mod_tt (61.8 dB) the longest single run at 51 minutes; the landing CI run of
