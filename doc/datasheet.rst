@@ -133,7 +133,7 @@ worst of three mismatch samples at each corner, from ``signoff sim
 signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 3`` on
 commit 50d7a93, with the correction through the logic's own fixed-point
 arithmetic. The logic figures come from ``signoff sim signoff/ctdsm.toml rtl``
-on commit 50d7a93 and from ``signoff sim signoff/ctdsm.toml flow`` (``make flow``) on commit
+on commit e323a7b and from ``signoff sim signoff/ctdsm.toml flow`` (``make flow``) on commit
 85a2453.
 
 .. list-table::
@@ -209,7 +209,7 @@ on commit 50d7a93 and from ``signoff sim signoff/ctdsm.toml flow`` (``make flow`
      - 59.9
      - 64.5
      - extracted core in the modulator
-   * - Power at 1.2 V, 27 C (mW)
+   * - Power of the analog macro at 1.2 V, 27 C (mW)
      - <= 8
      - 4.17
      -

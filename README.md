@@ -37,7 +37,7 @@ give the worst of three mismatch samples at each corner, and come from
 logic's own fixed-point arithmetic (`model/correction.py`) on the
 development machine's faster build of ngspice 45. The agreement figures
 came out of `signoff sim` on commit 195e3d8, the rtl rows out of `signoff sim
-signoff/ctdsm.toml rtl` on commit 50d7a93, and the flow rows out of `signoff sim
+signoff/ctdsm.toml rtl` on commit e323a7b, and the flow rows out of `signoff sim
 signoff/ctdsm.toml flow` (`make flow`) on commit 85a2453.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
