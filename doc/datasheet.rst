@@ -381,8 +381,12 @@ the OTAs' finite gain leaves the loop a small dead zone there.
    The drawn first integrator core: ota1, capbank1 and dac1.
 
 ``make datasheet-plots`` makes the three curves from its own runs, a
-``signoff sim`` of the model's block simulations and of ota1_loop at tt, and
-``make layout-png`` makes the layout picture.
+``signoff sim`` of the model's block simulations (mismatch sample 1, whose
+figures match the model row's sample 1 at tt) and of ota1_loop at tt, and
+``make layout-png`` makes the layout picture. The pictures here came from
+that target on commit 9ca3f56, which took about 2 minutes of CPU on the
+faster ngspice build and left every committed picture unchanged byte for
+byte.
 
 Calibration
 -----------
