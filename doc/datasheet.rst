@@ -127,14 +127,14 @@ Performance
 Each figure names its source: the transistor netlist with the drawn first
 integrator core extracted (ota1, capbank1 and dac1 from their C-only
 extraction, every other cell from its schematic with estimated wire loads),
-the loop model, or the logic. The transistor figures come from ``.ci/run`` on
-a clean clone of commit 8b6c0a9 (2026-12-21). The model figures are the
-worst of three mismatch samples at each corner, from ``signoff sim
-signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 3`` on
-commit 50d7a93, with the correction through the logic's own fixed-point
-arithmetic. The logic figures come from ``signoff sim signoff/ctdsm.toml rtl``
-on commit e323a7b and from ``signoff sim signoff/ctdsm.toml flow`` (``make flow``) on commit
-85a2453.
+the loop model, or the logic. Every figure comes from ``.ci/run`` on a clean
+clone of commit 9ca3f56 with the stock ngspice build (2026-12-21). The model
+figures are the worst of three mismatch samples at each corner, with the
+correction through the logic's own fixed-point arithmetic. The same figures
+came out of ``signoff sim`` runs during design: the transistor rows in the
+CI run of commit 8b6c0a9, the model rows in ``signoff sim signoff/ctdsm.toml
+model --corner tt,ss_cold,ss_hot,ff_cold --samples 3`` on commit 50d7a93,
+the rtl rows on commit e323a7b and the flow rows on commit 85a2453.
 
 .. list-table::
    :header-rows: 1

@@ -22,23 +22,22 @@ corner.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8b6c0a9
+The figures below come from `.ci/run` on a clean clone of commit 9ca3f56
 with an empty HOME and the stock ngspice build (2026-12-21), which ended
-green with both configurations SIGNOFF OPEN and only pending rows open. The
+green: the modulator's configuration signed off (SIGNOFF PASS, its three
+planted faults caught) and the drawn core's SIGNOFF OPEN with only its
+pending row open. The
 drawn first integrator core (ota1, capbank1, dac1, with DAC1 redrawn) is
 simulated from its C-only extraction in every row bench, with the parallel
 fingers that Magic writes one by one merged into m copies of one finger
 (`make pex`, `tools/merge_fingers.py`); every other cell is simulated from
 its schematic with estimated wire loads. Each transistor bench finds its own
 trim code: 5 at tt, 0 at ss_cold and ss_hot, 14 at ff_cold. The model rows
-give the worst of three mismatch samples at each corner, and come from
-`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ss_hot,ff_cold
---samples 3` on commit 50d7a93, where the correction runs through the
-logic's own fixed-point arithmetic (`model/correction.py`) on the
-development machine's faster build of ngspice 45. The agreement figures
-came out of `signoff sim` on commit 195e3d8, the rtl rows out of `signoff sim
-signoff/ctdsm.toml rtl` on commit e323a7b, and the flow rows out of `signoff sim
-signoff/ctdsm.toml flow` (`make flow`) on commit 85a2453.
+give the worst of three mismatch samples at each corner, with the correction
+through the logic's own fixed-point arithmetic (`model/correction.py`). The
+stretch rows are printed and gate nothing, and those missed stand in
+`signoff/pending`. Every figure is the same as in the development runs
+named in the datasheet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -67,12 +66,14 @@ signoff/ctdsm.toml flow` (`make flow`) on commit 85a2453.
 | flow_setup (ns) | >= 0 | 0.115 | | | | logic through the stock flow |
 | flow_hold (ns) | >= 0 | 0.105 | | | | logic through the stock flow |
 
-That CI run took 56 minutes on the 8 cores of the development machine, with
-mod_tt (61.8 dB) the longest single run at 51 minutes; the landing CI run of
-commit 315284d took 89 minutes, and in the CI run of commit 366ea57 mod_tt
-alone took 85 minutes of CPU. A model run took 190 to 254 s of CPU in it, under the 300 s aimed for
-(`doc/model.rst`); in the clean-clone run of commit 70ea1c7 it took 194 to
-259 s, of which the block simulations took 128 to 182 s.
+That CI run took 41 minutes on the 8 cores of the development machine, with
+mod_tt (61.8 dB) the longest single run at 35 minutes; the clean-clone run of
+commit 8b6c0a9 took 56 minutes, the landing CI run of commit 315284d 89
+minutes, and in the CI run of commit 366ea57 mod_tt alone took 85 minutes of
+CPU. A model run took 140 to 193 s of CPU in it, under the 300 s aimed for
+(`doc/model.rst`), of which the loop model took 51 to 60 s and the block
+simulations the rest. The flow bench took 950 s of CPU on one core beside
+mod_tt, and the rtl bench a few seconds.
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
@@ -344,13 +345,15 @@ CI can finish no sooner than mod_tt, which starts first and runs on one
 core. In the clean-clone CI run of commit 366ea57 it took 85 minutes of
 CPU, and the whole run took 94 minutes on 8 cores, the modulator's sign-off
 on seven of them and the drawn core's on one; the landing run of commit
-315284d took 89 minutes, and the run of commit 8b6c0a9 named under Results
-56 minutes on a faster machine (mod_tt 51 minutes). The model bench (12 runs
-of 190 to 259 s of CPU in the clean-clone runs of 8b6c0a9 and 70ea1c7, 128 to
-182 s of it block simulations) and the agreement bench (loop200 again
-at each corner, 1545 to 1614 s of CPU each in the run of 70ea1c7) run beside mod_tt on the other
-cores. That is over the 75 minutes aimed for, and on a machine of 2 cores it
-would not finish in CI's 120 minutes. chgtol 1e-13 halves the transient's
+315284d took 89 minutes, the run of commit 8b6c0a9 56 minutes on a faster
+machine (mod_tt 51 minutes), and the run of commit 9ca3f56 named under
+Results 41 minutes on that machine (mod_tt 35 minutes). The model bench (12
+runs of 140 to 193 s of CPU in the run of 9ca3f56), the agreement bench
+(loop200 again at each corner, 1545 to 1614 s of CPU each in the run of
+70ea1c7) and the flow bench (950 s on one core) run beside mod_tt on the
+other cores. On the CI machine the whole run has taken 89 to 94 minutes,
+over the 75 minutes aimed for, and on a machine of 2 cores it would not
+finish in CI's 120 minutes. chgtol 1e-13 halves the transient's
 time points but stopped mod_tt at ss_cold and moved loop200's decisions, so
 it is not taken (`doc/convergence.rst`); vntol 1e-5 and abstol 1e-11 make the
 same decisions as vntol 1e-6 and abstol 1e-12 at the same cost (33044
