@@ -208,16 +208,17 @@ loop (RC 1, DAC delay 0.54 T, the OTAs at tt, as the estimator's command
 assumes) from 20 kHz to 4 MHz: a0 = 0.00841, a1 = 1.58711, a2 = -0.26371,
 held in 12 fractional bits as 34, 6501 and -1080. The fit is within 0.09 %
 of that ETF2 from 0.5 to 4 MHz, and the rounded coefficients within 0.3 %.
-Over the twelve block runs of the four corners the sample's own fit differs
-from the fixed one by up to 7 % in band (ss_hot and ff_cold), but the
-planted-set SFDR shows no loss from it (table below).
+On sample 1 of each corner, at the code it trims to, ETF2 differs from the
+fixed H2 by up to 6.9 % in band (ss_hot), 6.1 % at ff_cold, 1.7 % at tt and
+0.9 % at ss_cold, but the planted-set SFDR shows no loss from it (table
+below).
 
 The word lengths come from the planted-set SFDR through this fixed-point
 path. ``make wordlength-sweep`` (``python3 -m model.wordlength``) calibrates
 each block run once with its planted set, as the model bench does, and
 corrects its -6 dBFS tone through each variant. The run recorded here was
-made on commit 9d52c02 over the twelve block runs of commit 195e3d8, with
-``-j 6``, and took 366 s of CPU.
+made with the model of commit 50d7a93 over the twelve block runs of commit
+195e3d8, with ``-j 6``, and took 366 s of CPU.
 
 .. list-table:: Planted-set SFDR over twelve samples (four corners, three
    mismatch samples each)
