@@ -46,17 +46,18 @@ def table_words(values):
     return words(values, FRACTION, TABLE_WIDTH)
 
 
-def fit_h2(loop, band_hz=FIT_BAND_HZ, points=200):
-    """Real a0, a1, a2 of H2 fitted to the loop's ETF2 over the band."""
+def fit_h2(loop, band_hz=FIT_BAND_HZ, points=200, terms=3):
+    """Real a0, a1, a2 of H2 fitted to the loop's ETF2 over the band; with
+    terms=2, a0 is held at zero."""
     frequency = np.linspace(band_hz[0], band_hz[1], points)
     _, _, etf2 = modulator.transfer_functions(loop, frequency)
     z = np.exp(2j * np.pi * frequency / modulator.CLOCK_HZ)
     differentiator = 1 - 1 / z
-    design = np.stack([1 / z, differentiator / z, differentiator / z ** 2], axis=1)
+    design = np.stack([1 / z, differentiator / z, differentiator / z ** 2], axis=1)[:, 3 - terms:]
     stacked = np.vstack([design.real, design.imag])
     target = np.concatenate([etf2.real, etf2.imag])
     coefficients, *_ = np.linalg.lstsq(stacked, target, rcond=None)
-    return coefficients
+    return np.concatenate([np.zeros(3 - terms), coefficients])
 
 
 def coefficient_words(coefficients):

@@ -19,6 +19,7 @@ import numpy as np
 from . import bench, correction, estimator, modulator, trim
 
 FRACTIONS = (8, 10, 12, 14)
+DEVIATION_BAND_HZ = (0.5e6, modulator.BAND_HZ)
 COEFFICIENT_BITS = (8, 10, 14)
 
 
@@ -26,6 +27,15 @@ def spectrum_sfdr(values):
     window = estimator.periodic_hann(len(values))
     _, sfdr = bench.tone_figures(np.fft.rfft(window * values))
     return sfdr
+
+
+def deviation(coefficients, loop):
+    """Worst in-band |H2 - ETF2| / |ETF2| of floating-point coefficients."""
+    frequency = np.linspace(*DEVIATION_BAND_HZ, 50)
+    _, _, etf2 = modulator.transfer_functions(loop, frequency)
+    scale = 1 << correction.COEFFICIENT_FRACTION
+    response = correction.h2_response(np.asarray(coefficients) * scale, frequency)
+    return float(np.max(np.abs(response - etf2) / np.abs(etf2)))
 
 
 def variants(codes, outer, inner, ideal, nominal):
@@ -43,7 +53,7 @@ def variants(codes, outer, inner, ideal, nominal):
     cases = [(f"fixed H2, tables {fraction} bits", nominal, fraction, 12) for fraction in FRACTIONS]
     cases += [(f"fixed H2, coefficients {bits} bits", nominal, 12, bits) for bits in COEFFICIENT_BITS]
     cases += [("H2 fitted to the sample's loop", own, 12, 12),
-              ("fixed H2 without a0", nominal * np.array([0.0, 1.0, 1.0]), 12, 12)]
+              ("fixed H2 refitted without a0", correction.fit_h2(estimator.nominal_loop(), terms=2), 12, 12)]
     for name, coefficients, fraction, bits in cases:
         scale = 1 << fraction
         words1 = np.round(outer * scale).astype(np.int64)
@@ -70,6 +80,7 @@ def sample_run(path, blocks, sample, library, nominal):
     run = bench.tone_run(planted, 500 + sample)
     results = variants(run.codes.astype(np.int64), outer, inner, ideal, nominal)
     results["own a0 a1 a2"] = correction.fit_h2(ideal)
+    results["fixed H2 deviation"] = deviation(nominal, ideal)
     return path, results, time.process_time() - started
 
 
@@ -88,11 +99,15 @@ def main(argv=None):
         jobs.append((path, blocks, int(blocks.get("seed") or 0), library, nominal))
     with multiprocessing.Pool(args.jobs) as pool:
         results = pool.starmap(sample_run, jobs, chunksize=1)
-    print(f"fixed H2 (nominal loop): a0 {nominal[0]:.5f} a1 {nominal[1]:.5f} a2 {nominal[2]:.5f}")
-    names = [name for name in results[0][1] if name != "own a0 a1 a2"]
+    loop = estimator.nominal_loop()
+    print(f"fixed H2 (nominal loop): a0 {nominal[0]:.5f} a1 {nominal[1]:.5f} a2 {nominal[2]:.5f}, "
+          f"off its ETF2 by {deviation(nominal, loop):.2e} in band, "
+          f"{deviation(correction.fit_h2(loop, terms=2), loop):.3f} without a0")
+    names = [name for name in results[0][1] if name not in ("own a0 a1 a2", "fixed H2 deviation")]
     for path, figures, _ in results:
         a0, a1, a2 = figures["own a0 a1 a2"]
-        print(f"{path}: own H2 a0 {a0:.5f} a1 {a1:.5f} a2 {a2:.5f}")
+        print(f"{path}: own H2 a0 {a0:.5f} a1 {a1:.5f} a2 {a2:.5f}, "
+              f"fixed H2 off its ETF2 by {figures['fixed H2 deviation']:.3f} in band")
     print("variant | worst planted-set SFDR (dB) | samples under 78 dB")
     for name in names:
         values = [figures[name] for _, figures, _ in results]

@@ -25,6 +25,12 @@ def test_coefficients_fit_nominal_etf2():
     _, _, etf2 = modulator.transfer_functions(estimator.nominal_loop(), frequency)
     response = correction.h2_response(correction.COEFFICIENTS, frequency)
     assert np.max(np.abs(response - etf2) / np.abs(etf2)) < 5e-3
+    exact = correction.h2_response(fitted * (1 << correction.COEFFICIENT_FRACTION), frequency)
+    assert np.max(np.abs(exact - etf2) / np.abs(etf2)) < 1e-3
+    without_a0 = correction.fit_h2(estimator.nominal_loop(), terms=2)
+    assert without_a0[0] == 0
+    response = correction.h2_response(without_a0 * (1 << correction.COEFFICIENT_FRACTION), frequency)
+    assert np.max(np.abs(response - etf2) / np.abs(etf2)) > 0.1
 
 
 def sfdr(values):
