@@ -368,9 +368,11 @@ Curves
 
 The SNDR peaks at 67.0 dB at -1 dBFS and falls by 11 dB at 0 dBFS, where
 the quantizer overloads. Below about -65 dBFS it falls under the straight
-line, by about 6 dB at -80 dBFS (three noise seeds of 2^16 clocks, -18 to
--25 dB), and by about 2 dB with both OTA gains a hundred times larger, so
-the OTAs' finite gain leaves the loop a small dead zone there.
+line. A separate run of the model of commit bdbfc49 on the same block run
+(three noise seeds of 2^16 clocks at each level, tables empty) read -18 to
+-25 dB at -80 dBFS, about 6 dB under the line through the -60 dBFS point,
+and about 2 dB under it with both OTA gains a hundred times larger, so the
+OTAs' finite gain leaves the loop a small dead zone there.
 
 .. figure:: datasheet_ota1_loop.png
 

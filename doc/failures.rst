@@ -494,12 +494,14 @@ Rounding in H2 read as a logical shift
   full-scale section (output 83887 against the model's 38299). The rounding
   constant is now a signed localparam.
 
-H2 without a DC term lost 1 to 4 dB
-  H2 = (1 - z^-1)(a1 z^-1 + a2 z^-2) alone fits the model's ETF2 to 23 % in
-  band, because OTA1's finite gain leaves ETF2 at 0.0084 at DC. In the
-  word-length sweep six of twelve samples fell under 78 dB without that term
-  (75.2 dB worst), against three with it. a0 z^-1 now carries it, and the fit
-  is within 0.09 % from 0.5 to 4 MHz.
+Sweep variant without a0 read low
+  The first word-length sweep took H2 without a0 by dropping a0 from the
+  three-term fit instead of refitting a1 and a2, and read six of twelve
+  samples under 78 dB (75.2 dB worst). That variant measured a mistuned H2,
+  not the two-term form. Refitted (``fit_h2(..., terms=2)``), the two-term H2
+  reads the same 76.5 dB worst with three samples under 78 dB, within 0.6 dB
+  of the three-term H2 on every sample, although it fits the nominal ETF2 to
+  24 % in band against 0.09 %. The sweep and its record now use the refit.
 
 dsm_cal missed setup by 1.4 ns at the slow corner
   The first dsm_cal formed H2 in one clock: the differences of the delay

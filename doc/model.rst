@@ -202,23 +202,24 @@ The correction adds the inner error through H2 = a0 z^-1 +
 (1 - z^-1)(a1 z^-1 + a2 z^-2). The differentiator is explicit, so H2 keeps
 the zero that ETF2 has at DC with ideal integrators; a truncated impulse
 response of ETF2 loses it and leaves a large in-band error. With OTA1's
-finite gain ETF2 is not quite zero at DC (0.0084 in the nominal loop), and
-a0 carries that part. The coefficients are fitted to ETF2 of the nominal
+finite gain ETF2 is not quite zero at DC (a0 = 0.0084 in the nominal loop),
+and a0 carries that part. The coefficients are fitted to ETF2 of the nominal
 loop (RC 1, DAC delay 0.54 T, the OTAs at tt, as the estimator's command
 assumes) from 20 kHz to 4 MHz: a0 = 0.00841, a1 = 1.58711, a2 = -0.26371,
-held in 12 fractional bits as 34, 6501 and -1080. The fit is within 0.09 %
-of that ETF2 from 0.5 to 4 MHz, and the rounded coefficients within 0.3 %.
-On sample 1 of each corner, at the code it trims to, ETF2 differs from the
-fixed H2 by up to 6.9 % in band (ss_hot), 6.1 % at ff_cold, 1.7 % at tt and
-0.9 % at ss_cold, but the planted-set SFDR shows no loss from it (table
-below).
+held in 12 fractional bits as 34, 6501 and -1080. In the sweep below the fit
+lies within 0.088 % of that ETF2 from 0.5 to 4 MHz, and a refit without a0
+within 24 %; the rounded coefficients stay within 0.5 %
+(``tests/test_correction.py``). Against each sample's own ETF2 at the code
+it trims to, the fixed H2 is off by 1.7 % at tt, 6.3 to 6.4 % at ff_cold,
+7.0 % at ss_cold and 7.0 to 8.3 % at ss_hot in band, and the planted-set
+SFDR shows no loss from it (table below).
 
 The word lengths come from the planted-set SFDR through this fixed-point
 path. ``make wordlength-sweep`` (``python3 -m model.wordlength``) calibrates
 each block run once with its planted set, as the model bench does, and
 corrects its -6 dBFS tone through each variant. The run recorded here was
-made with the model of commit 50d7a93 over the twelve block runs of commit
-195e3d8, with ``-j 6``, and took 366 s of CPU.
+made with the model of commit 2992a9a over the twelve block runs of commit
+195e3d8, with ``-j 6``, and took 295 s of CPU.
 
 .. list-table:: Planted-set SFDR over twelve samples (four corners, three
    mismatch samples each)
@@ -254,19 +255,22 @@ made with the model of commit 50d7a93 over the twelve block runs of commit
    * - H2 fitted to each sample's own loop, 12 bits
      - 76.5
      - 3
-   * - H2 fixed without a0, 12 bits
-     - 75.2
-     - 6
+   * - H2 refitted without a0, 12 bits
+     - 76.5
+     - 3
 
 With 12 fractional bits every sample lies within 1.1 dB of the exact ETF2
-(ff_cold sample 2, 82.7 against 83.8 dB) and the three samples under 78 dB
-are the ones that the comparator thresholds hold there with exact
-arithmetic. Ten bits cost up to 2.4 dB (ss_cold sample 2, 74.9 dB) and 8 bits
+(ff_cold sample 2, 82.7 against 83.8 dB), and the three samples under 78 dB
+are the same three as with exact arithmetic. The worst of them, ss_hot
+sample 1, is held there by the comparator thresholds (Design failures). Ten bits cost up to 2.4 dB (ss_cold sample 2, 74.9 dB) and 8 bits
 up to 8.8 dB. The coefficients lose nothing at 8 bits, and 12 are kept so
 that H2's own rounding stays well under the spread of ETF2 between corners.
-Without a0 six samples fall under 78 dB. A coefficient register per corner
-(the sample's own fit) gains nothing over the fixed H2, so H2 is fixed in the
-logic. The tables are 12 bits wide with 12 fractional bits, so they hold
+H2 refitted without a0 reads within 0.6 dB of H2 with it on every sample, so
+the planted-set SFDR, which the spread of ETF2 between corners and the
+comparator thresholds limit, does not tell them apart. a0 is kept because it
+brings the fit in band from 24 % to 0.09 % at the cost of one small product.
+A coefficient register per corner (the sample's own fit) gains nothing over
+the fixed H2, so H2 is fixed in the logic. The tables are 12 bits wide with 12 fractional bits, so they hold
 errors up to half a unit, which covers a grossly wrong unit (the planted DAC2
 fault, one of four segments at a tenth of its length, gives about 12 % by a
 hand estimate) as well as the estimator's planted sets (at most

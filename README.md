@@ -295,7 +295,7 @@ code is in `measure/` and is tested in `tests/`.
 | int2_zout | impedance of int2's outputs | AC, differential test current into int2 without the bank; the source that cmp_offset and ladder_kick use |
 | model_blocks | the loop model's parameters in blocks.json | command bench, `python3 -m model.blocks` runs the decks `benches/model_*.sp` once per corner and sample (`doc/model.rst`) |
 | model | sndr_db, sfdr_uncal_db, sfdr_cal_db, unit_error_ratio, sfdr_planted_uncal_db, sfdr_planted_cal_db | command bench, `python3 -m model.bench`: the block simulations, then the trim chooser, the estimator and the corrected output in the model (`doc/model.rst`) |
-| rtl | failures, vectors, readbacks, unknown_outputs, reset_checks | command bench, `make rtl-bench`: `python3 -m model.vectors` writes three sections of codes, tables and the outputs of `model/correction.py` (tables estimated from a model capture at tt with a planted set and a -6 dBFS tone, tables at the ends of their range with full-scale codes, empty tables with a ramp), and `rtl/dsm_cal_tb.sv` writes each section's tables and TRIM through the register port, reads them back and compares every output word after the first three of a section; the reset test holds every input but the clock and reset_n unknown during reset and counts unknown output bits in reset and for eight clocks after |
+| rtl | failures, vectors, readbacks, unknown_outputs, reset_checks | command bench, `make rtl-bench`: `python3 -m model.vectors` writes three sections of codes, tables and the outputs of `model/correction.py` (tables estimated from a model capture of the nominal loop, its OTAs at tt, with a planted set, and a -6 dBFS tone, tables at the ends of their range with full-scale codes, empty tables with a ramp), and `rtl/dsm_cal_tb.sv` writes each section's tables and TRIM through the register port, reads them back and compares every output word after the first three of a section; the reset test holds every input but the clock and reset_n unknown during reset and counts unknown output bits in reset and for eight clocks after |
 | flow | violations, setup_slack_ns, hold_slack_ns | command bench, `make flow`: the stock OpenROAD flow on ihp-sg13g2 at 128 MHz, slacks from the routed design at the slow and the fast corner, each alone, with a 5 % derate |
 | agree | int1_swing_error_pct | command bench, `python3 -m model.agree`: `benches/loop200.sp` on transistors, the block simulations, and the model on loop200's stimulus and trim code over 20 noise seeds |
 
