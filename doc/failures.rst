@@ -485,14 +485,18 @@ loop200 of the agreement bench stopped at ff_cold
   the CI run of commit 366ea57 (agreement 6.47 %). The cause of the first stop
   was not found.
 
-Rounding in H2 read as a logical shift
-  The first dsm_cal added the rounding half of H2 as an unsized cast
-  (PRODUCT_WIDTH'(1) shifted left), which is unsigned. The sum of products
-  then became unsigned, and the arithmetic shift right by 12 bits shifted
-  zeros into negative sums, so the correction came out about 2.2 times too
-  large wherever the inner sum fell. The testbench caught it in its
-  full-scale section (output 83887 against the model's 38299). The rounding
-  constant is now a signed localparam.
+Stress vectors held a word that the tables cannot
+  The first testbench run failed on 2049 outputs of its full-scale section
+  (output 83887 against the model's 38299). The vector writer had set the
+  inner table to minus the outer one, which puts +2048 into a 12-bit word.
+  The logic stored it as -2048, while the model's copy used +2048. The
+  writer now sets the inner table to -1 minus the outer one, and
+  ``model.correction.output_words`` refuses any word outside the table's
+  width. In the same run the logic's rounding constant was an unsized cast,
+  which made H2's sum unsigned and its shift logical. Because only the low
+  18 bits of the shifted sum are kept, that gave the same words (checked
+  afterwards by running the bench with the old line), and the constant is now
+  a signed localparam.
 
 Sweep variant without a0 read low
   The first word-length sweep took H2 without a0 by dropping a0 from the
