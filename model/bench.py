@@ -10,9 +10,12 @@ on top of them.
 """
 
 import argparse
+import contextlib
+import io
 import json
 import os
 import sys
+import tempfile
 import time
 
 import numpy as np
@@ -31,8 +34,6 @@ CAPTURE_TONES_HZ = (3.4e6, 3.8e6)
 CAPTURE_DBFS = -10.0
 CAPTURE_CLOCKS = 1 << 21
 VOID_HZ = 60e3
-# model captures over which the estimator's bias is measured
-BIAS_CAPTURES = 8
 JITTER_S = 3e-12
 PLANTED_FLOOR1 = 0.005
 PLANTED_FLOOR2 = 0.03
@@ -120,11 +121,23 @@ def tone_figures(spectrum):
     return measure_spectrum.tone_figures(spectrum, tone_bin, band_bin)
 
 
-def calibrate(loop, ideal, clocks, seed):
-    """Estimate from a two-tone capture; the estimator knows only the ideal units."""
+def calibrate(loop, clocks, seed):
+    """Tables from a two-tone capture, as the product is calibrated.
+
+    The capture is written in the capture format and read by the estimator
+    command with its defaults (the datasheet's calibration, step 2), which
+    knows nothing of this loop."""
     capture = capture_run(loop, clocks, seed)
-    outer, inner = estimator.debiased(capture.bits(), CAPTURE_TONES_HZ, ideal, CAPTURE_DBFS,
-                                      void_hz=VOID_HZ, captures=BIAS_CAPTURES, seed=seed)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "capture.txt")
+        estimator.write_capture(path, capture.codes, CAPTURE_TONES_HZ)
+        tables = os.path.join(folder, "tables")
+        with contextlib.redirect_stdout(io.StringIO()):
+            status = estimator.main([path, "--out", tables])
+        if status != 0:
+            raise RuntimeError("the estimator command wrote no tables for the model's capture")
+        outer = np.loadtxt(os.path.join(tables, "outer.table"))[:, 1]
+        inner = np.loadtxt(os.path.join(tables, "inner.table"))[:, 1]
     return outer, inner, capture
 
 
@@ -140,10 +153,9 @@ def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, lib
     figures["trim_rc_at_reset"] = choice.rc_at_reset
     figures["rc1_at_code"] = float(blocks["rc1"][code])
     loop = loop_from_blocks(blocks, code, duty)
-    ideal = loop.copy(error1=np.zeros(UNITS), error2=np.zeros(UNITS))
 
     # kit draws and the extracted array alone
-    outer, inner, capture = calibrate(loop, ideal, capture_clocks, 200 + sample)
+    outer, inner, capture = calibrate(loop, capture_clocks, 200 + sample)
     figures["capture_int1_peak_v"] = capture.int1_peak * modulator.INT1_VOLTS
     figures["capture_int2_peak_v"] = capture.int2_peak * modulator.INT2_VOLTS
     raw, corrected = correct(tone_run(loop, 300 + sample), outer, inner)
@@ -155,7 +167,7 @@ def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, lib
     known1 = kit1 + planted_set(PLANTED_FLOOR1, rng)
     known2 = kit2 + planted_set(PLANTED_FLOOR2, rng)
     planted = loop.copy(error1=known1, error2=known2)
-    outer, inner, _ = calibrate(planted, ideal, capture_clocks, 400 + sample)
+    outer, inner, _ = calibrate(planted, capture_clocks, 400 + sample)
     ratio1 = estimator.error_ratio(outer, known1)
     ratio2 = estimator.error_ratio(outer + inner, known2)
     figures["unit_error_ratio_dac1"] = ratio1

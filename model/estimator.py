@@ -107,6 +107,11 @@ def nominal_loop(rc=1.0, delay=0.54):
                           wcl2=trim.OTA2_POLE)
 
 
+def tables(bits, tones_hz, rc=1.0, delay=0.54, void_hz=60e3):
+    """Outer and inner tables of a capture, as the command makes them."""
+    return estimate(bits, tones_hz, nominal_loop(rc, delay), void_hz=void_hz)
+
+
 def error_ratio(estimated, known):
     """Worst |estimate - known| / |known| over the units, both zero-mean."""
     known = np.asarray(known, float) - np.mean(known)
@@ -219,7 +224,7 @@ def main(argv=None):
             outer, inner = debiased(bits_of(codes), tones_hz, loop, args.level_dbfs,
                                     void_hz=args.void_hz, captures=args.bias_captures)
         else:
-            outer, inner = estimate(bits_of(codes), tones_hz, loop, void_hz=args.void_hz)
+            outer, inner = tables(bits_of(codes), tones_hz, args.rc, args.delay, void_hz=args.void_hz)
     except ValueError as error:
         print(f"model.estimator: {args.capture}: {error}", file=sys.stderr)
         return 1

@@ -36,9 +36,8 @@ def recovery(blocks, sample, clocks, tones, delay_offset, library):
     amplitude = modulator.UNITS * 10 ** (bench.CAPTURE_DBFS / 20)
     run = modulator.simulate(planted, clocks, tones=[(amplitude, tones[0], 0.0), (amplitude, tones[1], 1.0)],
                              seed=400 + sample)
-    ideal = planted.copy(error1=np.zeros(modulator.UNITS), error2=np.zeros(modulator.UNITS))
-    outer, inner = estimator.debiased(run.bits(), tones, ideal, bench.CAPTURE_DBFS, void_hz=bench.VOID_HZ,
-                                      captures=bench.BIAS_CAPTURES, seed=400 + sample)
+    # the command's estimate with its defaults, which knows nothing of this loop
+    outer, inner = estimator.tables(run.bits(), tones, void_hz=bench.VOID_HZ)
     return (estimator.error_ratio(outer, known1), estimator.error_ratio(outer + inner, known2),
             time.process_time() - started)
 
