@@ -132,13 +132,17 @@ def calibrate(loop, clocks, seed):
         path = os.path.join(folder, "capture.txt")
         estimator.write_capture(path, capture.codes, CAPTURE_TONES_HZ)
         tables = os.path.join(folder, "tables")
-        with contextlib.redirect_stdout(io.StringIO()):
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
             status = estimator.main([path, "--out", tables])
         if status != 0:
             raise RuntimeError("the estimator command wrote no tables for the model's capture")
         outer = np.loadtxt(os.path.join(tables, "outer.table"))[:, 1]
         inner = np.loadtxt(os.path.join(tables, "inner.table"))[:, 1]
-    return outer, inner, capture
+    rc = [line.split()[1] for line in printed.getvalue().splitlines() if line.startswith("rc ")]
+    if len(rc) != 1:
+        raise RuntimeError("the estimator command printed no RC")
+    return outer, inner, capture, float(rc[0])
 
 
 def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, library=None):
@@ -155,7 +159,7 @@ def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, lib
     loop = loop_from_blocks(blocks, code, duty)
 
     # kit draws and the extracted array alone
-    outer, inner, capture = calibrate(loop, capture_clocks, 200 + sample)
+    outer, inner, capture, figures["estimator_rc"] = calibrate(loop, capture_clocks, 200 + sample)
     figures["capture_int1_peak_v"] = capture.int1_peak * modulator.INT1_VOLTS
     figures["capture_int2_peak_v"] = capture.int2_peak * modulator.INT2_VOLTS
     raw, corrected = correct(tone_run(loop, 300 + sample), outer, inner)
@@ -167,7 +171,7 @@ def model_figures(blocks, sample=0, capture_clocks=CAPTURE_CLOCKS, duty=0.5, lib
     known1 = kit1 + planted_set(PLANTED_FLOOR1, rng)
     known2 = kit2 + planted_set(PLANTED_FLOOR2, rng)
     planted = loop.copy(error1=known1, error2=known2)
-    outer, inner, _ = calibrate(planted, capture_clocks, 400 + sample)
+    outer, inner, _, figures["estimator_rc_planted"] = calibrate(planted, capture_clocks, 400 + sample)
     ratio1 = estimator.error_ratio(outer, known1)
     ratio2 = estimator.error_ratio(outer + inner, known2)
     figures["unit_error_ratio_dac1"] = ratio1

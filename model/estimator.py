@@ -46,8 +46,8 @@ def band_bins(length, tones_hz, void_hz, clock_hz=modulator.CLOCK_HZ, band_hz=mo
     return np.nonzero(keep)[0], frequency
 
 
-def estimate(bits, tones_hz, loop, void_hz=60e3, whiten=True):
-    """d1 and r = d2 - d1 of every unit, each summing to zero."""
+def spectra(bits, tones_hz, void_hz=60e3):
+    """In-band frequencies, output V and unit bits X_j (one column a unit)."""
     bits = np.asarray(bits, float)
     if bits.ndim != 2 or bits.shape[0] != UNITS:
         raise ValueError("bits must have one row for each of the seven units")
@@ -58,46 +58,68 @@ def estimate(bits, tones_hz, loop, void_hz=60e3, whiten=True):
     window = periodic_hann(length)
     output = np.fft.rfft(window * bits.sum(axis=0))[bins]
     units = np.fft.rfft(window * bits, axis=1)[:, bins].T
-    ntf, etf1, etf2 = modulator.transfer_functions(loop, frequency[bins])
+    return frequency[bins], output, units
+
+
+def solve(frequency, output, units, loop):
+    """d1, r and the misfit -2 log L of the solve at this loop.
+
+    V = STF Vin + NTF (Q + sum b_j X_j) - ETF1 sum d1_j X_j - ETF2 sum d2_j X_j.
+    The b_j carry the comparator offsets: an offset moves the mean of the
+    quantization error at each code, and any function of the code is a sum
+    of its bits, so the error holds sum b_j X_j, shaped by the NTF.  Left out
+    of the solve, it reads as unit errors."""
+    ntf, etf1, etf2 = modulator.transfer_functions(loop, frequency)
     basis = zero_sum_basis()
     outer = -((etf1 + etf2)[:, None] * units) @ basis
     inner = -(etf2[:, None] * units) @ basis
-    design = np.hstack([outer, inner])
-    if whiten:
-        weight = 1 / np.abs(ntf)
-        design = design * weight[:, None]
-        output = output * weight
+    quantizer = (ntf[:, None] * units) @ basis
+    weight = 1 / np.abs(ntf)
+    design = np.hstack([outer, inner, quantizer]) * weight[:, None]
+    whitened = output * weight
     normal = np.real(design.conj().T @ design)
-    right = np.real(design.conj().T @ output)
+    right = np.real(design.conj().T @ whitened)
     theta = np.linalg.solve(normal, right)
-    return basis @ theta[: UNITS - 1], basis @ theta[UNITS - 1:]
+    residual = whitened - design @ theta
+    # white Q of unknown power behind the NTF
+    misfit = len(residual) * np.log(np.mean(np.abs(residual) ** 2)) - 2 * np.sum(np.log(weight))
+    return basis @ theta[: UNITS - 1], basis @ theta[UNITS - 1: 2 * UNITS - 2], float(misfit)
 
 
-def debiased(bits, tones_hz, loop, level_dbfs, void_hz=60e3, captures=4, seed=0):
-    """d1 and r of every unit, with the estimator's own bias taken out.
+def estimate(bits, tones_hz, loop, void_hz=60e3):
+    """d1 and r = d2 - d1 of every unit, each summing to zero."""
+    outer, inner, _ = solve(*spectra(bits, tones_hz, void_hz), loop)
+    return outer, inner
 
-    The least-squares solve is biased: on the model, the comparator offsets
-    and the integrators' cubic error each put up to 5e-4 on the units, and
-    at the slow corners the bias dominated the estimate's noise.  The loop
-    model is run with the first estimate as its unit errors,
-    on the same tones and length with other tone phases and noise, and the
-    mean amount by which the estimator misreads those known errors is taken
-    off the first estimate."""
-    bits = np.asarray(bits, float)
-    outer, inner = estimate(bits, tones_hz, loop, void_hz)
-    amplitude = UNITS * 10 ** (level_dbfs / 20)
-    guess = loop.copy(error1=outer, error2=outer + inner)
-    rng = np.random.default_rng([seed, 23])
-    miss_outer = np.zeros(UNITS)
-    miss_inner = np.zeros(UNITS)
-    for index in range(captures):
-        phases = rng.uniform(0, 2 * np.pi, len(tones_hz))
-        tones = [(amplitude, hz, phase) for hz, phase in zip(tones_hz, phases)]
-        run = modulator.simulate(guess, bits.shape[1], tones=tones, seed=int(rng.integers(1 << 30)))
-        model_outer, model_inner = estimate(run.bits(), tones_hz, loop, void_hz)
-        miss_outer += (model_outer - outer) / captures
-        miss_inner += (model_inner - inner) / captures
-    return outer - miss_outer, inner - miss_inner
+
+# The RC at which the solve fits best reads the design's own loop at tt
+# (noise, cubic error, thresholds and delays of its block runs) low and
+# compressed: reading = RC_READ_OFFSET + RC_READ_SLOPE rc, from model
+# captures at rc 0.91 to 1.12 (python3 -m model.rcread, doc/model.rst).
+RC_READ_OFFSET = 0.0782
+RC_READ_SLOPE = 0.9020
+RC_GRID = np.arange(0.80, 1.25, 0.02)
+
+
+def rc_reading(frequency, output, units, delay=0.54):
+    """The RC over nominal at which the solve's misfit is least."""
+    misfits = [solve(frequency, output, units, nominal_loop(rc, delay))[2] for rc in RC_GRID]
+    k = int(np.argmin(misfits))
+    if k in (0, len(RC_GRID) - 1):
+        raise ValueError(f"the capture's RC reads outside {RC_GRID[0]:.2f} to {RC_GRID[-1]:.2f}")
+    left, middle, right = misfits[k - 1: k + 2]
+    return float(RC_GRID[k] + 0.5 * (left - right) / (left - 2 * middle + right) * (RC_GRID[1] - RC_GRID[0]))
+
+
+def tables(bits, tones_hz, rc=None, delay=0.54, void_hz=60e3):
+    """Outer and inner tables of a capture and the RC they were solved at,
+    as the command makes them.  Without rc, the RC is read from the capture,
+    since the trim code can leave it several percent from nominal."""
+    frequency, output, units = spectra(bits, tones_hz, void_hz)
+    if rc is None:
+        rc = (rc_reading(frequency, output, units, delay) - RC_READ_OFFSET) / RC_READ_SLOPE
+    outer, inner, _ = solve(frequency, output, units, nominal_loop(rc, delay))
+    return outer, inner, rc
 
 
 def nominal_loop(rc=1.0, delay=0.54):
@@ -105,11 +127,6 @@ def nominal_loop(rc=1.0, delay=0.54):
     return modulator.Loop(rc1=rc, rc2=rc, delay1=np.full(UNITS, delay), delay2=np.full(UNITS, delay),
                           gain1=trim.OTA1_GAIN, gain2=trim.OTA2_GAIN, wcl1=trim.OTA1_POLE,
                           wcl2=trim.OTA2_POLE)
-
-
-def tables(bits, tones_hz, rc=1.0, delay=0.54, void_hz=60e3):
-    """Outer and inner tables of a capture, as the command makes them."""
-    return estimate(bits, tones_hz, nominal_loop(rc, delay), void_hz=void_hz)
 
 
 def error_ratio(estimated, known):
@@ -201,13 +218,10 @@ def main(argv=None):
     parser.add_argument("capture")
     parser.add_argument("--out", required=True,
                         help="folder for outer.table, inner.table and registers.txt")
-    parser.add_argument("--rc", type=float, default=1.0, help="RC of both integrators over nominal")
+    parser.add_argument("--rc", type=float,
+                        help="RC of both integrators over nominal; read from the capture when not given")
     parser.add_argument("--delay", type=float, default=0.54, help="DAC delay in clocks")
     parser.add_argument("--void-hz", type=float, default=60e3)
-    parser.add_argument("--level-dbfs", type=float, default=-10.0, help="level of each tone")
-    parser.add_argument("--bias-captures", type=int, default=0,
-                        help="model captures of the loop given by --rc and --delay that measure "
-                             "the estimator's bias; only as good as that loop, so none by default")
     args = parser.parse_args(argv)
     try:
         clock_hz, tones_hz, codes = read_capture(args.capture)
@@ -218,13 +232,8 @@ def main(argv=None):
         print(f"model.estimator: {args.capture}: clock {clock_hz} Hz, the model runs at "
               f"{modulator.CLOCK_HZ} Hz", file=sys.stderr)
         return 1
-    loop = nominal_loop(args.rc, args.delay)
     try:
-        if args.bias_captures > 0:
-            outer, inner = debiased(bits_of(codes), tones_hz, loop, args.level_dbfs,
-                                    void_hz=args.void_hz, captures=args.bias_captures)
-        else:
-            outer, inner = tables(bits_of(codes), tones_hz, args.rc, args.delay, void_hz=args.void_hz)
+        outer, inner, rc = tables(bits_of(codes), tones_hz, args.rc, args.delay, void_hz=args.void_hz)
     except ValueError as error:
         print(f"model.estimator: {args.capture}: {error}", file=sys.stderr)
         return 1
@@ -233,6 +242,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"model.estimator: {args.capture}: {error}", file=sys.stderr)
         return 1
+    print(f"rc {rc:.4f}")
     for unit in range(UNITS):
         print(f"unit {unit}: d1 {outer[unit]:+.6f} r {inner[unit]:+.6f}")
     return 0

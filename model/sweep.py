@@ -37,7 +37,7 @@ def recovery(blocks, sample, clocks, tones, delay_offset, library):
     run = modulator.simulate(planted, clocks, tones=[(amplitude, tones[0], 0.0), (amplitude, tones[1], 1.0)],
                              seed=400 + sample)
     # the command's estimate with its defaults, which knows nothing of this loop
-    outer, inner = estimator.tables(run.bits(), tones, void_hz=bench.VOID_HZ)
+    outer, inner, _ = estimator.tables(run.bits(), tones, void_hz=bench.VOID_HZ)
     return (estimator.error_ratio(outer, known1), estimator.error_ratio(outer + inner, known2),
             time.process_time() - started)
 

@@ -76,7 +76,7 @@ def sample_run(path, blocks, sample, library, nominal):
     known1 = kit1 + bench.planted_set(bench.PLANTED_FLOOR1, rng)
     known2 = kit2 + bench.planted_set(bench.PLANTED_FLOOR2, rng)
     planted = loop.copy(error1=known1, error2=known2)
-    outer, inner, _ = bench.calibrate(planted, bench.CAPTURE_CLOCKS, 400 + sample)
+    outer, inner, _, _ = bench.calibrate(planted, bench.CAPTURE_CLOCKS, 400 + sample)
     run = bench.tone_run(planted, 500 + sample)
     results = variants(run.codes.astype(np.int64), outer, inner, ideal, nominal)
     results["own a0 a1 a2"] = correction.fit_h2(ideal)

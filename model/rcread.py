@@ -1,0 +1,72 @@
+"""The estimator's RC reading on the design's own loop at tt.
+
+    python3 -m model.rcread [-j N]
+
+The RC at which the estimator's solve fits a capture best reads low and
+compressed against the loop's true RC, because the solve's loop is linear
+and noiseless.  This runs the design's loop at tt, with the figures of its
+block runs (Modulator model and calibration, section Figures at the four
+corners: thresholds, noise, cubic error, OTA gains and poles, unit delays),
+at RC 0.91 to 1.12 with two planted sets each, reads every two-tone capture
+and fits reading = offset + slope rc.  The two numbers it prints are
+estimator.RC_READ_OFFSET and RC_READ_SLOPE.
+"""
+
+import argparse
+import multiprocessing
+import sys
+import time
+
+import numpy as np
+
+from . import bench, estimator
+
+RCS = (0.91, 0.94, 0.97, 1.0, 1.03, 1.06, 1.09, 1.12)
+SEEDS = (1, 2)
+
+# tt, without mismatch, from the block runs of commit db3d1bb
+DESIGN_TT = {
+    "rin_ua_per_v": 63.49,
+    "dac1_unit_ua": [14.115] * 7,
+    "dac2_unit_ua": [12.898] * 7,
+    "noise_hz": [1e3, 1e6, 3.98e6],
+    "noise_nv": [715, 35.3, 29.6],
+    "thresholds_mv": [-213.38, -141.38, -70.12, 0.38, 70.88, 141.38, 214.12],
+    "dac1_delay_ps": [358.31, 358.69, 358.44, 358.68, 358.90, 358.91, 357.88],
+    "dac2_delay_ps": [382.32, 382.38, 382.15, 382.34, 382.59, 382.32, 382.28],
+    "ota1_vg_poly": [7.05e-03, 8.6e-04],
+    "ota2_vg_poly": [5.78e-03, 6.6e-04],
+    "ota1_a0": 175.5, "ota1_ugf_mhz": 442,
+    "ota2_a0": 236.5, "ota2_ugf_mhz": 639,
+}
+
+
+def reading(rc, seed):
+    started = time.process_time()
+    blocks = dict(DESIGN_TT, rc1=[rc], rc2=[rc])
+    rng = np.random.default_rng([seed, 5])
+    loop = bench.loop_from_blocks(blocks, 0, error1=bench.planted_set(bench.PLANTED_FLOOR1, rng),
+                                  error2=bench.planted_set(bench.PLANTED_FLOOR2, rng))
+    capture = bench.capture_run(loop, bench.CAPTURE_CLOCKS, seed)
+    spectra = estimator.spectra(capture.bits(), bench.CAPTURE_TONES_HZ, bench.VOID_HZ)
+    return rc, seed, estimator.rc_reading(*spectra), time.process_time() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.rcread")
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    with multiprocessing.Pool(args.jobs) as pool:
+        results = pool.starmap(reading, [(rc, seed) for rc in RCS for seed in SEEDS], chunksize=1)
+    print("rc seed reading")
+    for rc, seed, value, _ in results:
+        print(f"{rc:.2f} {seed} {value:.4f}")
+    slope, offset = np.polyfit([r[0] for r in results], [r[2] for r in results], 1)
+    print(f"RC_READ_OFFSET = {offset:.4f}")
+    print(f"RC_READ_SLOPE = {slope:.4f}")
+    print(f"cpu_s = {sum(r[3] for r in results):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
