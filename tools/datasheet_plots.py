@@ -228,7 +228,7 @@ def main(argv=None):
     choice = trim.choose(trim.capture(reset, seed=100 + sample))
     figures["trim_code"] = choice.code
     loop = bench.loop_from_blocks(blocks, choice.code)
-    outer, inner, _ = bench.calibrate(loop, bench.CAPTURE_CLOCKS, 200 + sample)
+    outer, inner, _, _ = bench.calibrate(loop, bench.CAPTURE_CLOCKS, 200 + sample)
     raw, corrected = bench.correct(bench.tone_run(loop, 300 + sample), outer, inner)
     figures["tone_level_dbfs"] = bench.TONE_DBFS
     figures["sndr_uncal_db"], figures["sfdr_uncal_db"] = bench.tone_figures(raw)
@@ -239,7 +239,7 @@ def main(argv=None):
     kit1, kit2 = bench.unit_errors(blocks)
     planted = loop.copy(error1=kit1 + bench.planted_set(bench.PLANTED_FLOOR1, rng),
                         error2=kit2 + bench.planted_set(bench.PLANTED_FLOOR2, rng))
-    planted_outer, planted_inner, _ = bench.calibrate(planted, bench.CAPTURE_CLOCKS, 400 + sample)
+    planted_outer, planted_inner, _, _ = bench.calibrate(planted, bench.CAPTURE_CLOCKS, 400 + sample)
     planted_raw, planted_corrected = bench.correct(bench.tone_run(planted, 500 + sample), planted_outer,
                                                    planted_inner)
     planted_figures = {}
