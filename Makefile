@@ -17,7 +17,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlist layout pex tt mod-tt-1024 test signoff spectrum clean \
 	mismatch-cmp mismatch-dac mismatch-loop crossed layout-png recovery-sweep rtl-bench \
-	wordlength-sweep datasheet-plots flow
+	wordlength-sweep datasheet-plots flow offset-sweep rc-read
 
 all: netlist
 
@@ -123,6 +123,14 @@ recovery-sweep: setup netlist layout pex
 		$(SIGNOFF) sim $(CONFIG) model_blocks --corner $$corner --samples 3 -j $(JOBS) --out build/blocks/$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.sweep build/blocks/*/spec/model_blocks/*_sample_*/blocks.json -j $(JOBS) | tee build/recovery_sweep.txt
+
+# the estimator's command on loops with comparator offsets, and its RC
+# reading on the design's loop; recorded in doc/model.rst
+offset-sweep: setup
+	$(PYTHON) -m model.offsets -j $(JOBS) | tee build/offset_sweep.txt
+
+rc-read: setup
+	$(PYTHON) -m model.rcread -j $(JOBS) | tee build/rc_read.txt
 
 # planted-set SFDR through the correction's fixed-point path, on the same
 # block runs; recorded in doc/model.rst

@@ -19,33 +19,15 @@ import time
 
 import numpy as np
 
-from . import bench, estimator
+from . import bench, estimator, offsets
 
 RCS = (0.91, 0.94, 0.97, 1.0, 1.03, 1.06, 1.09, 1.12)
 SEEDS = (1, 2)
 
-# tt, without mismatch, from the block runs of commit db3d1bb
-DESIGN_TT = {
-    "rin_ua_per_v": 63.49,
-    "dac1_unit_ua": [14.115] * 7,
-    "dac2_unit_ua": [12.898] * 7,
-    "noise_hz": [1e3, 1e6, 3.98e6],
-    "noise_nv": [715, 35.3, 29.6],
-    "thresholds_mv": [-213.38, -141.38, -70.12, 0.38, 70.88, 141.38, 214.12],
-    "dac1_delay_ps": [358.31, 358.69, 358.44, 358.68, 358.90, 358.91, 357.88],
-    "dac2_delay_ps": [382.32, 382.38, 382.15, 382.34, 382.59, 382.32, 382.28],
-    "ota1_vg_poly": [7.05e-03, 8.6e-04],
-    "ota2_vg_poly": [5.78e-03, 6.6e-04],
-    "ota1_a0": 175.5, "ota1_ugf_mhz": 442,
-    "ota2_a0": 236.5, "ota2_ugf_mhz": 639,
-}
-
-
 def reading(rc, seed):
     started = time.process_time()
-    blocks = dict(DESIGN_TT, rc1=[rc], rc2=[rc])
     rng = np.random.default_rng([seed, 5])
-    loop = bench.loop_from_blocks(blocks, 0, error1=bench.planted_set(bench.PLANTED_FLOOR1, rng),
+    loop = bench.loop_from_blocks(offsets.corner_blocks("tt", rc=rc), 0, error1=bench.planted_set(bench.PLANTED_FLOOR1, rng),
                                   error2=bench.planted_set(bench.PLANTED_FLOOR2, rng))
     capture = bench.capture_run(loop, bench.CAPTURE_CLOCKS, seed)
     spectra = estimator.spectra(capture.bits(), bench.CAPTURE_TONES_HZ, bench.VOID_HZ)
