@@ -127,14 +127,18 @@ Performance
 Each figure names its source: the transistor netlist with the drawn first
 integrator core extracted (ota1, capbank1 and dac1 from their C-only
 extraction, every other cell from its schematic with estimated wire loads),
-the loop model, or the logic. Every figure comes from ``.ci/run`` on a clean
-clone of commit 9ca3f56 with the stock ngspice build (2026-12-21). The model
-figures are the worst of three mismatch samples at each corner, with the
-correction through the logic's own fixed-point arithmetic. The same figures
-came out of ``signoff sim`` runs during design: the transistor rows in the
-CI run of commit 8b6c0a9, the model rows in ``signoff sim signoff/ctdsm.toml
-model --corner tt,ss_cold,ss_hot,ff_cold --samples 3`` on commit 50d7a93,
-the rtl rows on commit e323a7b and the flow rows on commit 85a2453.
+the loop model, or the logic. The transistor, rtl and flow figures come
+from ``.ci/run`` on a clean clone of commit 9ca3f56 with the stock ngspice
+build (2026-12-21); the model figures, with the estimator's command as the
+product runs it, from ``python3 -m model.bench`` on commit d680edf over the
+twelve block runs of ``signoff sim signoff/ctdsm.toml model_blocks --corner
+C --samples 3`` on commit 00e4070 (2026-12-22), and at ss_hot the same from
+``signoff sim signoff/ctdsm.toml model --corner ss_hot --samples 3`` on
+commit 507b674. The model figures are the worst of three mismatch samples at
+each corner, with the correction through the logic's own fixed-point
+arithmetic. The same transistor figures came out of the CI run of commit
+8b6c0a9, the rtl rows of a run on commit e323a7b and the flow rows of a run
+on commit 85a2453.
 
 .. list-table::
    :header-rows: 1
@@ -232,16 +236,16 @@ the rtl rows on commit e323a7b and the flow rows on commit 85a2453.
      - model
    * - SFDR after calibration, same tone (dB)
      - >= 70
-     - 80.7
-     - 78.7
-     - 77.3
+     - 80.8
+     - 79.1
+     - 77.0
      - 82.9
      - model
    * - SFDR after calibration, stretch (dB)
      - >= 78
-     - 80.7
-     - 78.7
-     - 77.3 (missed)
+     - 80.8
+     - 79.1
+     - 77.0 (missed)
      - 82.9
      - model
    * - SFDR before calibration, reported (dB)
@@ -253,22 +257,22 @@ the rtl rows on commit e323a7b and the flow rows on commit 85a2453.
      - model
    * - Estimator, worst recovered unit error over its known size
      - <= 0.1
-     - 0.055
-     - 0.049
-     - 0.074
-     - 0.040
+     - 0.070
+     - 0.058
+     - 0.090
+     - 0.059
      - model
    * - SFDR after calibration with a planted set of unit errors (dB)
      - >= 70
      - 77.3
-     - 77.2
+     - 77.5
      - 76.5
      - 79.8
      - model
    * - Same, stretch (dB)
      - >= 78
      - 77.3 (missed)
-     - 77.2 (missed)
+     - 77.5 (missed)
      - 76.5 (missed)
      - 79.8
      - model
@@ -336,7 +340,7 @@ Open items
 These rows and findings are not met and stand in ``signoff/pending`` with
 their best figures:
 
-- Both stretch rows of the calibrated SFDR at ss_hot sample 1 (77.3 and
+- Both stretch rows of the calibrated SFDR at ss_hot sample 1 (77.0 and
   76.5 dB), and the planted-set stretch row at tt and ss_cold. The largest
   spur there is the tone's 4th harmonic, which the comparator thresholds put
   at 4 MHz, and no DAC table removes it.
@@ -386,9 +390,10 @@ OTAs' finite gain leaves the loop a small dead zone there.
 ``signoff sim`` of the model's block simulations (mismatch sample 1, whose
 figures match the model row's sample 1 at tt) and of ota1_loop at tt, and
 ``make layout-png`` makes the layout picture. The pictures here came from
-that target on commit 9ca3f56, which took about 2 minutes of CPU on the
-faster ngspice build and left every committed picture unchanged byte for
-byte.
+that target on commit 507b674 (2026-12-22), which took 173 s of CPU on the
+faster ngspice build (146 s of block simulations); it redrew the spectrum
+and the SNDR curve with the estimator's command as the product runs it and
+left the other pictures unchanged byte for byte.
 
 Calibration
 -----------
@@ -403,7 +408,11 @@ the correction logic's input or from D0 to D6 directly.
 2. Two tones of -10 dBFS each at 3.4 and 3.8 MHz are captured for 2^21
    clocks. ``python3 -m model.estimator CAPTURE --out FOLDER`` writes the
    outer table (d1_j) and the inner table (r_j = d2_j - d1_j) in units of one
-   DAC unit (capture format and options in the README).
+   DAC unit (capture format and options in the README). It needs nothing of
+   the chip but the capture: it reads the loop's RC from the capture, since
+   the trim code can leave RC several percent from nominal, and solves for
+   the comparator offsets' share of the quantization error beside the unit
+   errors.
 3. Each table entry is rounded to 12 fractional bits and written to its
    register. The output then reads y = v + E1 + H2(Er), with
    E1 = sum x_j d1_j, Er = sum x_j r_j, x_j = +-1 the unit's bit and v their

@@ -6,7 +6,8 @@ the specification and the plan and worked concrete cases through it (findings 1
 to 10). The first transistor landing was then read and simulated at the four
 corners (findings 11 to 19), and a second reading of the plan and the
 specification added findings 20 and 21. A review of the corners, the drawn
-core and a numerical copy of the calibration added findings 22 to 37. Each
+core and a numerical copy of the calibration added findings 22 to 37, and
+the estimator's command on loops with comparator offsets finding 38. Each
 finding below gives the failing case, its severity, the fix, and the test or
 run that covers it. A finding whose
 repair is not made yet says so, and its part stands in ``signoff/pending``.
@@ -286,11 +287,8 @@ repair is not made yet says so, and its part stands in ``signoff/pending``.
        a recovery sweep judged by the row's own statistic at the measured
        delay.
      - Estimator row; ``make recovery-sweep``, recorded in ``doc/model.rst``
-       with its failures. The solve alone missed the row at the slow corners
-       (up to 0.19), because comparator offsets and the integrators' cubic
-       error read as unit errors; the estimator now takes out its own bias,
-       measured on eight model captures with its first estimate as the unit
-       errors (``model.estimator.debiased``).
+       with its failures. The comparator offsets' share of the quantization
+       error is solved for beside the unit errors (finding 38).
    * - 23
      - With the kit's draws alone the uncalibrated SFDR is already above
        70 dB in most draws, so the calibrated SFDR row cannot tell a working
@@ -425,6 +423,14 @@ repair is not made yet says so, and its part stands in ``signoff/pending``.
        (``doc/convergence.rst``). loop200 and mod_tt run vntol 1e-5 and
        abstol 1e-11, which made the same decisions as vntol 1e-6 and abstol
        1e-12 over all 231 clocks of loop200 at tt.
+   * - 38
+     - The estimator row met only with each sample's own loop; the command
+       misread unit errors by up to 0.27 with ordinary comparator offsets.
+     - high
+     - The bench runs the command; the solve carries the offsets' error
+       terms and reads RC from the capture.
+     - Estimator row; ``make offset-sweep`` (five of 76 cases over 0.1,
+       listed).
 
 The reviewers also confirmed that the loop filter matches (1 - z^-1)^2 sample
 by sample, that the correction leaves exactly NTF E1, that reference power is

@@ -360,10 +360,57 @@ Estimator error that does not fall with capture length
   twelve samples fell from 0.191 to 0.097 (``python3 -m model.bench
   --blocks`` on each, commit 1db8d4e with eight captures). A capture of 2^22
   clocks with four bias captures, at the same CPU, read 0.102 on ss_hot
-  sample 3 and was not taken; the recovery sweep then chose the tones. On a loop whose error is noise
-  rather than bias the step adds a little noise, so the command-line
-  estimator, which knows the loop only by its RC and delay, leaves it off
-  unless asked.
+  sample 3 and was not taken; the recovery sweep then chose the tones. That
+  step needed the sample's own loop and is withdrawn (next entry).
+
+Estimator row met only with the sample's own loop
+  The model bench gave the estimator each sample's own loop (comparator
+  thresholds, OTA gains, RC and delays) for its ETFs and its bias captures,
+  none of which a chip's calibration knows. With the bench made to write
+  the capture in the capture format and read it with the command's defaults
+  (commit f5fba71, ``python3 -m model.bench --blocks`` over the twelve block
+  runs of ``signoff sim signoff/ctdsm.toml model_blocks`` on commit 00e4070),
+  the row read 0.112 to 0.174 at ss_cold and 0.128 and 0.156 at ss_hot
+  (0.053 to 0.088 at tt and ff_cold). The command's bias captures ran its
+  noiseless nominal loop, which locks onto the tones, and made the estimate
+  worse. Two causes, found with hand-written scripts on the same block runs
+  and on the loops of ``model/offsets.py`` that are not committed:
+
+  - Comparator offsets move the mean of the quantization error at each code,
+    which is a sum of the unit bits behind the NTF. The solve now carries
+    those six zero-sum terms; on the offset cases the worst ratio fell from
+    0.12 to 0.32 to under 0.1 in all but ss_hot draw A set 3 (0.215).
+  - At ss_cold the trim chooser leaves RC at 1.074 (code 2; the thresholds
+    are 0.88 of nominal, below the chooser's gain grid), and DAC2's estimate
+    scales with ETF2. The command now reads RC from the capture. The
+    misfit's least point reads low and compressed, so it is mapped through
+    the line that ``model.rcread`` measures on the design's loop at tt.
+
+  With both, the row reads 0.070, 0.058, 0.090 and 0.059 at tt, ss_cold,
+  ss_hot and ff_cold (commit d680edf, same runs). Tries that were not kept:
+  the fitted RC offset by a constant instead of the measured line (the same
+  figures within 0.007); the residual's own smoothed spectrum as the weight
+  (DAC2's spread fell from 0.047 to 0.032 of its size at tt, but the worst
+  case rose to 0.093 at ss_hot and 0.086 at ff_cold); a common quantizer-gain
+  term beside the six (worse in most cases, up to 0.26); bias captures of
+  the design's loop at tt with its noise and cubic error (no better, 0.127 at
+  ff_cold); dropping the bins under 0.2, 0.5 or 1 MHz against OTA1's gain (no
+  change).
+
+  What stays: the offset sweep's draw A set 3 at ss_hot reads 0.217 and 3 of
+  20 random sets there 0.118 to 0.172, a bias on DAC1's top unit, which is on
+  for 0.4 % of the clocks: it reads 0.16 of its size high over eight capture
+  seeds, 0.075 with int1's cubic error set to zero in the loop, 0.11 with the
+  true cubic error reconstructed from the codes and taken off the output, and
+  0.087 with the true OTA gains as well. Three tries at it: the cubic error
+  as one more unknown, from int1's output rebuilt from the codes (the fit
+  read 3 to 11e-6 of cubic on loops with none, against 7e-6 at ss_hot, and
+  moved the case to 0.144); the design's cubic error at tt (or 1.6 times it)
+  taken off before the solve (0.201 and 0.189); OTA1's gain set to 150 in the
+  command's loop (0.204). At tt without offsets set 1 reads 0.103 on the
+  sweep's capture and 0.021 to 0.102 over six capture seeds: noise of DAC2's
+  estimate, whose spread the six more unknowns and the RC reading raised from 0.035 to 0.047 of
+  its size. Both stay listed in ``signoff/pending``.
 
 Block simulations of the OTAs off the loop's operating point at ss_cold
   model_ota holds each OTA's operating point with 1 MH from each output to the

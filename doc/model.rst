@@ -88,23 +88,31 @@ A product is calibrated once, offline, in three captures of D[6:0]:
    4 MHz from the output and from every unit's bit, filters each unit's bit
    by ETF1 and ETF2 in amplitude and phase, whitens the rows by 1/abs(NTF),
    and solves in the zero-sum subspace of each DAC for d1_j and
-   r_j = d2_j - d1_j. The solve is biased, because the comparator offsets
-   and the integrators' distortion put tones on the unit bits that read as
-   unit errors (Design failures). So the loop model is then run on the same
-   tones and length with this first estimate as its unit errors, eight times
-   with other tone phases and noise, the estimator is run on each, and the
-   mean amount by which it misreads those known errors is taken off the
-   first estimate.
+   r_j = d2_j - d1_j. Beside these it solves for six more unknowns, b_j,
+   the terms NTF X_j in the same zero-sum subspace: a comparator offset moves
+   the mean of the quantization error at the codes on either side of it,
+   and any function of the code is a sum of its bits, so the quantization
+   error holds sum b_j x_j, which a solve without those terms reads as unit
+   errors. The loop's RC is read from the same capture: the solve is made
+   at RC 0.80 to 1.24 of nominal, the RC where its misfit (-2 log L with a
+   white error of unknown power behind the NTF) is least is found by a
+   parabola through the three best points, and that reading is mapped
+   through the line that ``python3 -m model.rcread`` measures on the
+   design's own loop at tt (reading = 0.0782 + 0.9020 RC, from model
+   captures at RC 0.91 to 1.12), since the trim code can leave RC several
+   percent from nominal (at ss_cold the mismatch samples trim to RC 1.074).
+   The command knows nothing else of the loop: the OTAs are those at tt and
+   the DAC delay is 0.54 T.
 3. The outer table (d1_j) and the inner table (r_j) are written to the
    correction logic ``dsm_cal``, which outputs
    y = v + sum d1_j x_j + H2 (sum r_j x_j), with H2 a fixed-point copy of
    ETF2, so that only NTF E1 is left (Correction logic, below).
 
-The model's rows take the whole sequence at each corner and sample: the code
-chosen in step 1 sets rc1 and rc2, the estimator sees only the two-tone
-capture (2^21 clocks) and the corner's own loop at the chosen code with its
-unit errors set to zero, for its ETFs and for the captures of its bias
-correction, and the -6 dBFS tone at 1 MHz is read
+The model's rows take the whole sequence at each corner and sample as the
+product takes it: the code chosen in step 1 sets rc1 and rc2 of the loop,
+the two-tone capture (2^21 clocks) is written in the capture format and read
+by the estimator's command with its defaults, which knows nothing of the
+corner's loop, and the -6 dBFS tone at 1 MHz is read
 before and after the correction over 262144 clocks. The correction is the
 logic's own arithmetic: ``model/correction.py`` rounds the tables and
 computes every output word as ``rtl/dsm_cal.sv`` does, and the testbench of
@@ -116,19 +124,17 @@ Recovery sweep
 ``make recovery-sweep`` runs the block simulations at the four corners with
 three mismatch samples each, then ``python3 -m model.sweep`` on them. For
 every capture length, tone pair and offset of the DAC delay it plants each
-sample's set on its own units, takes the two-tone capture, and reports the
-row's own statistic: the worst of the 14 units over every sample.
+sample's set on its own units, takes the two-tone capture, estimates it as
+the command does with its defaults, and reports the row's own statistic: the
+worst of the 14 units over every sample.
 
-The sweep recorded here ran on commit 1db8d4e (2026-12-21) over the twelve
-block runs of commit 195e3d8, four corners with three mismatch samples each
-(``signoff sim signoff/ctdsm.toml model_blocks --corner
-tt,ss_cold,ss_hot,ff_cold --samples 3``, the block step of the make target),
-as ``python3 -m model.sweep ... --delay-offsets 0 -j 5``, with the estimator's
-bias correction over eight model captures. It took 4650 s of CPU. The same
-sweep with every DAC delay 0.05 T longer (``--delay-offsets 0.05``, 4380 s)
-left no sample over 0.1 at any length or tone pair; at 2^21 clocks the worst
-unit read 0.072, 0.091 and 0.055 for the three pairs in the order of the
-table below.
+The sweep recorded here ran on commit dad7c50 (2026-12-22) over the twelve
+block runs of ``signoff sim signoff/ctdsm.toml model_blocks --corner C
+--samples 3`` for each corner on commit 00e4070 (the block step of the make
+target), as ``python3 -m model.sweep ... -j 4``, with every DAC delay as the
+block runs give it and 0.05 T longer; it took 1656 s of CPU. The table gives
+the delays as given. With the delays 0.05 T longer, 2^21 clocks at 3.4 and
+3.8 MHz read 0.089, also with no sample over 0.1.
 
 .. list-table:: Recovery over the four corners, three samples each
    :header-rows: 1
@@ -140,60 +146,107 @@ table below.
      - Samples over 0.1
    * - 2^20
      - 3.2, 3.6
-     - 0.084
-     - 0.113
-     - 1 of 12
-   * - 2^20
-     - 3.0, 3.8
-     - 0.073
-     - 0.106
-     - 1 of 12
-   * - 2^20
-     - 3.4, 3.8
-     - 0.063
-     - 0.101
-     - 1 of 12
-   * - 2^21
-     - 3.2, 3.6
-     - 0.090
-     - 0.097
-     - 0 of 12
-   * - 2^21
-     - 3.0, 3.8
-     - 0.064
-     - 0.079
-     - 0 of 12
-   * - 2^21
-     - 3.4, 3.8
-     - 0.074
-     - 0.057
-     - 0 of 12
-   * - 2^22
-     - 3.2, 3.6
-     - 0.076
+     - 0.072
      - 0.086
      - 0 of 12
+   * - 2^20
+     - 3.0, 3.8
+     - 0.163
+     - 0.100
+     - 4 of 12
+   * - 2^20
+     - 3.4, 3.8
+     - 0.104
+     - 0.095
+     - 1 of 12
+   * - 2^21
+     - 3.2, 3.6
+     - 0.124
+     - 0.075
+     - 1 of 12
+   * - 2^21
+     - 3.0, 3.8
+     - 0.158
+     - 0.078
+     - 5 of 12
+   * - 2^21
+     - 3.4, 3.8
+     - 0.090
+     - 0.066
+     - 0 of 12
+   * - 2^22
+     - 3.2, 3.6
+     - 0.062
+     - 0.062
+     - 0 of 12
    * - 2^22
      - 3.0, 3.8
-     - 0.056
-     - 0.089
-     - 0 of 12
+     - 0.147
+     - 0.102
+     - 4 of 12
    * - 2^22
      - 3.4, 3.8
-     - 0.048
-     - 0.047
+     - 0.086
+     - 0.061
      - 0 of 12
 
-The model bench takes 2^21 clocks at 3.4 and 3.8 MHz, the best pair at that
-length (0.074 worst, against 0.097 at 3.2 and 3.6 MHz). 2^22 clocks would
-give 0.048, at twice the model's CPU, which would take a model run near its
-budget of 300 s.
+The model bench takes 2^21 clocks at 3.4 and 3.8 MHz, the pair at which the
+RC reading was measured (``model.rcread``) and the only one with no sample
+over 0.1 at both 2^21 and 2^22 clocks and both delays. 2^22 clocks gain
+little (0.086), because the floor is the bias at ss_hot (Comparator offsets,
+below).
 
-An earlier sweep, before the bias correction, over the six samples of tt and
-ss_hot on the decks of commit 346f935 (commit 3b47853), gave 0.139 to 0.195
-as the worst unit at 2^21 and 2^22 clocks over the same three tone pairs, 3
-of 6 samples over 0.1 in every case, all at ss_hot: doubling the capture
-gained little, because the floor was a bias and not noise (Design failures).
+Comparator offsets
+------------------
+
+``make offset-sweep`` (``python3 -m model.offsets``) runs the estimator's
+command on the loops of the four corners, each with the figures of the table
+in Figures at the four corners at its trim code, and with comparator offsets
+added to the thresholds: none, two draws of the kit's mismatch on the
+quantizer with its ladder and retimer measured on transistors at tt (A: 1.2,
+6.2, -0.6, -3.5, 1.5, 6.6, 7.6 mV; B: -10.7, 2.3, -0.6, -7.5, -2.5, 10.5,
+7.6 mV for comparators 0 to 6), and 20 random sets of 5.8 mV sigma at tt and
+at ss_hot. The model bench's planted sets 1 to 3 go on the units, and each
+2^21-clock capture is written in the capture format and read by the
+command with its defaults. The run of commit dad7c50 (605 s of CPU) gave the
+worst unit over its size:
+
+.. list-table:: The command on loops with comparator offsets
+   :header-rows: 1
+
+   * - Corner
+     - No offsets
+     - Draw A
+     - Draw B
+     - 20 random sets
+   * - tt
+     - 0.017 to 0.103 (1 of 3 over 0.1)
+     - 0.050 to 0.090
+     - 0.028 to 0.075
+     - 0.022 to 0.090 (0 of 20 over)
+   * - ss_cold
+     - 0.019 to 0.040
+     - 0.026 to 0.049
+     - 0.030 to 0.079
+     -
+   * - ss_hot
+     - 0.035 to 0.092
+     - 0.062 to 0.217 (1 of 3 over)
+     - 0.055 to 0.096
+     - 0.040 to 0.172 (3 of 20 over)
+   * - ff_cold
+     - 0.028 to 0.049
+     - 0.023 to 0.071
+     - 0.033 to 0.052
+     -
+
+The RC read from these captures is 0.974 to 0.984 at tt, where the banks sit
+at 0.988 and 0.970. Five of 76 cases stay over 0.1. The one at tt without
+offsets is the noise of DAC2's estimate, and the four at ss_hot are a bias
+from int1's cubic error and OTA1's lower gain, which the command does not
+know (Design failures, where the runs behind both are named). The estimator
+row itself, on the mismatch samples, holds at every corner (0.090 at worst,
+ss_hot sample 1), and these cases stay listed in ``signoff/pending``.
 
 Correction logic
 ----------------
@@ -218,8 +271,8 @@ The word lengths come from the planted-set SFDR through this fixed-point
 path. ``make wordlength-sweep`` (``python3 -m model.wordlength``) calibrates
 each block run once with its planted set, as the model bench does, and
 corrects its -6 dBFS tone through each variant. The run recorded here was
-made with the model of commit 2992a9a over the twelve block runs of commit
-195e3d8, with ``-j 6``, and took 295 s of CPU.
+made with the model of commit dad7c50 over the twelve block runs of the
+recovery sweep above, with ``-j 2``, and took 117 s of CPU.
 
 .. list-table:: Planted-set SFDR over twelve samples (four corners, three
    mismatch samples each)
@@ -235,10 +288,10 @@ made with the model of commit 2992a9a over the twelve block runs of commit
      - 76.5
      - 3
    * - H2 fixed, tables 8 fractional bits
-     - 68.5
-     - 9
+     - 68.7
+     - 10
    * - H2 fixed, tables 10 bits
-     - 74.9
+     - 76.1
      - 4
    * - H2 fixed, tables 12 bits (dsm_cal)
      - 76.5
@@ -259,13 +312,13 @@ made with the model of commit 2992a9a over the twelve block runs of commit
      - 76.5
      - 3
 
-With 12 fractional bits every sample lies within 1.1 dB of the exact ETF2
-(ff_cold sample 2, 82.7 against 83.8 dB), and the three samples under 78 dB
+With 12 fractional bits every sample lies within 0.9 dB of the exact ETF2
+(tt sample 2, 82.2 against 83.1 dB), and the three samples under 78 dB
 are the same three as with exact arithmetic. The worst of them, ss_hot
-sample 1, is held there by the comparator thresholds (Design failures). Ten bits cost up to 2.4 dB (ss_cold sample 2, 74.9 dB) and 8 bits
-up to 8.8 dB. The coefficients lose nothing at 8 bits, and 12 are kept so
+sample 1, is held there by the comparator thresholds (Design failures). Ten bits cost up to 5.5 dB (ff_cold sample 2, 77.7 dB) and 8 bits
+up to 8.6 dB. The coefficients lose nothing at 8 bits, and 12 are kept so
 that H2's own rounding stays well under the spread of ETF2 between corners.
-H2 refitted without a0 reads within 0.6 dB of H2 with it on every sample, so
+H2 refitted without a0 reads within 0.4 dB of H2 with it on every sample, so
 the planted-set SFDR, which the spread of ETF2 between corners and the
 comparator thresholds limit, does not tell them apart. a0 is kept because it
 brings the fit in band from 24 % to 0.09 % at the cost of one small product.

@@ -22,11 +22,13 @@ corner.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 9ca3f56
-with an empty HOME and the stock ngspice build (2026-12-21), which ended
-green: the modulator's configuration signed off (SIGNOFF PASS, its three
-planted faults caught) and the drawn core's SIGNOFF OPEN with only its
-pending row open. The
+The transistor, logic and flow figures below come from `.ci/run` on a clean
+clone of commit 9ca3f56 with an empty HOME and the stock ngspice build
+(2026-12-21), which ended green: the modulator's configuration signed off
+(SIGNOFF PASS, its three planted faults caught) and the drawn core's SIGNOFF
+OPEN with only its pending row open. The model figures, with the estimator's
+command as the product runs it, come from the runs that the datasheet names
+(2026-12-22). The
 drawn first integrator core (ota1, capbank1, dac1, with DAC1 redrawn) is
 simulated from its C-only extraction in every row bench, with the parallel
 fingers that Magic writes one by one merged into m copies of one finger
@@ -53,11 +55,11 @@ named in the datasheet.
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
 | loop_tt (dB) | >= 56 | 61.8 | | | | extracted core in the modulator |
 | sndr (dB) | >= 56 | 63.0 | 62.9 | 62.0 | 63.4 | model |
-| sfdr_cal (dB) | >= 70 | 80.7 | 78.7 | 77.3 | 82.9 | model |
-| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.7 | 78.7 | 77.3 | 82.9 | model |
+| sfdr_cal (dB) | >= 70 | 80.8 | 79.1 | 77.0 | 82.9 | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.8 | 79.1 | 77.0 | 82.9 | model |
 | sfdr_uncal (dB, reported) | | 70.0 | 71.2 | 70.2 | 70.7 | model |
-| estimator | <= 0.1 | 0.055 | 0.049 | 0.074 | 0.040 | model |
-| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 77.2 | 76.5 | 79.8 | model |
+| estimator | <= 0.1 | 0.070 | 0.058 | 0.090 | 0.059 | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 77.5 | 76.5 | 79.8 | model |
 | sfdr_uncal_tt (dB, own row) | >= 65 | 70.0 | | | | model |
 | swing_agreement (%) | <= 10 | 5.67 | 4.43 | 6.61 | 9.02 | model and extracted core in the modulator |
 | rtl_bench (failures) | 0 | 0 | | | | logic, 6391 vectors compared |
@@ -89,11 +91,14 @@ the same corner and sample, chooses the trim code from a -20 dBFS capture at
 TRIM 15 (6 at tt, 2 at ss_cold, 0 or 1 at ss_hot, 15 at ff_cold), estimates
 both DACs from a 2^21-clock two-tone capture at 3.4 and 3.8 MHz and reads
 the -6 dBFS tone at 1 MHz before and after correction over 2^18 clocks. The
-estimator takes out its own bias, measured on eight model captures with its
-first estimate as the unit errors; without that step it missed its row at
-both slow corners (0.19 at worst). With the estimator's planted sets (every
-DAC1 unit at least 0.5 %, every DAC2 unit at least 3 %) the SFDR reads 53 to
-61 dB before calibration and 76.5 to 83.8 dB after it. Both stretch rows are
+two-tone capture goes through the capture format to the estimator's command
+with its defaults, which knows only what a chip's calibration knows: the
+capture. The command solves for the comparator offsets' share of the
+quantization error beside the unit errors and reads the loop's RC from the
+capture (1.000 to 1.070, where RC1 at the trim codes is 1.013 to 1.074). With the
+estimator's planted sets (every DAC1 unit at least 0.5 %, every DAC2 unit at
+least 3 %) the SFDR reads 53 to 61 dB before calibration and 76.5 to 83.9 dB
+after it. Both stretch rows are
 missed at ss_hot (listed in `signoff/pending`). In the agreement bench the
 model's int1 peak is the mean over 20 noise seeds, between which it spreads
 by 11 to 18 % from lowest to highest, and it lies 4 to 9 % above the
@@ -133,6 +138,8 @@ On a fresh machine with the tools below, these two commands do all the set-up
 | `make mismatch-cmp`, `mismatch-dac`, `mismatch-loop` | fixed-seed mismatch sweeps at tt (`doc/corners.rst`) |
 | `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
 | `make recovery-sweep` | runs the model's block simulations at the four corners with three mismatch samples each, then the estimator's recovery over capture length, tones and DAC delay (`doc/model.rst`) |
+| `make offset-sweep` | the estimator's command on the four corners' loops with comparator offsets: none, two measured draws and 20 random sets at tt and ss_hot (`python3 -m model.offsets`, `doc/model.rst`) |
+| `make rc-read` | the estimator's RC reading on the design's loop at tt, the line behind `RC_READ_OFFSET` and `RC_READ_SLOPE` in `model/estimator.py` (`python3 -m model.rcread`) |
 | `make wordlength-sweep` | the planted-set SFDR through the correction's fixed-point path for each word length and form of H2, on the block runs that `make recovery-sweep` leaves (`doc/model.rst`) |
 | `make rtl-bench` | writes the model's vectors and runs the testbench of `dsm_cal` in Icarus (`RTL_RUN` sets its folder) |
 | `make flow` | takes `dsm_cal` through the stock OpenROAD flow at 128 MHz into `build/flow/` and prints its violations and slacks |
@@ -160,12 +167,15 @@ r_j = d2_j - d1_j) into FOLDER, one line a unit with the unit's number and its
 error in units of one DAC unit, and `registers.txt`, the register address and
 word of every entry for `dsm_cal` (12 fractional bits, the datasheet's
 register table). An error that a register cannot hold (half a unit or more)
-stops the command and no file is written. `--rc` and `--delay` give the loop's RC over
-nominal and its DAC delay in clocks where they differ from 1 and 0.54.
-`--bias-captures N` runs that loop N times with the first estimate as its
-unit errors and takes the estimator's measured bias off, as the model bench
-does with the corner's own loop (eight captures); it is off by default,
-because a loop known only by its RC and delay can misstate the bias.
+stops the command and no file is written. The command reads the loop's RC
+from the capture and prints it (`rc`), and solves for the comparator
+offsets' share of the quantization error beside the unit errors, so it
+needs nothing of the chip but the capture. `--rc` fixes the RC of both
+integrators over nominal instead, and `--delay` gives the DAC delay in
+clocks where it differs from 0.54. An RC that reads outside 0.80 to 1.24
+stops the command with an error. The bias step and its `--bias-captures`
+option are withdrawn: with the only loop the command knows, the bias
+captures did not take the bias off (`doc/failures.rst`).
 
 A capture file is ASCII. Its first line is the header, and each following
 line holds one code, the number of decisions D0 to D6 that are high (0 to 7):
@@ -294,7 +304,7 @@ code is in `measure/` and is tested in `tests/`.
 | cmp_offset | each comparator's threshold error | transient, thresholds found by bisection, one comparator a clock, the bank driven through int2's impedance |
 | int2_zout | impedance of int2's outputs | AC, differential test current into int2 without the bank; the source that cmp_offset and ladder_kick use |
 | model_blocks | the loop model's parameters in blocks.json | command bench, `python3 -m model.blocks` runs the decks `benches/model_*.sp` once per corner and sample (`doc/model.rst`) |
-| model | sndr_db, sfdr_uncal_db, sfdr_cal_db, unit_error_ratio, sfdr_planted_uncal_db, sfdr_planted_cal_db | command bench, `python3 -m model.bench`: the block simulations, then the trim chooser, the estimator and the corrected output in the model (`doc/model.rst`) |
+| model | sndr_db, sfdr_uncal_db, sfdr_cal_db, unit_error_ratio, sfdr_planted_uncal_db, sfdr_planted_cal_db, estimator_rc, estimator_rc_planted | command bench, `python3 -m model.bench`: the block simulations, then the trim chooser, the estimator and the corrected output in the model (`doc/model.rst`) |
 | rtl | failures, vectors, readbacks, unknown_outputs, reset_checks | command bench, `make rtl-bench`: `python3 -m model.vectors` writes three sections of codes, tables and the outputs of `model/correction.py` (tables estimated from a model capture of the nominal loop, its OTAs at tt, with a planted set, and a -6 dBFS tone, tables at the ends of their range with full-scale codes, empty tables with a ramp), and `rtl/dsm_cal_tb.sv` writes each section's tables and TRIM through the register port, reads them back and compares every output word after the first three of a section; the reset test holds every input but the clock and reset_n unknown during reset and counts unknown output bits in reset and for eight clocks after |
 | flow | violations, setup_slack_ns, hold_slack_ns | command bench, `make flow`: the stock OpenROAD flow on ihp-sg13g2 at 128 MHz, slacks from the routed design at the slow and the fast corner, each alone, with a 5 % derate |
 | agree | int1_swing_error_pct | command bench, `python3 -m model.agree`: `benches/loop200.sp` on transistors, the block simulations, and the model on loop200's stimulus and trim code over 20 noise seeds |
