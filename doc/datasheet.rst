@@ -212,7 +212,8 @@ on commit 85a2453.
      - 62.5
      - 59.9
      - 64.5
-     - extracted core in the modulator
+     - extracted core in the modulator; one 192-clock record, and the
+       reading spreads by more than 15 dB between records
    * - Power of the analog macro at 1.2 V, 27 C (mW)
      - <= 8
      - 4.17
