@@ -257,8 +257,8 @@ the zero that ETF2 has at DC with ideal integrators; a truncated impulse
 response of ETF2 loses it and leaves a large in-band error. With OTA1's
 finite gain ETF2 is not quite zero at DC (a0 = 0.0084 in the nominal loop),
 and a0 carries that part. The coefficients are fitted to ETF2 of the nominal
-loop (RC 1, DAC delay 0.54 T, the OTAs at tt, as the estimator's command
-assumes) from 20 kHz to 4 MHz: a0 = 0.00841, a1 = 1.58711, a2 = -0.26371,
+loop (RC 1, DAC delay 0.54 T, the OTAs at tt, the estimator command's loop
+at RC 1) from 20 kHz to 4 MHz: a0 = 0.00841, a1 = 1.58711, a2 = -0.26371,
 held in 12 fractional bits as 34, 6501 and -1080. In the sweep below the fit
 lies within 0.088 % of that ETF2 from 0.5 to 4 MHz, and a refit without a0
 within 24 %; the rounded coefficients stay within 0.5 %
@@ -554,7 +554,9 @@ samples. These runs used the development machine's faster build of ngspice
 (Simulator tolerance); they took 38 to 60 s of CPU each on it. On the stock
 build the decks took 115 s at tt without mismatch (``signoff sim ... model
 --corner tt --samples 0`` on commit 1db8d4e), and the whole model bench,
-estimator included, 190 s.
+estimator included, 190 s. In the CI run of commit a5491a3, on a slower
+day of the same machine, a model run took 232 to 333 s, of which the loop
+model with the estimator's command took 28 to 42 s.
 
 .. list-table:: Block figures over three mismatch samples
    :header-rows: 1

@@ -12,6 +12,13 @@ whitened by 1/|NTF|, so that the shaped noise at the band edge does not
 dominate.  Because v = sum x_j and ETF1 + ETF2 = 1 - NTF, an error common to
 every unit reproduces the whole in-band output, so the solve is made in the
 zero-sum subspace of each DAC, with unknowns d1_j and r_j = d2_j - d1_j.
+
+The comparator offsets put a sum of the unit bits into the quantization
+error, so the solve carries six more unknowns, the terms NTF X_j in the same
+subspace.  The command knows nothing of the chip but the capture: its loop
+is the design's at tt, and its RC is read from the capture as the RC where
+the solve fits best, mapped through the reading that model.rcread measures
+on the design's own loop.
 """
 
 import argparse

@@ -22,13 +22,11 @@ corner.
 
 ## Results
 
-The transistor, logic and flow figures below come from `.ci/run` on a clean
-clone of commit 9ca3f56 with an empty HOME and the stock ngspice build
-(2026-12-21), which ended green: the modulator's configuration signed off
-(SIGNOFF PASS, its three planted faults caught) and the drawn core's SIGNOFF
-OPEN with only its pending row open. The model figures, with the estimator's
-command as the product runs it, come from the runs that the datasheet names
-(2026-12-22). The
+The figures below come from `.ci/run` on a clean clone of commit a5491a3
+with an empty HOME (2026-12-22), which ended green: the modulator's
+configuration signed off (SIGNOFF PASS, its three planted faults caught) and
+the drawn core's SIGNOFF OPEN with only its pending row open. The model rows
+run the estimator's command as the product is calibrated. The
 drawn first integrator core (ota1, capbank1, dac1, with DAC1 redrawn) is
 simulated from its C-only extraction in every row bench, with the parallel
 fingers that Magic writes one by one merged into m copies of one finger
@@ -68,14 +66,13 @@ named in the datasheet.
 | flow_setup (ns) | >= 0 | 0.115 | | | | logic through the stock flow |
 | flow_hold (ns) | >= 0 | 0.105 | | | | logic through the stock flow |
 
-That CI run took 41 minutes on the 8 cores of the development machine, with
-mod_tt (61.8 dB) the longest single run at 35 minutes; the clean-clone run of
-commit 8b6c0a9 took 56 minutes, the landing CI run of commit 315284d 89
-minutes, and in the CI run of commit 366ea57 mod_tt alone took 85 minutes of
-CPU. A model run took 140 to 193 s of CPU in it, under the 300 s aimed for
-(`doc/model.rst`), of which the loop model took 51 to 60 s and the block
-simulations the rest. The flow bench took 950 s of CPU on one core beside
-mod_tt, and the rtl bench a few seconds.
+That CI run took 76 minutes on the 8 cores of the development machine. It
+ran slower than the runs before it on the same decks: the flow bench took
+2124 s of CPU against 950 s in the CI run of commit 9ca3f56 (41 minutes in
+all, mod_tt 35 minutes), and mod_tt about an hour; the landing CI run of
+commit 315284d took 89 minutes. A model run took 232 to 333 s of CPU in it,
+over the 300 s aimed for at ff_cold (`doc/model.rst`), of which the loop
+model with the estimator took 28 to 42 s and the block simulations the rest.
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
