@@ -554,9 +554,10 @@ samples. These runs used the development machine's faster build of ngspice
 (Simulator tolerance); they took 38 to 60 s of CPU each on it. On the stock
 build the decks took 115 s at tt without mismatch (``signoff sim ... model
 --corner tt --samples 0`` on commit 1db8d4e), and the whole model bench,
-estimator included, 190 s. In the CI run of commit a5491a3, on a slower
-day of the same machine, a model run took 232 to 333 s, of which the loop
-model with the estimator's command took 28 to 42 s.
+estimator included, 190 s. In the CI run of commit a5491a3, which ran
+slower throughout than the runs before it (README, Results), a model run
+took 232 to 333 s, of which the loop model with the estimator's command took
+28 to 42 s.
 
 .. list-table:: Block figures over three mismatch samples
    :header-rows: 1
