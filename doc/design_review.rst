@@ -424,8 +424,8 @@ repair is not made yet says so, and its part stands in ``signoff/pending``.
        abstol 1e-11, which made the same decisions as vntol 1e-6 and abstol
        1e-12 over all 231 clocks of loop200 at tt.
    * - 38
-     - The estimator row met only with each sample's own loop; the command
-       misread unit errors by up to 0.27 with ordinary comparator offsets.
+     - The estimator row met only with each sample's own loop; run as the
+       product runs it, it read 0.112 to 0.174 at the slow corners.
      - high
      - The bench runs the command; the solve carries the offsets' error
        terms and reads RC from the capture.

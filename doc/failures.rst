@@ -410,7 +410,10 @@ Estimator row met only with the sample's own loop
   command's loop (0.204). At tt without offsets set 1 reads 0.103 on the
   sweep's capture and 0.021 to 0.102 over six capture seeds: noise of DAC2's
   estimate, whose spread the six more unknowns and the RC reading raised from 0.035 to 0.047 of
-  its size. Both stay listed in ``signoff/pending``.
+  its size. Both stay listed in ``signoff/pending``. So does one test case:
+  the capture round trip's recovery check, on a loop whose OTAs have more
+  gain than the design's and tones at 3.2 and 3.6 MHz, reads DAC1 unit 6
+  0.105 of its size off (under 0.1 before the six more unknowns).
 
 Block simulations of the OTAs off the loop's operating point at ss_cold
   model_ota holds each OTA's operating point with 1 MH from each output to the

@@ -240,7 +240,7 @@ worst unit over its size:
      - 0.033 to 0.052
      -
 
-The RC read from these captures is 0.974 to 0.984 at tt, where the banks sit
+The RC read from these captures is 0.973 to 0.984 at tt, where the banks sit
 at 0.988 and 0.970. Five of 76 cases stay over 0.1. The one at tt without
 offsets is the noise of DAC2's estimate, and the four at ss_hot are a bias
 from int1's cubic error and OTA1's lower gain, which the command does not

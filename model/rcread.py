@@ -3,8 +3,7 @@
     python3 -m model.rcread [-j N]
 
 The RC at which the estimator's solve fits a capture best reads low and
-compressed against the loop's true RC, because the solve's loop is linear
-and noiseless.  This runs the design's loop at tt, with the figures of its
+compressed against the true RC of the loop that made the capture.  This runs the design's loop at tt, with the figures of its
 block runs (Modulator model and calibration, section Figures at the four
 corners: thresholds, noise, cubic error, OTA gains and poles, unit delays),
 at RC 0.91 to 1.12 with two planted sets each, reads every two-tone capture

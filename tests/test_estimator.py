@@ -145,10 +145,11 @@ def test_missing_capture_fails(tmp_path):
 # comparator offsets of one mismatch draw of the quantizer (-10.7, 2.3, -0.6,
 # -7.5, -2.5, 10.5 and 7.6 mV)
 SLOW = dict(rc1=1.074, rc2=1.057, delay1=np.full(7, 0.566), delay2=np.full(7, 0.569), gain1=176, gain2=230,
-            wcl1=24.6, wcl2=18.5, jitter=3e-12 * 128e6, cubic1=1.9e-6, cubic2=5.2e-7,
+            wcl1=24.6, wcl2=18.3, jitter=3e-12 * 128e6, cubic1=1.93e-6, cubic2=9.8e-7,
             thresholds=(np.array([-196.88, -130.12, -64.88, 0.38, 64.88, 130.88, 198.38])
                         + np.array([-10.7, 2.3, -0.6, -7.5, -2.5, 10.5, 7.6])) / 37.5,
-            noise_hz=np.array([1e3, 1e6, 3.98e6]), noise_units=np.array([651, 32.9, 27.8]) * 1e-9 * 8.6)
+            noise_hz=np.array([1e3, 1e6, 3.98e6]), noise_units=np.array([651, 32.9, 27.8]) * 1e-9 * 9.02,
+            input_scale=1.031)
 
 
 @pytest.fixture(scope="module")
