@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from model import estimator, modulator
+from model import estimator, modulator, offsets
 
 TONES = (3.2e6, 3.6e6)
 AMPLITUDE = 7 * 10 ** (-10 / 20)
@@ -201,3 +201,13 @@ def test_bias_captures_option_is_gone(tmp_path, good_capture):
     with pytest.raises(SystemExit):
         estimator.main([str(good_capture), "--out", str(tmp_path / "tables"), "--bias-captures", "8"])
     assert not (tmp_path / "tables").exists()
+
+
+@pytest.mark.xfail(reason="listed miss: DAC2's worst unit reads 0.103 of its size", strict=False)
+def test_command_recovers_planted_set_1_on_the_tt_loop():
+    # the offset sweep's case "tt, no offsets, set 1": the model's loop with the
+    # figures of the tt block runs at trim code 5 (banks at RC 0.9881 and
+    # 0.9700), the model bench's planted set 1, a two-tone capture of 2^21
+    # clocks with seed 401, read by the command with its defaults
+    _, _, _, ratio, _, _ = offsets.case("tt", "none", np.zeros(7), 1, 401)
+    assert ratio < 0.1
