@@ -17,8 +17,8 @@ The comparator offsets put a sum of the unit bits into the quantization
 error, so the solve carries six more unknowns, the terms NTF X_j in the same
 subspace.  The command knows nothing of the chip but the capture: its loop
 is the design's at tt, and its RC is read from the capture as the RC where
-the solve fits best, mapped through the reading that model.rcread measures
-on the design's own loop.
+the solve fits best, mapped to int1's RC through the reading that
+model.rcread measures on the design's own loop.
 """
 
 import argparse
@@ -101,10 +101,14 @@ def estimate(bits, tones_hz, loop, void_hz=60e3):
 
 # The RC at which the solve fits best reads the design's own loop at tt
 # (noise, cubic error, thresholds and delays of its block runs) low and
-# compressed: reading = RC_READ_OFFSET + RC_READ_SLOPE rc, from model
-# captures at rc 0.91 to 1.12 (python3 -m model.rcread, doc/model.rst).
-RC_READ_OFFSET = 0.0782
-RC_READ_SLOPE = 0.9020
+# compressed, and near the mean of the two banks.  The solve needs int1's
+# RC: DAC2's error reaches the output through ETF2, which in the band goes
+# as s RC1, and at the trim code bank 2 sits 1.8 % under bank 1 at tt.  So
+# the reading is mapped to RC1: reading = RC_READ_OFFSET + RC_READ_SLOPE rc1,
+# from model captures at rc1 0.91 to 1.12 with the banks' ratio at tt
+# (python3 -m model.rcread, doc/model.rst).
+RC_READ_OFFSET = 0.0826
+RC_READ_SLOPE = 0.8889
 RC_GRID = np.arange(0.80, 1.25, 0.02)
 
 

@@ -63,9 +63,12 @@ RANDOM_CORNERS = ("tt", "ss_hot")
 
 def corner_blocks(name, rc=None, offsets_mv=np.zeros(7)):
     """The block figures of a corner as model.bench.loop_from_blocks takes
-    them, with every code at the trim code's RC (or at rc for both banks)."""
+    them, with every code at the trim code's RCs, or with both banks scaled
+    together so that bank 1 (int1's RC) is at rc."""
     c = CORNERS[name]
-    rc1, rc2 = (rc, rc) if rc is not None else c["rc"]
+    rc1, rc2 = c["rc"]
+    if rc is not None:
+        rc1, rc2 = rc, rc * rc2 / rc1
     return {"rc1": [rc1] * 16, "rc2": [rc2] * 16, "rin_ua_per_v": c["rin"],
             "dac1_unit_ua": [c["units"][0]] * 7, "dac2_unit_ua": [c["units"][1]] * 7,
             "noise_hz": [1e3, 1e6, 3.98e6], "noise_nv": list(c["noise"]),

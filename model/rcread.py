@@ -3,11 +3,13 @@
     python3 -m model.rcread [-j N]
 
 The RC at which the estimator's solve fits a capture best reads low and
-compressed against the true RC of the loop that made the capture.  This runs the design's loop at tt, with the figures of its
-block runs (Modulator model and calibration, section Figures at the four
-corners: thresholds, noise, cubic error, OTA gains and poles, unit delays),
-at RC 0.91 to 1.12 with two planted sets each, reads every two-tone capture
-and fits reading = offset + slope rc.  The two numbers it prints are
+compressed against the RC of the loop that made the capture.  This runs the
+design's loop at tt, with the figures of its block runs (Modulator model and
+calibration, section Figures at the four corners: thresholds, noise, cubic
+error, OTA gains and poles, unit delays), with both banks scaled together
+from their RCs at tt's trim code so that int1's RC runs from 0.91 to 1.12,
+two planted sets each, reads every two-tone capture and fits
+reading = offset + slope rc1.  The two numbers it prints are
 estimator.RC_READ_OFFSET and RC_READ_SLOPE.
 """
 
@@ -39,7 +41,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     with multiprocessing.Pool(args.jobs) as pool:
         results = pool.starmap(reading, [(rc, seed) for rc in RCS for seed in SEEDS], chunksize=1)
-    print("rc seed reading")
+    print("rc1 seed reading")
     for rc, seed, value, _ in results:
         print(f"{rc:.2f} {seed} {value:.4f}")
     slope, offset = np.polyfit([r[0] for r in results], [r[2] for r in results], 1)

@@ -98,7 +98,7 @@ def test_capture_round_trip_and_tables(tmp_path, good_capture, capture):
     assert np.array_equal(registers[7:, 1], np.round(inner[:, 1] * 4096))
 
 
-@pytest.mark.xfail(reason="listed miss: DAC1 unit 6 reads 0.105 of its size", strict=False)
+@pytest.mark.xfail(reason="listed miss: DAC1 unit 6 reads 0.101 of its size", strict=False)
 def test_command_recovers_the_planted_outer_errors(tmp_path, good_capture, capture):
     # OTAs of a higher gain than the design's, tones at 3.2 and 3.6 MHz
     out = tmp_path / "tables"
@@ -203,7 +203,6 @@ def test_bias_captures_option_is_gone(tmp_path, good_capture):
     assert not (tmp_path / "tables").exists()
 
 
-@pytest.mark.xfail(reason="listed miss: DAC2's worst unit reads 0.103 of its size", strict=False)
 def test_command_recovers_planted_set_1_on_the_tt_loop():
     # the offset sweep's case "tt, no offsets, set 1": the model's loop with the
     # figures of the tt block runs at trim code 5 (banks at RC 0.9881 and
