@@ -127,16 +127,16 @@ Performance
 Each figure names its source: the transistor netlist with the drawn first
 integrator core extracted (ota1, capbank1 and dac1 from their C-only
 extraction, every other cell from its schematic with estimated wire loads),
-the loop model, or the logic. Every figure comes from ``.ci/run`` on a clean
-clone of commit a5491a3 (2026-12-22), with the estimator's command run as
-the product is calibrated. The model figures are the worst of three mismatch
+the loop model, or the logic. The transistor, rtl and flow figures come from
+``.ci/run`` on a clean clone of commit a5491a3 (2026-12-22); the same
+figures came out of the CI run of commit 9ca3f56. The model figures come
+from ``python3 -m model.bench --blocks`` on commit a1b463d over the twelve
+block runs of ``signoff sim signoff/ctdsm.toml model_blocks --corner C
+--samples 3`` on commit 81e2a96 (2026-12-23), on which the model of that
+commit reads the model figures of that CI run, with the estimator's command
+run as the product is calibrated. They are the worst of three mismatch
 samples at each corner, with the correction through the logic's own
-fixed-point arithmetic. The same figures came out of runs during design: the
-transistor, rtl and flow rows in the CI run of commit 9ca3f56, the model
-rows in ``python3 -m model.bench`` on commit d680edf over the twelve block
-runs of ``signoff sim signoff/ctdsm.toml model_blocks --corner C --samples
-3`` on commit 00e4070, and at ss_hot in ``signoff sim signoff/ctdsm.toml
-model --corner ss_hot --samples 3`` on commit 507b674.
+fixed-point arithmetic.
 
 .. figure:: datasheet_spectrum.png
 
@@ -167,10 +167,10 @@ OTAs' finite gain leaves the loop a small dead zone there.
 ``signoff sim`` of the model's block simulations (mismatch sample 1, whose
 figures match the model row's sample 1 at tt) and of ota1_loop at tt, and
 ``make layout-png`` makes the layout picture. The pictures here came from
-that target on commit 507b674 (2026-12-22), which took 173 s of CPU on the
-faster ngspice build (146 s of block simulations); it redrew the spectrum
-and the SNDR curve with the estimator's command as the product runs it and
-left the other pictures unchanged byte for byte.
+that target on commit a1b463d (2026-12-23), which took 154 s of CPU (127 s
+of block simulations); it redrew the spectrum and the SNDR curve with the
+estimator's command of that commit and left the other pictures unchanged
+byte for byte.
 
 Calibration
 -----------
@@ -186,7 +186,7 @@ the correction logic's input or from D0 to D6 directly.
    clocks. ``python3 -m model.estimator CAPTURE --out FOLDER`` writes the
    outer table (d1_j) and the inner table (r_j = d2_j - d1_j) in units of one
    DAC unit (capture format and options in the README). It needs nothing of
-   the chip but the capture: it reads the loop's RC from the capture, since
+   the chip but the capture: it reads int1's RC from the capture, since
    the trim code can leave RC several percent from nominal, and solves for
    the comparator offsets' share of the quantization error beside the unit
    errors.

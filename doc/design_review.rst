@@ -7,7 +7,7 @@ to 10). The first transistor landing was then read and simulated at the four
 corners (findings 11 to 19), and a second reading of the plan and the
 specification added findings 20 and 21. A review of the corners, the drawn
 core and a numerical copy of the calibration added findings 22 to 37, and
-the estimator's command on loops with comparator offsets finding 38. Each
+the estimator's command on loops with comparator offsets findings 38 and 39. Each
 finding below gives the failing case, its severity, the fix, and the test or
 run that covers it. A finding whose
 repair is not made yet says so, and its part stands in ``signoff/pending``.
@@ -429,8 +429,14 @@ repair is not made yet says so, and its part stands in ``signoff/pending``.
      - high
      - The bench runs the command; the solve carries the offsets' error
        terms and reads RC from the capture.
-     - Estimator row; ``make offset-sweep`` (five of 76 cases over 0.1,
+     - Estimator row; ``make offset-sweep`` (four of 76 cases over 0.1,
        listed).
+   * - 39
+     - The RC read from the capture was mapped to the banks' mean, but ETF2
+       goes as RC1; at tt DAC2 read 0.103.
+     - medium
+     - The reading is mapped to RC1.
+     - ``tests/test_estimator.py``, the tt case; ``make offset-sweep``.
 
 The reviewers also confirmed that the loop filter matches (1 - z^-1)^2 sample
 by sample, that the correction leaves exactly NTF E1, that reference power is

@@ -407,13 +407,44 @@ Estimator row met only with the sample's own loop
   read 3 to 11e-6 of cubic on loops with none, against 7e-6 at ss_hot, and
   moved the case to 0.144); the design's cubic error at tt (or 1.6 times it)
   taken off before the solve (0.201 and 0.189); OTA1's gain set to 150 in the
-  command's loop (0.204). At tt without offsets set 1 reads 0.103 on the
-  sweep's capture and 0.021 to 0.102 over six capture seeds: noise of DAC2's
-  estimate, whose spread the six more unknowns and the RC reading raised from 0.035 to 0.047 of
-  its size. Both stay listed in ``signoff/pending``. So does one test case:
-  the capture round trip's recovery check, on a loop whose OTAs have more
-  gain than the design's and tones at 3.2 and 3.6 MHz, reads DAC1 unit 6
-  0.105 of its size off (under 0.1 before the six more unknowns).
+  command's loop (0.204). At tt without offsets set 1 read 0.103 on the
+  sweep's capture, first taken for noise of DAC2's estimate (next entry).
+  The ss_hot cases stay listed in ``signoff/pending``. So does one test
+  case: the capture round trip's recovery check, on a loop whose OTAs have
+  more gain than the design's and tones at 3.2 and 3.6 MHz, read DAC1 unit 6
+  0.105 of its size off (under 0.1 before the six more unknowns; 0.101 after
+  the next entry's fix).
+
+RC reading mapped to the banks' mean, where the solve needs int1's RC
+  With the RC read from the capture, the offset sweep's case tt without
+  offsets, planted set 1 (capture seed 401) read DAC2's worst unit 0.103 of
+  its size, where the command of commit 00e4070 read 0.055. Cause, found
+  with hand-written scripts on the model's tt loop of ``model/offsets.py``
+  (trim code 5, banks at RC 0.9881 and 0.9700) that are not committed: the
+  line of ``model.rcread`` had been measured on loops with both banks at one
+  RC, so the command read near the banks' mean (0.978, and 0.976 to 0.982
+  over capture seeds 401 to 412), but DAC2's error reaches the output
+  through ETF2, which in the band goes as s RC1. Over the twelve seeds the
+  rms error of DAC2's estimate was least with the solve at RC 0.99 (0.98 on
+  the same loop with both banks at 0.979); on seed 401 DAC2 read 0.102 at
+  RC 0.978 and 0.059 at 1.00. The six quantizer terms cost little (0.055
+  and 0.059 at RC 1 without and with them).
+
+  Fix (commit a1b463d): ``model.rcread`` scales both banks together from
+  their RCs at tt's trim code and fits the reading against RC1
+  (reading = 0.0826 + 0.8889 RC1). The case reads 0.084, and 0.019 to 0.084
+  over seeds 401 to 412 (RC read 0.986 to 0.991); ``make offset-sweep``
+  meets 0.1 in 72 of 76 cases, every case that met it before still meeting
+  it, and ss_hot draw A set 3 reads 0.205 (was 0.217). On the twelve block
+  runs (``python3 -m model.bench --blocks``) the estimator row moved from
+  0.070, 0.058, 0.090 and 0.059 to 0.063, 0.064, 0.095 and 0.045 at tt,
+  ss_cold, ss_hot and ff_cold; the reading lies 0.002 to 0.006 above RC1 at
+  tt and ss_cold (RC1 1.017 and 1.074), within 0.003 of it at ss_hot and
+  0.009 to 0.013 above it at ff_cold. The planted-set SFDR at ss_cold sample 2 fell from 77.5 to
+  76.7 dB, a stretch row missed before and after. Tried and not kept: the
+  solve's loop with bank 2 at tt's ratio under bank 1 as well (line
+  0.0835 + 0.8972 RC1), within 0.006 of the kept fix on the ss_cold and
+  ss_hot samples and with the same 76.8 dB at ss_cold sample 2.
 
 Block simulations of the OTAs off the loop's operating point at ss_cold
   model_ota holds each OTA's operating point with 1 MH from each output to the

@@ -96,13 +96,17 @@ A product is calibrated once, offline, in three captures of D[6:0]:
    errors. The loop's RC is read from the same capture: the solve is made
    at RC 0.80 to 1.24 of nominal, the RC where its misfit (-2 log L with a
    white error of unknown power behind the NTF) is least is found by a
-   parabola through the three best points, and that reading is mapped
-   through the line that ``python3 -m model.rcread`` measures on the
-   design's own loop at tt (reading = 0.0782 + 0.9020 RC, from model
-   captures at RC 0.91 to 1.12), since the trim code can leave RC several
-   percent from nominal (at ss_cold the mismatch samples trim to RC 1.074).
-   The command knows nothing else of the loop: the OTAs are those at tt and
-   the DAC delay is 0.54 T.
+   parabola through the three best points, and that reading is mapped to
+   int1's RC through the line that ``python3 -m model.rcread`` measures on
+   the design's own loop at tt (reading = 0.0826 + 0.8889 RC1, from model
+   captures at RC1 0.91 to 1.12 with both banks scaled together from their
+   RCs at tt's trim code, where bank 2 sits 1.8 % under bank 1), since the
+   trim code can leave RC several percent from nominal (at ss_cold the
+   mismatch samples trim to RC1 1.074). The reading lies near the mean of
+   the two banks, but the solve needs RC1: DAC2's error reaches the output
+   through ETF2, which in the band goes as s RC1. The solve takes both
+   integrators at that RC. The command knows nothing else of the loop: the
+   OTAs are those at tt and the DAC delay is 0.54 T.
 3. The outer table (d1_j) and the inner table (r_j) are written to the
    correction logic ``dsm_cal``, which outputs
    y = v + sum d1_j x_j + H2 (sum r_j x_j), with H2 a fixed-point copy of
@@ -128,13 +132,13 @@ sample's set on its own units, takes the two-tone capture, estimates it as
 the command does with its defaults, and reports the row's own statistic: the
 worst of the 14 units over every sample.
 
-The sweep recorded here ran on commit dad7c50 (2026-12-22) over the twelve
+The sweep recorded here ran on commit a1b463d (2026-12-23) over the twelve
 block runs of ``signoff sim signoff/ctdsm.toml model_blocks --corner C
---samples 3`` for each corner on commit 00e4070 (the block step of the make
-target), as ``python3 -m model.sweep ... -j 4``, with every DAC delay as the
-block runs give it and 0.05 T longer; it took 1656 s of CPU. The table gives
+--samples 3`` for each corner on commit 81e2a96 (the block step of the make
+target), as ``python3 -m model.sweep ... -j 6``, with every DAC delay as the
+block runs give it and 0.05 T longer; it took 1681 s of CPU. The table gives
 the delays as given. With the delays 0.05 T longer, 2^21 clocks at 3.4 and
-3.8 MHz read 0.089, also with no sample over 0.1.
+3.8 MHz read 0.085, also with no sample over 0.1.
 
 .. list-table:: Recovery over the four corners, three samples each
    :header-rows: 1
@@ -146,54 +150,54 @@ the delays as given. With the delays 0.05 T longer, 2^21 clocks at 3.4 and
      - Samples over 0.1
    * - 2^20
      - 3.2, 3.6
-     - 0.072
-     - 0.086
+     - 0.078
+     - 0.094
      - 0 of 12
    * - 2^20
      - 3.0, 3.8
-     - 0.163
-     - 0.100
+     - 0.150
+     - 0.106
      - 4 of 12
    * - 2^20
      - 3.4, 3.8
-     - 0.104
-     - 0.095
+     - 0.101
+     - 0.099
      - 1 of 12
    * - 2^21
      - 3.2, 3.6
-     - 0.124
-     - 0.075
+     - 0.125
+     - 0.070
      - 1 of 12
    * - 2^21
      - 3.0, 3.8
-     - 0.158
-     - 0.078
-     - 5 of 12
+     - 0.139
+     - 0.066
+     - 3 of 12
    * - 2^21
      - 3.4, 3.8
-     - 0.090
+     - 0.095
+     - 0.055
+     - 0 of 12
+   * - 2^22
+     - 3.2, 3.6
+     - 0.062
      - 0.066
      - 0 of 12
    * - 2^22
-     - 3.2, 3.6
-     - 0.062
-     - 0.062
-     - 0 of 12
-   * - 2^22
      - 3.0, 3.8
-     - 0.147
-     - 0.102
-     - 4 of 12
+     - 0.131
+     - 0.085
+     - 3 of 12
    * - 2^22
      - 3.4, 3.8
-     - 0.086
-     - 0.061
+     - 0.082
+     - 0.069
      - 0 of 12
 
 The model bench takes 2^21 clocks at 3.4 and 3.8 MHz, the pair at which the
 RC reading was measured (``model.rcread``) and the only one with no sample
 over 0.1 at both 2^21 and 2^22 clocks and both delays. 2^22 clocks gain
-little (0.086), because the floor is the bias at ss_hot (Comparator offsets,
+little (0.082), because the floor is the bias at ss_hot (Comparator offsets,
 below).
 
 Comparator offsets
@@ -208,7 +212,7 @@ quantizer with its ladder and retimer measured on transistors at tt (A: 1.2,
 7.6 mV for comparators 0 to 6), and 20 random sets of 5.8 mV sigma at tt and
 at ss_hot. The model bench's planted sets 1 to 3 go on the units, and each
 2^21-clock capture is written in the capture format and read by the
-command with its defaults. The run of commit dad7c50 (605 s of CPU) gave the
+command with its defaults. The run of commit a1b463d (673 s of CPU) gave the
 worst unit over its size:
 
 .. list-table:: The command on loops with comparator offsets
@@ -220,33 +224,32 @@ worst unit over its size:
      - Draw B
      - 20 random sets
    * - tt
-     - 0.017 to 0.103 (1 of 3 over 0.1)
-     - 0.050 to 0.090
-     - 0.028 to 0.075
-     - 0.022 to 0.090 (0 of 20 over)
+     - 0.023 to 0.084
+     - 0.050 to 0.073
+     - 0.021 to 0.078
+     - 0.019 to 0.088 (0 of 20 over 0.1)
    * - ss_cold
-     - 0.019 to 0.040
-     - 0.026 to 0.049
-     - 0.030 to 0.079
+     - 0.018 to 0.032
+     - 0.024 to 0.047
+     - 0.040 to 0.065
      -
    * - ss_hot
-     - 0.035 to 0.092
-     - 0.062 to 0.217 (1 of 3 over)
-     - 0.055 to 0.096
-     - 0.040 to 0.172 (3 of 20 over)
+     - 0.038 to 0.082
+     - 0.054 to 0.205 (1 of 3 over)
+     - 0.066 to 0.087
+     - 0.039 to 0.162 (3 of 20 over)
    * - ff_cold
-     - 0.028 to 0.049
-     - 0.023 to 0.071
-     - 0.033 to 0.052
+     - 0.033 to 0.050
+     - 0.037 to 0.073
+     - 0.025 to 0.059
      -
 
-The RC read from these captures is 0.973 to 0.984 at tt, where the banks sit
-at 0.988 and 0.970. Five of 76 cases stay over 0.1. The one at tt without
-offsets is the noise of DAC2's estimate, and the four at ss_hot are a bias
+The RC read from these captures is 0.983 to 0.993 at tt, where the banks sit
+at 0.988 and 0.970. Four of 76 cases stay over 0.1, all at ss_hot: a bias
 from int1's cubic error and OTA1's lower gain, which the command does not
-know (Design failures, where the runs behind both are named). The estimator
-row itself, on the mismatch samples, holds at every corner (0.090 at worst,
-ss_hot sample 1), and these cases stay listed in ``signoff/pending``.
+know (Design failures, where the runs behind it are named). The estimator
+row itself, on the mismatch samples, holds at every corner (0.095 at worst, ss_hot sample 1), and
+these cases stay listed in ``signoff/pending``.
 
 Correction logic
 ----------------
@@ -271,8 +274,8 @@ The word lengths come from the planted-set SFDR through this fixed-point
 path. ``make wordlength-sweep`` (``python3 -m model.wordlength``) calibrates
 each block run once with its planted set, as the model bench does, and
 corrects its -6 dBFS tone through each variant. The run recorded here was
-made with the model of commit dad7c50 over the twelve block runs of the
-recovery sweep above, with ``-j 2``, and took 117 s of CPU.
+made with the model of commit a1b463d over the twelve block runs of the
+recovery sweep above, with ``-j 6``, and took 129 s of CPU.
 
 .. list-table:: Planted-set SFDR over twelve samples (four corners, three
    mismatch samples each)
@@ -288,11 +291,11 @@ recovery sweep above, with ``-j 2``, and took 117 s of CPU.
      - 76.5
      - 3
    * - H2 fixed, tables 8 fractional bits
-     - 68.7
-     - 10
+     - 68.1
+     - 9
    * - H2 fixed, tables 10 bits
-     - 76.1
-     - 4
+     - 75.4
+     - 3
    * - H2 fixed, tables 12 bits (dsm_cal)
      - 76.5
      - 3
@@ -312,13 +315,13 @@ recovery sweep above, with ``-j 2``, and took 117 s of CPU.
      - 76.5
      - 3
 
-With 12 fractional bits every sample lies within 0.9 dB of the exact ETF2
-(tt sample 2, 82.2 against 83.1 dB), and the three samples under 78 dB
+With 12 fractional bits every sample lies within 0.6 dB of the exact ETF2
+(ss_cold sample 2, 76.7 against 77.3 dB), and the three samples under 78 dB
 are the same three as with exact arithmetic. The worst of them, ss_hot
-sample 1, is held there by the comparator thresholds (Design failures). Ten bits cost up to 5.5 dB (ff_cold sample 2, 77.7 dB) and 8 bits
-up to 8.6 dB. The coefficients lose nothing at 8 bits, and 12 are kept so
+sample 1, is held there by the comparator thresholds (Design failures). Ten bits cost up to 2.7 dB (ff_cold sample 2, 80.2 dB) and 8 bits
+up to 9.2 dB. The coefficients lose nothing at 8 bits, and 12 are kept so
 that H2's own rounding stays well under the spread of ETF2 between corners.
-H2 refitted without a0 reads within 0.4 dB of H2 with it on every sample, so
+H2 refitted without a0 reads within 0.7 dB of H2 with it on every sample, so
 the planted-set SFDR, which the spread of ETF2 between corners and the
 comparator thresholds limit, does not tell them apart. a0 is kept because it
 brings the fit in band from 24 % to 0.09 % at the cost of one small product.

@@ -22,22 +22,25 @@ corner.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a5491a3
-with an empty HOME (2026-12-22), which ended green: the modulator's
-configuration signed off (SIGNOFF PASS, its three planted faults caught) and
-the drawn core's SIGNOFF OPEN with only its pending row open. The model rows
-run the estimator's command as the product is calibrated. The
-drawn first integrator core (ota1, capbank1, dac1, with DAC1 redrawn) is
-simulated from its C-only extraction in every row bench, with the parallel
-fingers that Magic writes one by one merged into m copies of one finger
-(`make pex`, `tools/merge_fingers.py`); every other cell is simulated from
-its schematic with estimated wire loads. Each transistor bench finds its own
-trim code: 5 at tt, 0 at ss_cold and ss_hot, 14 at ff_cold. The model rows
-give the worst of three mismatch samples at each corner, with the correction
-through the logic's own fixed-point arithmetic (`model/correction.py`). The
-stretch rows are printed and gate nothing, and those missed stand in
-`signoff/pending`. Every figure is the same as in the development runs
-named in the datasheet.
+The transistor, rtl and flow figures below come from `.ci/run` on a clean
+clone of commit a5491a3 with an empty HOME (2026-12-22), which ended green:
+the modulator's configuration signed off (SIGNOFF PASS, its three planted
+faults caught) and the drawn core's SIGNOFF OPEN with only its pending row
+open. The model rows come from `python3 -m model.bench --blocks` on commit
+a1b463d over the twelve block runs of `signoff sim signoff/ctdsm.toml
+model_blocks --corner C --samples 3` on commit 81e2a96 (2026-12-23), on
+which the model of that commit reads the model figures of that CI run; they
+run the estimator's command as the product is calibrated. The drawn first
+integrator core (ota1, capbank1, dac1, with DAC1 redrawn) is simulated from
+its C-only extraction in every row bench, with the parallel fingers that
+Magic writes one by one merged into m copies of one finger (`make pex`,
+`tools/merge_fingers.py`); every other cell is simulated from its schematic
+with estimated wire loads. Each transistor bench finds its own trim code: 5
+at tt, 0 at ss_cold and ss_hot, 14 at ff_cold. The model rows give the worst
+of three mismatch samples at each corner, with the correction through the
+logic's own fixed-point arithmetic (`model/correction.py`). The stretch rows
+are printed and gate nothing, and those missed stand in `signoff/pending`.
+Every figure is the same as in the development runs named in the datasheet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -53,11 +56,11 @@ named in the datasheet.
 | power (mW) | <= 8 | 4.17 | | | | extracted core in the modulator |
 | loop_tt (dB) | >= 56 | 61.8 | | | | extracted core in the modulator |
 | sndr (dB) | >= 56 | 63.0 | 62.9 | 62.0 | 63.4 | model |
-| sfdr_cal (dB) | >= 70 | 80.8 | 79.1 | 77.0 | 82.9 | model |
-| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.8 | 79.1 | 77.0 | 82.9 | model |
+| sfdr_cal (dB) | >= 70 | 80.8 | 79.0 | 77.0 | 82.9 | model |
+| sfdr_cal_stretch (dB, stretch) | >= 78 | 80.8 | 79.0 | 77.0 | 82.9 | model |
 | sfdr_uncal (dB, reported) | | 70.0 | 71.2 | 70.2 | 70.7 | model |
-| estimator | <= 0.1 | 0.070 | 0.058 | 0.090 | 0.059 | model |
-| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 77.5 | 76.5 | 79.8 | model |
+| estimator | <= 0.1 | 0.063 | 0.064 | 0.095 | 0.045 | model |
+| sfdr_planted_cal (dB, own row) | >= 70 | 77.3 | 76.7 | 76.5 | 79.8 | model |
 | sfdr_uncal_tt (dB, own row) | >= 65 | 70.0 | | | | model |
 | swing_agreement (%) | <= 10 | 5.67 | 4.43 | 6.61 | 9.02 | model and extracted core in the modulator |
 | rtl_bench (failures) | 0 | 0 | | | | logic, 6391 vectors compared |
@@ -92,9 +95,9 @@ two-tone capture goes through the capture format to the estimator's command
 with its defaults, which knows only what a chip's calibration knows: the
 capture. The command solves for the comparator offsets' share of the
 quantization error beside the unit errors and reads the loop's RC from the
-capture (1.001 to 1.070, where RC1 at the trim codes is 1.013 to 1.074). With the
+capture, mapped to int1's RC (1.010 to 1.080, where RC1 at the trim codes is 1.013 to 1.074). With the
 estimator's planted sets (every DAC1 unit at least 0.5 %, every DAC2 unit at
-least 3 %) the SFDR reads 53 to 61 dB before calibration and 76.5 to 83.9 dB
+least 3 %) the SFDR reads 53 to 61 dB before calibration and 76.5 to 83.8 dB
 after it. Both stretch rows are
 missed at ss_hot (listed in `signoff/pending`). In the agreement bench the
 model's int1 peak is the mean over 20 noise seeds, between which it spreads
@@ -164,8 +167,8 @@ r_j = d2_j - d1_j) into FOLDER, one line a unit with the unit's number and its
 error in units of one DAC unit, and `registers.txt`, the register address and
 word of every entry for `dsm_cal` (12 fractional bits, the datasheet's
 register table). An error that a register cannot hold (half a unit or more)
-stops the command and no file is written. The command reads the loop's RC
-from the capture and prints it (`rc`), and solves for the comparator
+stops the command and no file is written. The command reads int1's RC
+from the capture, takes both integrators at it and prints it (`rc`), and solves for the comparator
 offsets' share of the quantization error beside the unit errors, so it
 needs nothing of the chip but the capture. `--rc` fixes the RC of both
 integrators over nominal instead, and `--delay` gives the DAC delay in
