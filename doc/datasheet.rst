@@ -138,6 +138,236 @@ run as the product is calibrated. They are the worst of three mismatch
 samples at each corner, with the correction through the logic's own
 fixed-point arithmetic.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - OTA1 unity-gain frequency in its loop (MHz)
+     - >= 400
+     - 553
+     - 668
+     - 474
+     - 643
+     - extracted core
+   * - OTA1 phase margin (deg)
+     - >= 55
+     - 68.3
+     - 62.0
+     - 69.7
+     - 67.0
+     - extracted core
+   * - OTA1 DC gain (dB, stretch)
+     - >= 50
+     - 48.8
+     - 48.2
+     - 46.2
+     - 51.0
+     - extracted core
+   * - OTA2 phase margin (deg)
+     - >= 55
+     - 65.0
+     - 61.8
+     - 66.4
+     - 64.0
+     - schematic, extracted int1 as source
+   * - CMFB1 phase margin (deg)
+     - >= 50
+     - 64.1
+     - 70.2
+     - 68.5
+     - 59.4
+     - extracted core
+   * - CMFB2 phase margin (deg)
+     - >= 50
+     - 67.8
+     - 70.5
+     - 72.5
+     - 62.9
+     - schematic
+   * - int1 peak differential output, 200 clocks, -6 dBFS at 2 MHz (V)
+     - <= 0.5
+     - 0.332
+     - 0.341
+     - 0.325
+     - 0.320
+     - extracted core in the modulator
+   * - int2 peak differential output, same run (V)
+     - <= 0.5
+     - 0.301
+     - 0.325
+     - 0.316
+     - 0.294
+     - extracted core in the modulator
+   * - Loop function, same run, sine fit (dB)
+     - >= 40
+     - 66.1
+     - 62.5
+     - 59.9
+     - 64.5
+     - extracted core in the modulator; one 192-clock record, and the
+       reading spreads by more than 15 dB between records
+   * - Power of the analog macro at 1.2 V, 27 C (mW)
+     - <= 8
+     - 4.17
+     -
+     -
+     -
+     - extracted core in the modulator
+   * - SNDR on transistors, 512 clocks, -6 dBFS at 1 MHz (dB)
+     - >= 56
+     - 61.8
+     -
+     -
+     -
+     - extracted core in the modulator
+   * - SNDR in 4 MHz, -6 dBFS at 1 MHz (dB)
+     - >= 56
+     - 63.0
+     - 62.9
+     - 62.0
+     - 63.4
+     - model
+   * - SFDR after calibration, same tone (dB)
+     - >= 70
+     - 80.8
+     - 79.0
+     - 77.0
+     - 82.9
+     - model
+   * - SFDR after calibration, stretch (dB)
+     - >= 78
+     - 80.8
+     - 79.0
+     - 77.0 (missed)
+     - 82.9
+     - model
+   * - SFDR before calibration, reported (dB)
+     -
+     - 70.0
+     - 71.2
+     - 70.2
+     - 70.7
+     - model
+   * - Estimator, worst recovered unit error over its known size
+     - <= 0.1
+     - 0.063
+     - 0.064
+     - 0.095
+     - 0.045
+     - model
+   * - SFDR after calibration with a planted set of unit errors (dB)
+     - >= 70
+     - 77.3
+     - 76.7
+     - 76.5
+     - 79.8
+     - model
+   * - Same, stretch (dB)
+     - >= 78
+     - 77.3 (missed)
+     - 76.7 (missed)
+     - 76.5 (missed)
+     - 79.8
+     - model
+   * - SFDR before calibration at tt (dB)
+     - >= 65
+     - 70.0
+     -
+     -
+     -
+     - model
+   * - Model against transistors on int1's peak swing (%)
+     - <= 10
+     - 5.67
+     - 4.43
+     - 6.61
+     - 9.02
+     - model and extracted core in the modulator
+   * - Testbench failures against the model's vectors
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, RTL in Icarus
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, RTL in Icarus
+   * - Routing and DRC violations after the flow
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, stock OpenROAD flow
+   * - Worst setup slack, slow and fast corner, 5 % derate (ns)
+     - >= 0
+     - 0.115
+     -
+     -
+     -
+     - logic, stock OpenROAD flow
+   * - Worst hold slack, slow and fast corner, 5 % derate (ns)
+     - >= 0
+     - 0.105
+     -
+     -
+     -
+     - logic, stock OpenROAD flow
+
+The rows of the specification are the OTA1 unity-gain frequency and phase
+margin, both CMFB phase margins, both integrator swings, the SNDR and the
+calibrated SFDR in the model, the power and the agreement of model and
+transistors. The others are the project's own. The OTA2 and CMFB2 rows use
+the second integrator's schematic, since only the first integrator core is
+drawn. The model's SNDR counts thermal noise as an estimate from ``.noise``,
+because ngspice's devices are silent in a transient.
+
+Open items
+----------
+
+These rows and findings are not met and stand in ``signoff/pending`` with
+their best figures:
+
+- Both stretch rows of the calibrated SFDR at ss_hot sample 1 (77.0 and
+  76.5 dB), and the planted-set stretch row at tt and ss_cold. The largest
+  spur there is the tone's 4th harmonic, which the comparator thresholds put
+  at 4 MHz, and no DAC table removes it.
+- OTA1's DC gain (stretch), 46.2 to 51.0 dB against 50 dB.
+- OTA1's output headroom at ss_hot (35 mV of Vds - Vdsat against 50 mV) and
+  the outer comparators' offset (7.2 mV of sigma for comparator 6, 3 sigma
+  over a quarter step).
+- Both CMFB loops are only conditionally stable. Their phase margins above
+  are read at the upper crossing, and the loop gain passes 180 degrees at 9
+  to 20 MHz with 15 to 23 dB of gain.
+- In the configuration of the drawn core alone (``signoff/int1.toml``), the
+  OTA1 unity-gain row stays open, because OTA1's loop load (int2 and the
+  bias cell) is not drawn there. The row above is met in the modulator's
+  configuration.
+- The trim chooser's test keeps one listed miss (RC 0.80 with a threshold
+  gain of 1.06 chooses two codes high).
+- With some comparator offsets at ss_hot the estimator's command misreads
+  DAC1's top unit (0.205 of its size for draw A with planted set 3 in
+  ``make offset-sweep``, and 3 of 20 random offset sets over 0.1), a bias
+  from int1's cubic error and OTA1's lower gain, which the command does not
+  know. Every case of that sweep at tt, ss_cold and ff_cold meets 0.1.
+- The estimator's round-trip test keeps one listed miss: on a loop whose
+  OTAs have more gain than the design's, with tones at 3.2 and 3.6 MHz, the
+  command reads DAC1 unit 6 0.101 of its size off.
+
+Curves
+------
+
 .. figure:: datasheet_spectrum.png
 
    Output spectrum of the model at tt, -6 dBFS at 1 MHz, before and after
