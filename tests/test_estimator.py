@@ -207,6 +207,6 @@ def test_command_recovers_planted_set_1_on_the_tt_loop():
     # the offset sweep's case "tt, no offsets, set 1": the model's loop with the
     # figures of the tt block runs at trim code 5 (banks at RC 0.9881 and
     # 0.9700), the model bench's planted set 1, a two-tone capture of 2^21
-    # clocks with seed 401, read by the command with its defaults
+    # clocks with seed 401, read by the command with its defaults (7 s of CPU)
     _, _, _, ratio, _, _ = offsets.case("tt", "none", np.zeros(7), 1, 401)
     assert ratio < 0.1
