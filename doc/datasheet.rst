@@ -136,7 +136,9 @@ block runs of ``signoff sim signoff/ctdsm.toml model_blocks --corner C
 commit reads the model figures of that CI run, with the estimator's command
 run as the product is calibrated. They are the worst of three mismatch
 samples at each corner, with the correction through the logic's own
-fixed-point arithmetic.
+fixed-point arithmetic. The CI run of commit 580a5a1 (2026-12-23, green)
+gave the same model figures at every corner and sample and the same worst
+figure of every row.
 
 .. list-table::
    :header-rows: 1

@@ -69,13 +69,20 @@ Every figure is the same as in the development runs named in the datasheet.
 | flow_setup (ns) | >= 0 | 0.115 | | | | logic through the stock flow |
 | flow_hold (ns) | >= 0 | 0.105 | | | | logic through the stock flow |
 
-That CI run took 76 minutes on the 8 cores of the development machine. It
-ran slower than the runs before it on the same decks: the flow bench took
-2124 s of CPU against 950 s in the CI run of commit 9ca3f56 (41 minutes in
-all, mod_tt 35 minutes), and mod_tt about an hour; the landing CI run of
-commit 315284d took 89 minutes. A model run took 232 to 333 s of CPU in it,
-over the 300 s aimed for at ff_cold (`doc/model.rst`), of which the loop
-model with the estimator took 28 to 42 s and the block simulations the rest.
+`.ci/run` on a clean clone of commit 580a5a1 with an empty HOME (2026-12-23)
+ended green in 77 minutes on 8 cores, over the 75 minutes aimed for (ctdsm
+SIGNOFF PASS with 21 of 21 items and 3 of 3 faults, int1 SIGNOFF OPEN with
+only its pending row); its model figures at every corner and sample and its
+worst figure of every row are those of the table, and a model run took 198
+to 306 s of CPU in it, over the 300 s aimed for in two of the twelve runs
+(the loop model with the estimator 25 to 40 s). The CI run of a5491a3 took
+76 minutes on the 8 cores of the development machine. It ran slower than the
+runs before it on the same decks: the flow bench took 2124 s of CPU against
+950 s in the CI run of commit 9ca3f56 (41 minutes in all, mod_tt 35
+minutes), and mod_tt about an hour; the landing CI run of commit 315284d
+took 89 minutes. A model run took 232 to 333 s of CPU in it, over the 300 s
+aimed for at ff_cold (`doc/model.rst`), of which the loop model with the
+estimator took 28 to 42 s and the block simulations the rest.
 
 In `signoff/int1.toml` the drawn core passes DRC and LVS, its merged
 extraction passes the pex check (it matches the schematic and keeps Magic's
