@@ -5,12 +5,12 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
 the specification and the plan and worked concrete cases through it (findings 1
 to 10). The first transistor landing was then read and simulated at the four
 corners (findings 11 to 19), and a second reading of the plan and the
-specification added findings 20 and 21. A review of the corners, the drawn
-core and a numerical copy of the calibration added findings 22 to 37, and
-the estimator's command on loops with comparator offsets findings 38 and 39. Each
-finding below gives the failing case, its severity, the fix, and the test or
-run that covers it. A finding whose
-repair is not made yet says so, and its part stands in ``signoff/pending``.
+specification added findings 20 and 21. A review of the corners, the drawn core
+and a numerical copy of the calibration added findings 22 to 37, and the
+estimator's command on loops with comparator offsets findings 38 and 39. Each
+finding below gives the failing case, its severity, the fix, and the test or run
+that covers it. A finding whose repair is not made yet says so, and its part
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -427,24 +427,24 @@ RC reading mapped to the banks' mean, where the solve needs int1's RC
   through ETF2, which in the band goes as s RC1. Over the twelve seeds the
   rms error of DAC2's estimate was least with the solve at RC 0.99 (0.98 on
   the same loop with both banks at 0.979); on seed 401 DAC2 read 0.102 at
-  RC 0.978 and 0.059 at 1.00. The six quantizer terms cost little (0.055
-  and 0.059 at RC 1 without and with them).
+  RC 0.978 and 0.059 at 1.00, and over the twelve seeds the worst unit read
+  0.021 to 0.103.
 
-  Fix (commit a1b463d): ``model.rcread`` scales both banks together from
-  their RCs at tt's trim code and fits the reading against RC1
-  (reading = 0.0826 + 0.8889 RC1). The case reads 0.084, and 0.019 to 0.084
-  over seeds 401 to 412 (RC read 0.986 to 0.991); ``make offset-sweep``
-  meets 0.1 in 72 of 76 cases, every case that met it before still meeting
-  it, and ss_hot draw A set 3 reads 0.205 (was 0.217). On the twelve block
-  runs (``python3 -m model.bench --blocks``) the estimator row moved from
-  0.070, 0.058, 0.090 and 0.059 to 0.063, 0.064, 0.095 and 0.045 at tt,
-  ss_cold, ss_hot and ff_cold; the reading lies 0.002 to 0.006 above RC1 at
-  tt and ss_cold (RC1 1.017 and 1.074), within 0.003 of it at ss_hot and
-  0.009 to 0.013 above it at ff_cold. The planted-set SFDR at ss_cold sample 2 fell from 77.5 to
-  76.7 dB, a stretch row missed before and after. Tried and not kept: the
-  solve's loop with bank 2 at tt's ratio under bank 1 as well (line
-  0.0835 + 0.8972 RC1), within 0.006 of the kept fix on the ss_cold and
-  ss_hot samples and with the same 76.8 dB at ss_cold sample 2.
+  Fix (commit a1b463d): ``model.rcread`` scales both banks together from their
+  RCs at tt's trim code and fits the reading against RC1 (reading = 0.0826 +
+  0.8889 RC1). The case reads 0.084, and 0.019 to 0.084 over seeds 401 to 412
+  (RC read 0.986 to 0.991); ``make offset-sweep`` meets 0.1 in 72 of 76 cases,
+  every case that met it before still meeting it, and ss_hot draw A set 3
+  reads 0.205 (was 0.217). On the twelve block runs (``python3 -m model.bench
+  --blocks``) the estimator row moved from 0.070, 0.058, 0.090 and 0.059 to
+  0.063, 0.064, 0.095 and 0.045 at tt, ss_cold, ss_hot and ff_cold; the
+  reading lies 0.002 to 0.006 above RC1 at tt and ss_cold (RC1 1.017 and
+  1.074), within 0.003 of it at ss_hot and 0.009 to 0.013 above it at ff_cold.
+  The planted-set SFDR at ss_cold sample 2 fell from 77.5 to 76.7 dB, a
+  stretch row missed before and after. Tried and not kept: the solve's loop
+  with bank 2 at tt's ratio under bank 1 as well (line 0.0835 + 0.8972 RC1),
+  within 0.006 of the kept fix on the ss_cold and ss_hot samples, and 76.8 dB
+  at ss_cold sample 2.
 
 Block simulations of the OTAs off the loop's operating point at ss_cold
   model_ota holds each OTA's operating point with 1 MH from each output to the

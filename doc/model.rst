@@ -248,8 +248,8 @@ The RC read from these captures is 0.983 to 0.993 at tt, where the banks sit
 at 0.988 and 0.970. Four of 76 cases stay over 0.1, all at ss_hot: a bias
 from int1's cubic error and OTA1's lower gain, which the command does not
 know (Design failures, where the runs behind it are named). The estimator
-row itself, on the mismatch samples, holds at every corner (0.095 at worst, ss_hot sample 1), and
-these cases stay listed in ``signoff/pending``.
+row itself, on the mismatch samples, holds at every corner (0.095 at worst,
+ss_hot sample 1), and these cases stay listed in ``signoff/pending``.
 
 Correction logic
 ----------------
