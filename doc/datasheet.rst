@@ -360,12 +360,13 @@ their best figures:
   gain of 1.06 chooses two codes high).
 - With some comparator offsets at ss_hot the estimator's command misreads
   DAC1's top unit (0.205 of its size for draw A with planted set 3 in
-  ``make offset-sweep``, and 3 of 20 random offset sets over 0.1), a bias
+  ``make offset-sweep`` on commit a1b463d, and 3 of 20 random offset sets over 0.1), a bias
   from int1's cubic error and OTA1's lower gain, which the command does not
   know. Every case of that sweep at tt, ss_cold and ff_cold meets 0.1.
 - The estimator's round-trip test keeps one listed miss: on a loop whose
   OTAs have more gain than the design's, with tones at 3.2 and 3.6 MHz, the
-  command reads DAC1 unit 6 0.101 of its size off.
+  command reads DAC1 unit 6 0.101 of its size off (``make test`` on commit
+  451fd49).
 
 Curves
 ------

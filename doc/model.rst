@@ -98,9 +98,10 @@ A product is calibrated once, offline, in three captures of D[6:0]:
    white error of unknown power behind the NTF) is least is found by a
    parabola through the three best points, and that reading is mapped to
    int1's RC through the line that ``python3 -m model.rcread`` measures on
-   the design's own loop at tt (reading = 0.0826 + 0.8889 RC1, from model
-   captures at RC1 0.91 to 1.12 with both banks scaled together from their
-   RCs at tt's trim code, where bank 2 sits 1.8 % under bank 1), since the
+   the design's own loop at tt (on commit 6932582, 131 s of CPU:
+   reading = 0.0826 + 0.8889 RC1, from model captures at RC1 0.91 to 1.12
+   with both banks scaled together from their RCs at tt's trim code, where
+   bank 2 sits 1.8 % under bank 1), since the
    trim code can leave RC several percent from nominal (at ss_cold the
    mismatch samples trim to RC1 1.074). The reading lies near the mean of
    the two banks, but the solve needs RC1: DAC2's error reaches the output

@@ -102,7 +102,8 @@ two-tone capture goes through the capture format to the estimator's command
 with its defaults, which knows only what a chip's calibration knows: the
 capture. The command solves for the comparator offsets' share of the
 quantization error beside the unit errors and reads the loop's RC from the
-capture, mapped to int1's RC (1.010 to 1.080, where RC1 at the trim codes is 1.013 to 1.074). With the
+capture, mapped to int1's RC (1.010 to 1.080 in the model bench runs named
+in Results, where RC1 at the trim codes is 1.013 to 1.074). With the
 estimator's planted sets (every DAC1 unit at least 0.5 %, every DAC2 unit at
 least 3 %) the SFDR reads 53 to 61 dB before calibration and 76.5 to 83.8 dB
 after it. Both stretch rows are
