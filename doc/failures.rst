@@ -424,11 +424,12 @@ RC reading mapped to the banks' mean, where the solve needs int1's RC
   line of ``model.rcread`` had been measured on loops with both banks at one
   RC, so the command read near the banks' mean (0.978, and 0.976 to 0.982
   over capture seeds 401 to 412), but DAC2's error reaches the output
-  through ETF2, which in the band goes as s RC1. Over the twelve seeds the
-  rms error of DAC2's estimate was least with the solve at RC 0.99 (0.98 on
-  the same loop with both banks at 0.979); on seed 401 DAC2 read 0.102 at
-  RC 0.978 and 0.059 at 1.00, and over the twelve seeds the worst unit read
-  0.021 to 0.103.
+  through ETF2, which in the band goes as s RC1. Over twelve captures
+  (seeds 401 to 412, planted sets 1 to 3 in turn) the mean rms error of
+  DAC2's estimate was least with the solve at RC 0.99 (at 0.98 on the same
+  loop with both banks at 0.979); on seed 401 with set 1 DAC2 read 0.102 at
+  RC 0.978 and 0.059 at 1.00, and over seeds 401 to 412 with set 1 the worst
+  unit read 0.021 to 0.103.
 
   Fix (commit a1b463d): ``model.rcread`` scales both banks together from their
   RCs at tt's trim code and fits the reading against RC1 (reading = 0.0826 +
